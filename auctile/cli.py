@@ -1,0 +1,51 @@
+# ----------------------------------------------------------------------
+# cli.py: auctile command line
+# ----------------------------------------------------------------------
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import loader, netlist, tiler
+
+
+def build(arguments):
+    specs = loader.load_all(arguments.cells)
+    netlists = Path(arguments.out) / "netlist"
+    netlists.mkdir(parents=True, exist_ok=True)
+    for name, spec in specs.items():
+        (netlists / f"{name}.spice").write_text(netlist.subckt(spec))
+    lib = tiler.draw_all(specs)
+    written = tiler.write_cells(lib, Path(arguments.out) / "cells")
+    for name in specs:
+        tiler.merge(name, Path(arguments.out) / "cells", Path(arguments.out) / "gds" / f"{name}.gds")
+    print(f"auctile: {len(specs)} cells, {len(written)} cell files, {len(specs)} merged layouts")
+    return 0
+
+
+def merge(arguments):
+    tiler.merge(arguments.cell, arguments.cells, arguments.output)
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="auctile")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("build", help="netlists, cell files and merged layouts")
+    command.add_argument("--cells", default="cells")
+    command.add_argument("--out", default="build")
+    command.set_defaults(run=build)
+
+    command = commands.add_parser("merge", help="merge one cell's hierarchy")
+    command.add_argument("cell")
+    command.add_argument("--cells", default="build/cells")
+    command.add_argument("--output", required=True)
+    command.set_defaults(run=merge)
+
+    arguments = parser.parse_args(argv)
+    try:
+        return arguments.run(arguments)
+    except (loader.LoadError, tiler.MergeError) as error:
+        print(f"auctile: {error}", file=sys.stderr)
+        return 1

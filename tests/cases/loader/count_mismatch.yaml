@@ -1,0 +1,18 @@
+# ----------------------------------------------------------------------
+# count_mismatch.yaml: group A declares more units than placed
+# ----------------------------------------------------------------------
+
+cell: count_mismatch
+about: group A declares more units than placed
+primitive: diffpair
+device: nfet_01v8
+ports: [INP, INN, OUTN, OUTP, TAIL, VSS]
+unit: {w: 2.0, l: 0.5, fingers: 2}
+source: TAIL
+groups:
+  A: {units: 3, gate: INP, drain: OUTN}
+  B: {units: 2, gate: INN, drain: OUTP}
+pattern: [ABBA]
+dummies: 1
+ring: ptap
+rail: VSS

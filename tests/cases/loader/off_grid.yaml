@@ -1,0 +1,18 @@
+# ----------------------------------------------------------------------
+# off_grid.yaml: width off the manufacturing grid
+# ----------------------------------------------------------------------
+
+cell: off_grid
+about: width off the manufacturing grid
+primitive: diffpair
+device: nfet_01v8
+ports: [INP, INN, OUTN, OUTP, TAIL, VSS]
+unit: {w: 2.003, l: 0.5, fingers: 2}
+source: TAIL
+groups:
+  A: {units: 2, gate: INP, drain: OUTN}
+  B: {units: 2, gate: INN, drain: OUTP}
+pattern: [ABBA]
+dummies: 1
+ring: ptap
+rail: VSS
