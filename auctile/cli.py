@@ -28,6 +28,11 @@ def merge(arguments):
     return 0
 
 
+def check(arguments):
+    from . import check as checker
+    return checker.run(arguments.cells, arguments.gds, arguments.names)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="auctile")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -42,6 +47,12 @@ def main(argv=None):
     command.add_argument("--cells", default="build/cells")
     command.add_argument("--output", required=True)
     command.set_defaults(run=merge)
+
+    command = commands.add_parser("check", help="guard rings and dummies of merged layouts")
+    command.add_argument("names", nargs="*", help="cells to check, default every described cell")
+    command.add_argument("--cells", default="cells")
+    command.add_argument("--gds", default="build/gds")
+    command.set_defaults(run=check)
 
     arguments = parser.parse_args(argv)
     try:
