@@ -17,6 +17,11 @@ def build(arguments):
         (netlists / f"{name}.spice").write_text(netlist.subckt(spec))
     lib = tiler.draw_all(specs)
     written = tiler.write_cells(lib, Path(arguments.out) / "cells")
+    large = tiler.oversized(Path(arguments.out) / "cells")
+    if large:
+        for name, size in large:
+            print(f"auctile: {name} holds {size} bytes, over {tiler.LIMIT_BYTES}", file=sys.stderr)
+        return 1
     for name in specs:
         tiler.merge(name, Path(arguments.out) / "cells", Path(arguments.out) / "gds" / f"{name}.gds")
     print(f"auctile: {len(specs)} cells, {len(written)} cell files, {len(specs)} merged layouts")

@@ -247,6 +247,20 @@ def _cell(check, data, stem):
                     gate=gate)
 
 
+class _UniqueKeys(yaml.SafeLoader):
+    """Safe loader that refuses a key given twice, which PyYAML keeps silently."""
+
+    def construct_mapping(self, node, deep=False):
+        seen = set()
+        for key_node, _ in node.value:
+            key = self.construct_object(key_node, deep=deep)
+            if key in seen:
+                raise yaml.constructor.ConstructorError(
+                    None, None, f"key {key!r} given twice", key_node.start_mark)
+            seen.add(key)
+        return super().construct_mapping(node, deep)
+
+
 def load(path):
     check = _Checker(str(path))
     path = Path(path)
@@ -255,7 +269,7 @@ def load(path):
     except (OSError, UnicodeDecodeError) as error:
         check.fail("file", f"cannot be read ({error})")
     try:
-        data = yaml.safe_load(text)
+        data = yaml.load(text, Loader=_UniqueKeys)
     except yaml.YAMLError as error:
         mark = getattr(error, "problem_mark", None)
         if mark is None:

@@ -55,6 +55,16 @@ def write_cells(lib, folder):
     return written
 
 
+def oversized(folder, limit=LIMIT_BYTES):
+    """Cell files above the size limit, as (name, bytes)."""
+    found = []
+    for path in sorted(Path(folder).glob("*.gds")):
+        size = path.stat().st_size
+        if size > limit:
+            found.append((path.name, size))
+    return found
+
+
 def children_of(path):
     layout = db.Layout()
     layout.read(str(path))

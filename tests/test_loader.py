@@ -19,6 +19,7 @@ CASES = ROOT / "tests" / "cases" / "loader"
 
 REFUSED = {
     "garbled":             "yaml",
+    "duplicate_key":       "yaml",
     "not_mapping":         "file",
     "unknown_key":         "unit.width",
     "unknown_top_key":     "notes",

@@ -1,0 +1,186 @@
+.. ----------------------------------------------------------------------
+.. design_review.rst: review table of the ramp ADC plan
+.. ----------------------------------------------------------------------
+
+ramp_adc design review
+======================
+
+``ramp_adc`` is a SKY130 1.8 V, 6-bit single-slope ADC whose ramp is the
+500 kHz sawtooth of a converter controller and whose counter forms each code
+as the ratio of two counts of one ramp (the architecture, section 2.1). Its
+plan was reviewed once, before any design work, against the specification
+alone, by three reviewers with no part in the plan.
+
+Only the cells pair_n, pair_p and bias_mirror are built so far, with the
+loader, netlister, tiler, the layout checker ``auctile check`` and sign-off by
+``signoff`` (drc, lvs, pex) in CI. A test or run that does not exist yet is
+marked planned.
+
+1 Findings of the design review
+-------------------------------
+
+The following table holds findings 1 to 11 of the design review of the
+architecture, each with the fix now in the plan and the test or run that
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - 1
+     - With a fixed CLK_CNT the window follows R_B with temperature. At
+       ff_cold it is 62.2 counts and code 62 is 0.2 LSB wide (DNL -0.8 LSB).
+       At ss_hot it is 67.9 counts, so at 1.62 V inputs from 0.85 to 0.90 V
+       read 63 without FLAG_H or wrap to 0 to 4, a gain error of +6%.
+     - High
+     - The counter counts N_IN and N_W (V_SAW_L to V_SAW_H) on a fixed
+       194 MHz clock and returns min(63, floor(64 N_IN / N_W)). The counting
+       loop models it at every corner and scores a missing code as -1 LSB.
+     - Planned: the counting loop's tests (a fixed-clock counter with a
+       62.2-count window must fail), the ramp bench at all three corners.
+   * - 2
+     - signoff reads one GDS per cell and a GDS cannot reference another
+       file, so a composite cell extracts without its sub-cells' devices and
+       fails LVS. The whole hierarchy in one file exceeds 50 KB, as does a
+       ring of single contacts (about 240 KB for the top cell's 660 um ring).
+     - High
+     - Each cell file holds its own shapes and references, with contact rows
+       as arrayed references. make merges a complete GDS per listed cell for
+       sign-off.
+     - The tiler writes one file per cell and merges a complete layout per
+       listed cell. tests/test_tiler.py fails on a cell file over 50 KB and
+       on a merged file with an undefined reference.
+   * - 3
+     - Every ngspice start loads the kit's library in about 5.5 s. Row 4 at
+       three levels as a sampled condition, its 1.4 V stretch row and the
+       half_width_input fault take 1,080 starts, 94 CPU-minutes of loading
+       (47 minutes on 2 cores) before any full-block bench.
+     - High
+     - The three input levels share one run per sample (alterparam). The
+       1.4 V offset rows sample tt only. CI is held to 100 CPU-minutes,
+       counted in runs. The binding offset rows list all three corners.
+     - signoff prints each check's time. The record in the datasheet's
+       verification section is planned.
+   * - 4
+     - The budget used +5% and -4% for res_high_po where the model gives
+       +6.2% and -2.9% against 27 C, and C_SAW was sized without the load
+       on ``vsaw`` (about 3%).
+     - Medium
+     - Coefficients corrected (the architecture, section 3.3). C_SAW is
+       sized with the extracted load on ``vsaw``.
+     - Planned: hand sizing against the ramp bench, within 10%.
+   * - 5
+     - PD forces the bias's zero-current state, so an ungated start-up
+       injector stays on (at least 1 uA against the 100 nA stretch row). A
+       minimum-length pfet_01v8 at ss, 125 C leaks 5.2 nA per um, which
+       allows only about 19 um of such width parked off.
+     - Medium
+     - The start-up branch is gated by PD. Every device parked off with full
+       VDD across it is stacked or has L of at least 0.5 um.
+     - Planned: the supply bench's ipd_na at every corner, the crossings
+       study at ff, 125 C, 1.98 V.
+   * - 6
+     - With V_B at 0.45 V the bias branch needs 1.40 V at ff_cold and 1.4 V,
+       so the follower drops out and the period reaches about 2.5 us. An
+       NMOS pair under a PMOS diode load saturates only up to 0.83 V at
+       1.4 V, below V_SAW_R (0.856 V).
+     - Medium
+     - V_B is tap 4 (0.2 V at 1.8 V), R_B 12 ladder units (40 kOhm), with a
+       PMOS-input OTA. The NMOS pairs are folded into current-source loads.
+     - Planned: the ramp bench's 1.4 V stretch rows, the startup bench at
+       every corner.
+   * - 7
+     - The locked list admitted only its own and ``tool:`` rows, and signoff
+       drops a row under which nothing fails, so a period miss found outside
+       CI could not be listed.
+     - Medium
+     - The locked list admits ``crossings:`` rows, which signoff does not
+       read, each naming its crossing and figure.
+     - Planned: the crossings study's report, a project test that every
+       ``crossings:`` row names a crossing in it.
+   * - 8
+     - A ring left off its supply is still closed around every gate, so the
+       checker and DRC pass, LVS passes because the ring's net holds no
+       device, and extraction sees no wells.
+     - Medium
+     - The checker also proves that every ring is joined in metal to its
+       cell's VDD or VSS port.
+     - The checker's ring_strapped rule, and the planted fault
+       unstrapped_ring (a signoff fault whose command is the checker).
+   * - 9
+     - signoff merges series resistors and does not compare their bodies. A
+       tap drawn one unit off passes LVS while the gain moves 6.25%, and a
+       tap shorted to its next unit node drops that unit as a dummy and
+       passes too.
+     - Medium
+     - The checker compares every res_high_po body's W and L and the unit
+       count between named taps with the netlist.
+     - Planned: the faults moved_ladder_tap (checker) and shorted_ladder_tap
+       (lvs, tap H shorted to tap R).
+   * - 10
+     - The thresholds scale with VDD, so at 1.62 V an input of 0.95 V reads
+       63 with FLAG_H. The offset rows' 1.0 V common mode lay above V_SAW_R
+       (0.99 V at 1.62 V), and with k = 0.65 the floating node fell to
+       0.135 V, inside the 0.2 V margin.
+     - Medium
+     - The range is 0.111 to 0.556 VDD and the offset rows use its ends and
+       middle. k is at most 0.66 with V_AZ placed from the node's bound.
+     - Planned: the offset rows at three levels, the ramp bench's node range.
+   * - 11
+     - The starved-inverter pulse widens about 9% from ff_cold to ss_hot
+       while the switch's on-resistance triples. Sized for 5 tau at ff_cold,
+       the switch gives 1.8 tau at ss_hot and a ramp bottom near 0.17 V
+       against V_SAW_L (0.18 V), so a count start can be lost.
+     - Medium
+     - The switch gives 5 tau within the narrowest pulse at ss_hot (W about
+       10 um).
+     - Planned: the reset bench's pulse over 5 tau at every corner.
+
+2 Cases of the second review
+----------------------------
+
+A second review of the plan raised the two cases in the following table.
+Nothing was simulated for either case, and their figures are the review's own
+estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 44 34 18
+
+   * - No.
+     - Case
+     - Rule in the plan
+     - Status
+   * - 1
+     - The counter takes N_W from the WIN_L and WIN_H edges, but the
+       counting loop uses the exact V_SAW_L and V_SAW_H crossings of
+       ``vsaw``, so gain_error_pct stays near 0 whatever the window
+       comparators do (the architecture, sections 2.1 and 7). If WIN_H
+       (folded NMOS input) lags WIN_L (PMOS input) and CMP by 70 ns, N_W
+       spans 1.39 us instead of 1.32 us, a gain error of about 5%, and an
+       input at V_SAW_H reads 60. Their random offsets add to this, and no
+       bench samples them.
+     - gain_error_pct comes from the extracted WIN_L, WIN_H and CMP edges,
+       with inputs near both ends of the window. A mismatch run of both
+       window comparators adds their offsets to the gain figure.
+     - Not built yet. Listed in signoff/pending under ``plan:`` as
+       plan:case:gain_from_edges.
+   * - 2
+     - The input comparator auto-zeroes only during the reset pulse, whose
+       one width rule is 5 tau of the reset switch (the architecture,
+       sections 2.2, 3.5 and 3.6). A 5 ns pulse meets it (3.3 pF, about
+       300 ohm), yet the preamplifier output starts near a rail and needs
+       about 8 ns to slew 100 fF by 0.8 V at 10 uA before it settles. Row 4
+       leaves the auto-zero time to the bench, so an offset bench allowing
+       100 ns can pass at 10 mV while the assembled ADC misses it.
+     - One minimum auto-zero time is set by the hand sizing of the input
+       comparator (a later step). The reset row requires it of the extracted
+       reset pulse at every corner, and the offset bench gives the auto-zero
+       no longer time.
+     - Not built yet. Listed in signoff/pending under ``plan:`` as
+       plan:case:autozero_time.

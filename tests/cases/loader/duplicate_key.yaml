@@ -1,0 +1,19 @@
+# ----------------------------------------------------------------------
+# duplicate_key.yaml: rail given twice
+# ----------------------------------------------------------------------
+
+cell: duplicate_key
+about: NMOS pair with its rail given twice
+primitive: diffpair
+device: nfet_01v8
+ports: [INP, INN, OUTN, OUTP, TAIL, VSS]
+unit: {w: 2.0, l: 0.5, fingers: 2}
+source: TAIL
+groups:
+  A: {units: 2, gate: INP, drain: OUTN}
+  B: {units: 2, gate: INN, drain: OUTP}
+pattern: [ABBA]
+dummies: 1
+ring: ptap
+rail: VSS
+rail: VDD
