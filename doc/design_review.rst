@@ -73,7 +73,8 @@ covers it.
      - Medium
      - Coefficients corrected (the architecture, section 3.3). C_SAW is
        sized with the extracted load on ``vsaw``.
-     - Planned: hand sizing against the ramp bench, within 10%.
+     - Planned: the hand sizing's period and slope against the ramp bench,
+       within 10%.
    * - 5
      - PD forces the bias's zero-current state, so an ungated start-up
        injector stays on (at least 1 uA against the 100 nA stretch row). A

@@ -1,0 +1,345 @@
+# ----------------------------------------------------------------------
+# check.py: guard ring and dummy checks of merged layouts
+# ----------------------------------------------------------------------
+# Every rule reads the merged GDS of a cell, never the drawing plan, so a
+# layout that was edited or drawn wrong is caught. Connectivity runs in
+# metal and contacts only, from tap and source/drain diffusion up to met4.
+
+from pathlib import Path
+
+import klayout.db as db
+
+from . import loader
+from .rules import LAYERS
+
+GDS_LAYERS = dict(LAYERS, rpm=(86, 20), urpm=(79, 20))
+
+STACK      = ("tap", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4")
+METALS     = ("li", "met1", "met2", "met3", "met4")
+IMPLANT_OF = {"ptap": "psdm", "nwell": "nsdm"}
+
+RULES      = ("ring_closed", "ring_implant", "ring_strapped", "dummy_ends", "dummy_ring")
+
+# Ring gaps up to twice this reach (um) are located for the report.
+GAP_REACH  = 1.0
+
+
+class Miss(Exception):
+    def __init__(self, rule, what, place):
+        self.rule = rule
+        self.what = what
+        self.place = place
+        super().__init__(f"{rule}: {what} at ({place[0]:.3f}, {place[1]:.3f}) um")
+
+
+class Unable(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------
+# Geometry
+# ----------------------------------------------------------------------
+
+def interior(polygon):
+    """A point inside a polygon, in database units."""
+    if polygon.is_box():
+        return polygon.bbox().center()
+    pieces = polygon.decompose_trapezoids(db.Polygon.TD_simple)
+    piece = min(pieces, key=lambda item: (item.bbox().bottom, item.bbox().left))
+    points = list(piece.each_point())
+    return db.Point(sum(point.x for point in points) // len(points),
+                    sum(point.y for point in points) // len(points))
+
+
+def hole_of(polygon):
+    return db.Region(db.Polygon(list(polygon.each_point_hole(0))))
+
+
+def first(misses):
+    """The miss at the lowest (y, x), so the report does not depend on drawing order."""
+    return min(misses, key=lambda miss: (round(miss.place[1], 6), round(miss.place[0], 6), miss.what))
+
+
+# ----------------------------------------------------------------------
+# Layout view
+# ----------------------------------------------------------------------
+
+class View:
+    """Flat regions, labels and nets of one cell of a merged layout."""
+
+    def __init__(self, path, name):
+        self.layout = db.Layout()
+        try:
+            self.layout.read(str(path))
+        except RuntimeError as error:
+            raise Unable(f"cannot read {path} ({' '.join(str(error).split())})")
+        if not self.layout.has_cell(name):
+            raise Unable(f"{path} holds no cell {name}")
+        self.top = self.layout.cell(name)
+        self.dbu = self.layout.dbu
+        self.l2n = None
+        self.nets = None
+
+    def index(self, layer):
+        return self.layout.layer(*GDS_LAYERS[layer])
+
+    def region(self, layer):
+        return db.Region(self.top.begin_shapes_rec(self.index(layer))).merged()
+
+    def um(self, point):
+        return (point.x * self.dbu, point.y * self.dbu)
+
+    def labels(self, text):
+        """Every label with this text as (metal, point in dbu)."""
+        found = []
+        for metal in METALS:
+            shapes = self.top.begin_shapes_rec(self.index(f"{metal}_label"))
+            shapes.shape_flags = db.Shapes.STexts
+            while not shapes.at_end():
+                label = shapes.shape().text.transformed(shapes.trans())
+                if label.string == text:
+                    found.append((metal, db.Point(label.x, label.y)))
+                shapes.next()
+        return sorted(found, key=lambda item: (item[1].y, item[1].x))
+
+    def extract(self):
+        # Diffusion enters only as source/drain (diff not under poly) and
+        # joins through licon, so a gate never shorts its own channel.
+        l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.top, []))
+        layers = {name: l2n.make_polygon_layer(self.index(name), name)
+                  for name in STACK + ("diff", "poly")}
+        layers["sd"] = layers["diff"] - layers["poly"]
+        l2n.register(layers["sd"], "sd")
+
+        for name in STACK + ("poly", "sd"):
+            l2n.connect(layers[name])
+        for lower, upper in zip(STACK, STACK[1:]):
+            l2n.connect(layers[lower], layers[upper])
+        l2n.connect(layers["sd"], layers["licon"])
+        l2n.connect(layers["poly"], layers["licon"])
+        for metal in METALS:
+            texts = l2n.make_text_layer(self.index(f"{metal}_label"), f"{metal}_label")
+            l2n.connect(layers[metal], texts)
+
+        l2n.extract_netlist()
+        self.l2n = l2n
+        self.nets = layers
+
+    def net(self, layer, point):
+        """Identity of the net on a layer at a point, or None."""
+        if self.nets is None:
+            self.extract()
+        net = self.l2n.probe_net(self.nets[layer], point)
+        if net is None:
+            return None
+        return (net.circuit().cell_index, net.cluster_id)
+
+
+# ----------------------------------------------------------------------
+# Rules
+# ----------------------------------------------------------------------
+
+def bodies(view):
+    """Everything that the ring must enclose, as (kind, polygon)."""
+    poly = view.region("poly")
+    found = [("gate", item) for item in (poly & view.region("diff")).each()]
+    found += [("MIM top plate", item) for item in view.region("capm").each()]
+    resistor = view.region("rpm") + view.region("urpm")
+    found += [("resistor body", item) for item in (poly & resistor).each()]
+    return found
+
+
+def ring_closed(view):
+    tap = view.region("tap")
+    if tap.is_empty():
+        raise Unable("no guard ring, the layout has no tap (65/44)")
+    inside = bodies(view)
+    if not any(kind == "gate" for kind, _ in inside):
+        raise Unable("no gates, the layout has no poly (66/20) over diff (65/20)")
+
+    # Loop enclosing the most bodies
+    best = None
+    for polygon in tap.each():
+        if polygon.holes() != 1:
+            continue
+        hole = hole_of(polygon)
+        outside = [(kind, item) for kind, item in inside
+                   if not (db.Region(item) - hole).is_empty()]
+        rank = (len(outside), polygon.bbox().bottom, polygon.bbox().left)
+        if best is None or rank < best[0]:
+            best = (rank, polygon, outside)
+    if best is not None:
+        _, loop, outside = best
+        if outside:
+            raise first([Miss("ring_closed", f"{kind} outside the ring", view.um(interior(item)))
+                         for kind, item in outside])
+        return loop
+
+    crossed = [polygon for polygon in tap.each() if polygon.holes() > 1]
+    if crossed:
+        raise first([Miss("ring_closed", f"ring tap has {polygon.holes()} holes, not one",
+                          view.um(polygon.bbox().p1)) for polygon in crossed])
+
+    # Gaps are what a closing of the tap adds to it.
+    reach = round(GAP_REACH / view.dbu)
+    gaps = tap.sized(reach).sized(-reach) - tap
+    if not gaps.is_empty():
+        raise first([Miss("ring_closed", "gap in the ring tap", view.um(interior(item)))
+                     for item in gaps.each()])
+    raise Miss("ring_closed", "tap forms no closed ring", view.um(tap.bbox().p1))
+
+
+def ring_implant(view, spec, loop):
+    ring = db.Region(loop)
+    implant = IMPLANT_OF[spec.ring]
+    layer = "{}/{}".format(*GDS_LAYERS[implant])
+    misses = [Miss("ring_implant", f"ring tap not covered by {implant} {layer}",
+                   view.um(interior(item)))
+              for item in (ring - view.region(implant)).each()]
+    if spec.ring == "nwell":
+        well = view.region("nwell")
+        misses += [Miss("ring_implant", "ring tap outside nwell", view.um(interior(item)))
+                   for item in (ring - well).each()]
+        gates = view.region("poly") & view.region("diff")
+        misses += [Miss("ring_implant", "gate outside nwell", view.um(interior(item)))
+                   for item in gates.each() if not (db.Region(item) - well).is_empty()]
+    if misses:
+        raise first(misses)
+
+
+def ring_strapped(view, spec, loop):
+    point = interior(loop)
+    ring = view.net("tap", point)
+    labels = view.labels(spec.rail)
+    if ring is None or not labels:
+        raise Miss("ring_strapped", f"no {spec.rail} label on the ring net", view.um(point))
+    misses = [Miss("ring_strapped", f"ring tap not joined in metal to {spec.rail}", view.um(place))
+              for metal, place in labels if view.net(metal, place) != ring]
+    if misses:
+        raise first(misses)
+    return ring
+
+
+def rows(view):
+    """Diffusion rows, bottom first, each with its gates sorted by x."""
+    gates = view.region("poly") & view.region("diff")
+    found = []
+    for row in view.region("diff").each():
+        own = [(interior(item), item) for item in gates.overlapping(db.Region(row)).each()]
+        own.sort(key=lambda pair: (pair[0].x, pair[0].y))
+        found.append((row, own))
+    found.sort(key=lambda pair: (pair[0].bbox().bottom, pair[0].bbox().left))
+    return found
+
+
+def dummy_ends(view, spec, rail):
+    count = spec.dummies * spec.unit.fingers
+    misses = []
+    for row, gates in rows(view):
+        if len(gates) < 2 * count:
+            misses.append(Miss("dummy_ends", f"row holds fewer than {2 * count} gates for its end dummies",
+                               view.um(row.bbox().p1)))
+            continue
+        for point, _ in gates[:count] + gates[-count:]:
+            if view.net("poly", point) != rail:
+                misses.append(Miss("dummy_ends", f"end dummy gate not on {spec.rail}", view.um(point)))
+    if misses:
+        raise first(misses)
+
+
+def dummy_ring(view, spec, rail):
+    fingers = spec.unit.fingers
+    depth = spec.dummies
+    found = rows(view)
+    expected = len(spec.pattern) + 2 * depth
+    if len(found) != expected:
+        raise Miss("dummy_ring", f"array has {len(found)} rows, not {expected}",
+                   view.um(view.region("diff").bbox().p1))
+
+    units = len(spec.pattern[0]) + 2 * depth
+    misses = []
+    for number, (row, gates) in enumerate(found):
+        if len(gates) != units * fingers:
+            misses.append(Miss("dummy_ring", f"row has {len(gates)} gates, not {units * fingers}",
+                               view.um(row.bbox().p1)))
+            continue
+        edge_row = number < depth or number >= expected - depth
+        for position in range(units):
+            if not (edge_row or position < depth or position >= units - depth):
+                continue
+            for point, gate in gates[position * fingers:(position + 1) * fingers]:
+                box = gate.bbox()
+                sides = (db.Point(box.left - 1, point.y), db.Point(box.right + 1, point.y))
+                if view.net("poly", point) != rail:
+                    misses.append(Miss("dummy_ring", f"ring unit gate not on {spec.rail}", view.um(point)))
+                elif any(view.net("sd", side) != rail for side in sides):
+                    misses.append(Miss("dummy_ring", f"ring unit source or drain not on {spec.rail}",
+                                       view.um(point)))
+    if misses:
+        raise first(misses)
+
+
+def check_cell(spec, path):
+    """Run every rule on one cell; raises Miss or Unable."""
+    path = Path(path)
+    if not path.is_file():
+        raise Unable(f"no layout {path}")
+    view = View(path, spec.name)
+    loop = ring_closed(view)
+    ring_implant(view, spec, loop)
+    rail = ring_strapped(view, spec, loop)
+    dummy_ends(view, spec, rail)
+    if spec.primitive == "mirror":
+        dummy_ring(view, spec, rail)
+
+
+# ----------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------
+
+def described(cells_folder, names):
+    """Cell descriptions to check and the lines of those that cannot load."""
+    folder = Path(cells_folder)
+    problems = []
+    if not names:
+        try:
+            specs = loader.load_all(folder)
+        except loader.LoadError as error:
+            return {}, [str(error)]
+        if not specs:
+            problems.append(f"{folder}: no cell files")
+        return specs, problems
+
+    specs = {}
+    for name in dict.fromkeys(names):
+        path = folder / f"{name}.yaml"
+        if not path.is_file():
+            problems.append(f"{name}: no cell file {path}")
+            continue
+        try:
+            specs[name] = loader.load(path)
+        except loader.LoadError as error:
+            problems.append(f"{name}: {error}")
+    return specs, problems
+
+
+def run(cells_folder, gds_folder, names):
+    specs, problems = described(cells_folder, names)
+    for problem in problems:
+        print(f"auctile check: {problem}")
+    failed = len(problems)
+
+    for name, spec in specs.items():
+        try:
+            check_cell(spec, Path(gds_folder) / f"{name}.gds")
+            result = "pass"
+        except Miss as miss:
+            result = str(miss)
+        except Unable as error:
+            result = str(error)
+        except Exception as error:
+            result = f"cannot check ({type(error).__name__}: {' '.join(str(error).split())})"
+        if result != "pass":
+            failed += 1
+        print(f"auctile check: {name}: {result}")
+    return 1 if failed else 0

@@ -1,0 +1,552 @@
+# ----------------------------------------------------------------------
+# test_check.py: guard ring and dummy checks of merged layouts
+# ----------------------------------------------------------------------
+
+import os
+import random
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from auctile import check, cli, loader, tiler
+from auctile.check import GDS_LAYERS
+from auctile.rules import RING_TAP_WIDTH
+
+ROOT   = Path(__file__).resolve().parent.parent
+CELLS  = ROOT / "cells"
+FAULTS = ROOT / "tests" / "faults"
+
+# Ten nanometres cut, five nanometres kept
+CUT    = 0.010
+KEEP   = 0.005
+
+
+@pytest.fixture(scope="session")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("build")
+    specs = loader.load_all(CELLS)
+    lib = tiler.draw_all(specs)
+    tiler.write_cells(lib, out / "cells")
+    for name in specs:
+        tiler.merge(name, out / "cells", out / "gds" / f"{name}.gds")
+    return out / "gds"
+
+
+# ----------------------------------------------------------------------
+# Layout edits
+# ----------------------------------------------------------------------
+
+class Edit:
+    """A flattened copy of one merged layout, edited in um and then checked."""
+
+    def __init__(self, source, folder, name):
+        self.name = name
+        self.folder = folder
+        self.layout = db.Layout()
+        self.layout.read(str(source / f"{name}.gds"))
+        self.top = self.layout.cell(name)
+        self.top.flatten(True)
+        self.dbu = self.layout.dbu
+
+    def shapes(self, layer):
+        return self.top.shapes(self.layout.layer(*GDS_LAYERS[layer]))
+
+    def region(self, layer):
+        return db.Region(self.shapes(layer)).merged()
+
+    def box(self, x0, y0, x1, y1):
+        return db.DBox(x0, y0, x1, y1).to_itype(self.dbu)
+
+    def put(self, layer, region, reverse=False):
+        pieces = list(region.each())
+        if reverse:
+            pieces.reverse()
+        shapes = self.shapes(layer)
+        shapes.clear()
+        for piece in pieces:
+            shapes.insert(piece)
+
+    def cut(self, layer, *boxes, reverse=False):
+        region = self.region(layer)
+        for box in boxes:
+            region -= db.Region(self.box(*box))
+        self.put(layer, region, reverse)
+
+    def add(self, layer, *box):
+        self.shapes(layer).insert(self.box(*box))
+
+    def keep_only(self, layer, *box):
+        self.put(layer, self.region(layer) & db.Region(self.box(*box)))
+
+    def bbox(self, layer):
+        return self.region(layer).bbox().to_dtype(self.dbu)
+
+    def rows(self):
+        """Gate boxes in um, bottom row first, each row sorted by x."""
+        diff = self.region("diff")
+        gates = self.region("poly") & diff
+        found = []
+        for row in diff.each():
+            own = gates.overlapping(db.Region(row))
+            found.append(sorted((item.bbox().to_dtype(self.dbu) for item in own.each()),
+                                key=lambda box: box.left))
+        return sorted(found, key=lambda boxes: boxes[0].bottom)
+
+    def labels(self, layer):
+        return list(self.shapes(layer).each())
+
+    def write(self):
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.layout.write(str(self.folder / f"{self.name}.gds"))
+
+    def check(self, capsys):
+        self.write()
+        code = check.run(CELLS, self.folder, [self.name])
+        return code, capsys.readouterr().out.strip()
+
+
+@pytest.fixture
+def edit(built, tmp_path):
+    return lambda name: Edit(built, tmp_path / "gds", name)
+
+
+def ring(layout):
+    """Outer and inner edges of the ring's tap in um."""
+    outer = layout.bbox("tap")
+    inner = outer.enlarged(-RING_TAP_WIDTH, -RING_TAP_WIDTH)
+    return outer, inner
+
+
+def centre(box):
+    return f"({box.center().x:.3f}, {box.center().y:.3f})"
+
+
+def assert_passes(code, out, name):
+    assert (code, out) == (0, f"auctile check: {name}: pass")
+
+
+# ----------------------------------------------------------------------
+# Real cells
+# ----------------------------------------------------------------------
+
+def test_real_cells_pass(built, capsys):
+    assert check.run(CELLS, built, []) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert out == [f"auctile check: {name}: pass" for name in ("bias_mirror", "pair_n", "pair_p")]
+
+
+def test_command_line(built, capsys):
+    assert cli.main(["check", "pair_n", "--cells", str(CELLS), "--gds", str(built)]) == 0
+    assert capsys.readouterr().out.strip() == "auctile check: pair_n: pass"
+
+
+# ----------------------------------------------------------------------
+# ring_closed
+# ----------------------------------------------------------------------
+
+def test_gap_across_ring_fails(edit, capsys):
+    layout = edit("pair_n")
+    outer, inner = ring(layout)
+    layout.cut("tap", (5.0, outer.bottom - 0.1, 5.0 + CUT, inner.bottom + 0.1))
+    code, out = layout.check(capsys)
+    assert code != 0
+    assert out == "auctile check: pair_n: ring_closed: gap in the ring tap at (5.005, -1.105) um"
+
+
+def test_notch_that_keeps_the_loop_passes(edit, capsys):
+    layout = edit("pair_n")
+    outer, inner = ring(layout)
+    layout.cut("tap", (5.0, outer.bottom + KEEP, 5.0 + CUT, inner.bottom + 0.1))
+    assert_passes(*layout.check(capsys), "pair_n")
+
+
+def test_missing_side_fails(edit, capsys):
+    layout = edit("pair_n")
+    outer, inner = ring(layout)
+    layout.cut("tap", (outer.left - 0.1, outer.bottom - 0.1, outer.right + 0.1, inner.bottom))
+    code, out = layout.check(capsys)
+    assert code != 0
+    assert out.startswith("auctile check: pair_n: ring_closed: tap forms no closed ring at")
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_two_gaps_report_the_lowest(edit, capsys, reverse):
+    # The lower gap is on the right side, so a sort by x first would pick the other.
+    layout = edit("pair_n")
+    outer, inner = ring(layout)
+    low = (inner.right - 0.1, 2.0, outer.right + 0.1, 2.0 + CUT)
+    high = (outer.left - 0.1, 5.0, inner.left + 0.1, 5.0 + CUT)
+    boxes = (high, low) if reverse else (low, high)
+    layout.cut("tap", *boxes, reverse=reverse)
+    code, out = layout.check(capsys)
+    x = (inner.right + outer.right) / 2
+    assert code != 0
+    assert out == f"auctile check: pair_n: ring_closed: gap in the ring tap at ({x:.3f}, 2.005) um"
+
+
+def tap_finger(layout, top):
+    """A tap and psdm strip from the ring's bottom up to y = top, under the first gate."""
+    _, inner = ring(layout)
+    gate = layout.rows()[0][0]
+    layout.add("tap", gate.left, inner.bottom, gate.right, top)
+    layout.add("psdm", gate.left, inner.bottom, gate.right, top)
+    return gate
+
+
+def test_gate_touching_the_hole_edge_passes(edit, capsys):
+    layout = edit("pair_n")
+    gate = layout.rows()[0][0]
+    tap_finger(layout, gate.bottom)
+    assert_passes(*layout.check(capsys), "pair_n")
+
+
+def test_gate_just_outside_the_hole_fails(edit, capsys):
+    layout = edit("pair_n")
+    gate = layout.rows()[0][0]
+    tap_finger(layout, gate.bottom + KEEP)
+    code, out = layout.check(capsys)
+    assert code != 0
+    assert out == f"auctile check: pair_n: ring_closed: gate outside the ring at {centre(gate)} um"
+
+
+@pytest.mark.parametrize("offset", [0.0, KEEP])
+def test_mim_plate_at_the_hole_edge(edit, capsys, offset):
+    layout = edit("pair_n")
+    _, inner = ring(layout)
+    plate = db.DBox(inner.left + 1.0, inner.top - 0.5 + offset, inner.left + 1.5, inner.top + offset)
+    layout.add("capm", plate.left, plate.bottom, plate.right, plate.top)
+    code, out = layout.check(capsys)
+    if offset == 0:
+        assert_passes(code, out, "pair_n")
+    else:
+        assert code != 0
+        assert out == f"auctile check: pair_n: ring_closed: MIM top plate outside the ring at {centre(plate)} um"
+
+
+def test_resistor_body_must_be_inside(edit, capsys):
+    layout = edit("pair_n")
+    outer, _ = ring(layout)
+    layout.add("poly", 1.0, outer.top + 1.0, 3.0, outer.top + 1.35)
+    layout.add("rpm", 1.5, outer.top + 0.9, 2.5, outer.top + 1.45)
+    code, out = layout.check(capsys)
+    assert code != 0
+    assert out == (f"auctile check: pair_n: ring_closed: resistor body outside the ring "
+                   f"at (2.000, {outer.top + 1.175:.3f}) um")
+
+
+# ----------------------------------------------------------------------
+# ring_implant
+# ----------------------------------------------------------------------
+
+def test_implant_slot_fails(edit, capsys):
+    layout = edit("pair_n")
+    outer, inner = ring(layout)
+    layout.cut("psdm", (5.0, outer.bottom - 0.5, 5.0 + CUT, inner.bottom + 0.2))
+    code, out = layout.check(capsys)
+    assert code != 0
+    assert out == "auctile check: pair_n: ring_implant: ring tap not covered by psdm 94/20 at (5.005, -1.105) um"
+
+
+@pytest.mark.parametrize("name, implant", [("pair_n", "psdm"), ("pair_p", "nsdm")])
+def test_implant_at_the_tap_edge(edit, capsys, name, implant):
+    layout = edit(name)
+    outer, _ = ring(layout)
+    layout.cut(implant, (outer.left - 1, outer.bottom - 1, outer.right + 1, outer.bottom))
+    assert_passes(*layout.check(capsys), name)
+
+    layout.cut(implant, (outer.left - 1, outer.bottom - 1, outer.right + 1, outer.bottom + KEEP))
+    code, out = layout.check(capsys)
+    assert code != 0
+    assert f"{name}: ring_implant: ring tap not covered by {implant}" in out
+
+
+def test_nwell_at_the_tap_edge(edit, capsys):
+    layout = edit("pair_p")
+    outer, _ = ring(layout)
+    layout.keep_only("nwell", outer.left, outer.bottom, outer.right, outer.top)
+    assert_passes(*layout.check(capsys), "pair_p")
+
+    layout.keep_only("nwell", outer.left + KEEP, outer.bottom, outer.right, outer.top)
+    code, out = layout.check(capsys)
+    assert code != 0
+    assert "pair_p: ring_implant: ring tap outside nwell" in out
+
+
+def test_gate_outside_nwell_fails(edit, capsys):
+    layout = edit("pair_p")
+    gate = layout.rows()[0][5]
+    layout.cut("nwell", (gate.left, gate.bottom, gate.right, gate.bottom + 0.1))
+    code, out = layout.check(capsys)
+    assert code != 0
+    assert out == f"auctile check: pair_p: ring_implant: gate outside nwell at {centre(gate)} um"
+
+
+# ----------------------------------------------------------------------
+# ring_strapped
+# ----------------------------------------------------------------------
+
+def ring_vias(layout):
+    vias = layout.region("via").interacting(layout.region("tap"))
+    return sorted((item.bbox().to_dtype(layout.dbu) for item in vias.each()), key=lambda box: box.bottom)
+
+
+def test_ring_without_its_via_fails(edit, capsys):
+    layout = edit("pair_n")
+    vias = ring_vias(layout)
+    assert len(vias) == 1
+    layout.cut("via", *[(box.left, box.bottom, box.right, box.top) for box in vias])
+    code, out = layout.check(capsys)
+    assert code != 0
+    assert out == "auctile check: pair_n: ring_strapped: ring tap not joined in metal to VSS at (14.425, 1.350) um"
+
+
+def test_mirror_ring_held_by_one_via_passes(edit, capsys):
+    layout = edit("bias_mirror")
+    vias = ring_vias(layout)
+    assert len(vias) > 1
+    layout.cut("via", *[(box.left, box.bottom, box.right, box.top) for box in vias[:-1]])
+    assert_passes(*layout.check(capsys), "bias_mirror")
+
+    box = vias[-1]
+    layout.cut("via", (box.left, box.bottom, box.right, box.top))
+    code, out = layout.check(capsys)
+    assert code != 0
+    assert "bias_mirror: ring_strapped: ring tap not joined in metal to VDD" in out
+
+
+def test_rail_label_renamed_fails(edit, capsys):
+    layout = edit("pair_n")
+    for shape in layout.labels("met3_label"):
+        if shape.text_string == "VSS":
+            shape.text_string = "VSX"
+    code, out = layout.check(capsys)
+    assert code != 0
+    assert "pair_n: ring_strapped: no VSS label on the ring net" in out
+
+
+def test_rail_label_moved_to_another_spine_fails(edit, capsys):
+    layout = edit("pair_n")
+    labels = {shape.text_string: shape for shape in layout.labels("met3_label")}
+    tail = labels["TAIL"].text_trans
+    labels["VSS"].text_trans = db.Trans(tail.disp.x, tail.disp.y + 100)
+    code, out = layout.check(capsys)
+    assert code != 0
+    x, y = tail.disp.x * layout.dbu, tail.disp.y * layout.dbu + 0.1
+    assert out == f"auctile check: pair_n: ring_strapped: ring tap not joined in metal to VSS at ({x:.3f}, {y:.3f}) um"
+
+
+# ----------------------------------------------------------------------
+# dummy_ends
+# ----------------------------------------------------------------------
+
+def cut_gate(layout, gate, keep=0.0):
+    """Cut a gate's poly just below the diffusion, off its gate contact."""
+    layout.cut("poly", (gate.left - 0.05, gate.bottom - 0.10, gate.right - keep, gate.bottom - 0.10 + CUT))
+
+
+def test_end_dummy_cut_from_its_contact_fails(edit, capsys):
+    layout = edit("pair_n")
+    gate = layout.rows()[0][0]
+    cut_gate(layout, gate)
+    code, out = layout.check(capsys)
+    assert code != 0
+    assert out == f"auctile check: pair_n: dummy_ends: end dummy gate not on VSS at {centre(gate)} um"
+
+
+def test_end_dummy_held_by_a_sliver_passes(edit, capsys):
+    layout = edit("pair_n")
+    cut_gate(layout, layout.rows()[0][0], keep=KEEP)
+    assert_passes(*layout.check(capsys), "pair_n")
+
+
+def test_end_dummy_on_a_signal_fails(edit, capsys):
+    # The last dummy's first gate is cut from its own contact and bridged,
+    # below the diffusion, to the gate of unit A beside it.
+    layout = edit("pair_p")
+    gates = layout.rows()[0]
+    cut_gate(layout, gates[-2])
+    layout.add("poly", gates[-3].left, gates[-2].bottom - 0.08, gates[-2].right, gates[-2].bottom - 0.02)
+    code, out = layout.check(capsys)
+    assert code != 0
+    assert out == f"auctile check: pair_p: dummy_ends: end dummy gate not on VDD at {centre(gates[-2])} um"
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_two_dummy_misses_report_the_lowest(edit, capsys, reverse):
+    layout = edit("bias_mirror")
+    rows = layout.rows()
+    low, high = rows[2][-1], rows[4][0]
+    for gate in ((high, low) if reverse else (low, high)):
+        cut_gate(layout, gate)
+    code, out = layout.check(capsys)
+    assert code != 0
+    assert out == f"auctile check: bias_mirror: dummy_ends: end dummy gate not on VDD at {centre(low)} um"
+
+
+def test_short_row_fails(edit, capsys):
+    layout = edit("pair_n")
+    _, inner = ring(layout)
+    x, y = inner.left + 0.5, inner.top - 1.0
+    layout.add("diff", x, y, x + 1.0, y + 0.5)
+    layout.add("poly", x + 0.4, y - 0.2, x + 0.6, y + 0.7)
+    code, out = layout.check(capsys)
+    assert code != 0
+    assert out == (f"auctile check: pair_n: dummy_ends: row holds fewer than 4 gates for its end dummies "
+                   f"at ({x:.3f}, {y:.3f}) um")
+
+
+def test_ring_gap_comes_before_dummy_misses(edit, capsys):
+    layout = edit("pair_n")
+    cut_gate(layout, layout.rows()[0][0])
+    outer, inner = ring(layout)
+    layout.cut("tap", (5.0, outer.bottom - 0.1, 5.0 + CUT, inner.bottom + 0.1))
+    code, out = layout.check(capsys)
+    assert code != 0
+    assert "pair_n: ring_closed: gap in the ring tap" in out
+
+
+# ----------------------------------------------------------------------
+# dummy_ring
+# ----------------------------------------------------------------------
+
+def test_ring_unit_without_poly_fails(edit, capsys):
+    layout = edit("bias_mirror")
+    row = layout.rows()[0]
+    first, last = row[6], row[7]
+    layout.cut("poly", (first.left - 0.05, first.bottom - 1.0, last.right + 0.05, first.top + 0.5))
+    diff = layout.bbox("diff")
+    code, out = layout.check(capsys)
+    assert code != 0
+    assert out == (f"auctile check: bias_mirror: dummy_ring: row has 12 gates, not 14 "
+                   f"at ({diff.left:.3f}, {row[0].bottom:.3f}) um")
+
+
+def test_extra_gate_in_a_row_fails(edit, capsys):
+    layout = edit("bias_mirror")
+    row = layout.rows()[3]
+    gate = row[6]
+    layout.add("poly", gate.right + 0.01, gate.bottom - 0.05, gate.right + 0.04, gate.top + 0.05)
+    code, out = layout.check(capsys)
+    assert code != 0
+    assert "bias_mirror: dummy_ring: row has 15 gates, not 14" in out
+
+
+def test_missing_dummy_row_fails(edit, capsys):
+    layout = edit("bias_mirror")
+    top = layout.rows()[-1][0]
+    diff = layout.bbox("diff")
+    layout.cut("diff", (diff.left - 1, top.bottom - 0.1, diff.right + 1, top.top + 0.1))
+    code, out = layout.check(capsys)
+    assert code != 0
+    assert out.startswith("auctile check: bias_mirror: dummy_ring: array has 6 rows, not 7 at")
+
+
+def test_ring_unit_gate_off_the_rail_fails(edit, capsys):
+    layout = edit("bias_mirror")
+    gate = layout.rows()[0][6]
+    cut_gate(layout, gate)
+    code, out = layout.check(capsys)
+    assert code != 0
+    assert out == f"auctile check: bias_mirror: dummy_ring: ring unit gate not on VDD at {centre(gate)} um"
+
+
+def test_ring_unit_column_off_the_rail_fails(edit, capsys):
+    # Cutting the met1 strip above the row floats the drain column of unit 3.
+    layout = edit("bias_mirror")
+    row = layout.rows()[0]
+    x = (row[6].right + row[7].left) / 2
+    layout.cut("met1", (x - 0.2, row[6].top + 0.2, x + 0.2, row[6].top + 0.2 + CUT))
+    code, out = layout.check(capsys)
+    assert code != 0
+    assert out == (f"auctile check: bias_mirror: dummy_ring: ring unit source or drain not on VDD "
+                   f"at {centre(row[6])} um")
+
+
+# ----------------------------------------------------------------------
+# Checks that cannot run
+# ----------------------------------------------------------------------
+
+def test_missing_layout(tmp_path, capsys):
+    assert check.run(CELLS, tmp_path, ["pair_n"]) != 0
+    assert f"auctile check: pair_n: no layout {tmp_path / 'pair_n.gds'}" in capsys.readouterr().out
+
+
+def test_garbled_layout(tmp_path, capsys):
+    (tmp_path / "pair_n.gds").write_bytes(random.Random(7).randbytes(4096))
+    assert check.run(CELLS, tmp_path, ["pair_n"]) != 0
+    assert "auctile check: pair_n: cannot read" in capsys.readouterr().out
+
+
+def test_missing_cells_folder(built, tmp_path, capsys):
+    folder = tmp_path / "nowhere"
+    assert check.run(folder, built, []) != 0
+    assert str(folder) in capsys.readouterr().out
+
+
+def test_garbled_cell_file(built, tmp_path, capsys):
+    shutil.copy(ROOT / "tests" / "cases" / "loader" / "garbled.yaml", tmp_path / "pair_n.yaml")
+    assert check.run(tmp_path, built, []) != 0
+    assert "pair_n.yaml: yaml:" in capsys.readouterr().out
+
+
+def test_empty_cells_folder(built, tmp_path, capsys):
+    assert check.run(tmp_path, built, []) != 0
+    assert "no cell files" in capsys.readouterr().out
+
+
+def test_missing_cell_file(built, capsys):
+    assert check.run(CELLS, built, ["pair_q", "pair_n"]) != 0
+    out = capsys.readouterr().out.splitlines()
+    assert out[0].startswith("auctile check: pair_q: no cell file")
+    assert out[1] == "auctile check: pair_n: pass"
+
+
+def test_cell_absent_from_its_layout(edit, capsys):
+    layout = edit("pair_n")
+    layout.top.name = "pair_x"
+    code, out = layout.check(capsys)
+    assert code != 0
+    assert "auctile check: pair_n:" in out and "holds no cell pair_n" in out
+
+
+@pytest.mark.parametrize("layer, problem", [("poly", "no gates"), ("tap", "no guard ring")])
+def test_layout_without_gates_or_ring(edit, capsys, layer, problem):
+    layout = edit("pair_n")
+    layout.shapes(layer).clear()
+    code, out = layout.check(capsys)
+    assert code != 0
+    assert out.startswith(f"auctile check: pair_n: {problem}")
+
+
+def test_exception_fails_the_cell(built, capsys, monkeypatch):
+    def broken(*arguments):
+        raise ValueError("broken rule")
+    monkeypatch.setattr(check, "ring_implant", broken)
+    assert check.run(CELLS, built, ["pair_n"]) != 0
+    assert capsys.readouterr().out.strip() == "auctile check: pair_n: cannot check (ValueError: broken rule)"
+
+
+# ----------------------------------------------------------------------
+# Planted faults
+# ----------------------------------------------------------------------
+
+@pytest.mark.skipif(shutil.which("patch") is None, reason="needs the patch tool")
+@pytest.mark.parametrize("fault, says", [("open_guard_ring", "pair_n: ring_closed"),
+                                         ("unstrapped_ring", "pair_n: ring_strapped")])
+def test_planted_fault_is_caught(tmp_path, fault, says):
+    for part in ("auctile", "cells"):
+        shutil.copytree(ROOT / part, tmp_path / part, ignore=shutil.ignore_patterns("__pycache__"))
+    with open(FAULTS / f"{fault}.patch") as patch:
+        subprocess.run(["patch", "-p1", "--forward", "--batch", "--quiet"], stdin=patch,
+                       cwd=tmp_path, check=True)
+    environment = dict(os.environ, PYTHONPATH=str(tmp_path))
+    subprocess.run([sys.executable, "-m", "auctile", "build"], cwd=tmp_path, env=environment,
+                   capture_output=True, check=True)
+    result = subprocess.run([sys.executable, "-m", "auctile", "check"], cwd=tmp_path, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert says in result.stdout
