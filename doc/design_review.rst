@@ -7,9 +7,9 @@ ramp_adc design review
 
 ``ramp_adc`` is a SKY130 1.8 V, 6-bit single-slope ADC whose ramp is the
 500 kHz sawtooth of a converter controller and whose counter forms each code
-as the ratio of two counts of one ramp (the architecture, section 2.1). Its
-plan was reviewed once, before any design work, against the specification
-alone, by three reviewers with no part in the plan.
+as the ratio of two counts of one ramp (the architecture, section 2.1). The
+design review of the architecture records one review of the plan, made before
+any design work and against the specification alone.
 
 Only the cells pair_n, pair_p and bias_mirror are built so far, with the
 loader, netlister, tiler, the layout checker ``auctile check`` and sign-off by

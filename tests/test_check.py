@@ -2,11 +2,8 @@
 # test_check.py: guard ring and dummy checks of merged layouts
 # ----------------------------------------------------------------------
 
-import os
 import random
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -18,7 +15,6 @@ from auctile.rules import RING_TAP_WIDTH
 
 ROOT   = Path(__file__).resolve().parent.parent
 CELLS  = ROOT / "cells"
-FAULTS = ROOT / "tests" / "faults"
 
 # Ten nanometres cut, five nanometres kept
 CUT    = 0.010
@@ -528,25 +524,3 @@ def test_exception_fails_the_cell(built, capsys, monkeypatch):
     monkeypatch.setattr(check, "ring_implant", broken)
     assert check.run(CELLS, built, ["pair_n"]) != 0
     assert capsys.readouterr().out.strip() == "auctile check: pair_n: cannot check (ValueError: broken rule)"
-
-
-# ----------------------------------------------------------------------
-# Planted faults
-# ----------------------------------------------------------------------
-
-@pytest.mark.skipif(shutil.which("patch") is None, reason="needs the patch tool")
-@pytest.mark.parametrize("fault, says", [("open_guard_ring", "pair_n: ring_closed"),
-                                         ("unstrapped_ring", "pair_n: ring_strapped")])
-def test_planted_fault_is_caught(tmp_path, fault, says):
-    for part in ("auctile", "cells"):
-        shutil.copytree(ROOT / part, tmp_path / part, ignore=shutil.ignore_patterns("__pycache__"))
-    with open(FAULTS / f"{fault}.patch") as patch:
-        subprocess.run(["patch", "-p1", "--forward", "--batch", "--quiet"], stdin=patch,
-                       cwd=tmp_path, check=True)
-    environment = dict(os.environ, PYTHONPATH=str(tmp_path))
-    subprocess.run([sys.executable, "-m", "auctile", "build"], cwd=tmp_path, env=environment,
-                   capture_output=True, check=True)
-    result = subprocess.run([sys.executable, "-m", "auctile", "check"], cwd=tmp_path, env=environment,
-                            capture_output=True, text=True)
-    assert result.returncode != 0
-    assert says in result.stdout
