@@ -7,31 +7,24 @@ from . import rules as r
 SHARED = "auctile"
 
 
-def via1(lib):
-    cell, new = lib.cell("auctile_via1", SHARED)
+def _via(lib, name, cut, size, lower, lower_enclosure, upper, upper_enclosure):
+    """Via with its metal pads, each pad stretched along one axis for the end rule."""
+    cell, new = lib.cell(name, SHARED)
     if new:
-        lib.centred(cell, "via", 0, 0, r.VIA, r.VIA)
-        lib.centred(cell, "met1", 0, 0, r.VIA + 2 * r.MET1_VIA_ENC, r.VIA + 2 * r.MET1_VIA_END)
-        lib.centred(cell, "met2", 0, 0, r.VIA + 2 * r.MET2_VIA_END, r.VIA + 2 * r.MET2_VIA_ENC)
+        lib.centred(cell, cut, 0, 0, size, size)
+        lib.centred(cell, lower, 0, 0, size + 2 * lower_enclosure[0], size + 2 * lower_enclosure[1])
+        lib.centred(cell, upper, 0, 0, size + 2 * upper_enclosure[0], size + 2 * upper_enclosure[1])
     return cell
+
+
+def via1(lib):
+    return _via(lib, "auctile_via1", "via", r.VIA,
+                "met1", (r.MET1_VIA_ENC, r.MET1_VIA_END), "met2", (r.MET2_VIA_END, r.MET2_VIA_ENC))
 
 
 def via2(lib):
-    cell, new = lib.cell("auctile_via2", SHARED)
-    if new:
-        lib.centred(cell, "via2", 0, 0, r.VIA2, r.VIA2)
-        lib.centred(cell, "met2", 0, 0, r.VIA2 + 2 * r.MET2_VIA2_END, r.VIA2 + 2 * r.MET2_VIA2_ENC)
-        lib.centred(cell, "met3", 0, 0, r.VIA2 + 2 * r.MET3_VIA2_ENC, r.VIA2 + 2 * r.MET3_VIA2_ENC)
-    return cell
-
-
-def via3(lib):
-    cell, new = lib.cell("auctile_via3", SHARED)
-    if new:
-        lib.centred(cell, "via3", 0, 0, r.VIA3, r.VIA3)
-        lib.centred(cell, "met3", 0, 0, r.VIA3 + 2 * r.MET3_VIA3_END, r.VIA3 + 2 * r.MET3_VIA3_ENC)
-        lib.centred(cell, "met4", 0, 0, r.VIA3 + 2 * r.MET4_VIA3_ENC, r.VIA3 + 2 * r.MET4_VIA3_ENC)
-    return cell
+    return _via(lib, "auctile_via2", "via2", r.VIA2,
+                "met2", (r.MET2_VIA2_END, r.MET2_VIA2_ENC), "met3", (r.MET3_VIA2_ENC, r.MET3_VIA2_ENC))
 
 
 def tap_contact(lib):
