@@ -84,9 +84,13 @@ def merge(name, cells_folder, out_path):
         path = cells_folder / f"{current}.gds"
         if not path.is_file():
             raise MergeError(f"{name}: no cell file for {current} ({path})")
-        layout.read(str(path))
+        try:
+            layout.read(str(path))
+            children = children_of(path)
+        except RuntimeError as error:
+            raise MergeError(f"{name}: cannot read {path} ({' '.join(str(error).split())})")
         done.add(current)
-        pending.extend(child for child in children_of(path) if child not in done)
+        pending.extend(child for child in children if child not in done)
     undefined = undefined_references(layout)
     if undefined:
         raise MergeError(f"{name}: undefined reference to {', '.join(undefined)}")

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from auctile import spec
+from auctile import check, spec
 
 ROOT = Path(__file__).resolve().parent.parent
 PENDING = ROOT / "signoff" / "pending"
@@ -18,16 +18,11 @@ def configured(name):
     return re.search(rf'^name\s*=\s*"{re.escape(name)}"', CONFIG.read_text(), re.M) is not None
 
 
-def check_rules():
-    from auctile import check
-    return getattr(check, "RULES", ())
-
-
 # Each kind of plan row and the test that the part it names is built.
 BUILT = {
     "cell":      lambda name: (ROOT / "cells" / f"{name}.yaml").exists(),
     "primitive": lambda name: name in spec.PRIMITIVES,
-    "check":     lambda name: name in check_rules(),
+    "check":     lambda name: name in check.RULES,
     "bench":     lambda name: (ROOT / "benches" / f"{name}.sp").exists() or configured(name),
     "fault":     lambda name: (ROOT / "tests" / "faults" / f"{name}.patch").exists() or configured(name),
     "view":      lambda name: any((ROOT / folder).exists() for folder in VIEWS[name]),

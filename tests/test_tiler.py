@@ -85,5 +85,5 @@ def test_a_garbled_cell_file_fails(built, tmp_path):
     copy = tmp_path / "cells"
     shutil.copytree(folder / "cells", copy)
     (copy / "pair_n_ring.gds").write_bytes(b"not a layout")
-    with pytest.raises(Exception):
+    with pytest.raises(tiler.MergeError, match="pair_n_ring"):
         tiler.merge("pair_n", copy, tmp_path / "pair_n.gds")
