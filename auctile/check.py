@@ -2,8 +2,9 @@
 # check.py: guard ring and dummy checks of merged layouts
 # ----------------------------------------------------------------------
 # Every rule reads the merged GDS of a cell, never the drawing plan, so a
-# layout that was edited or drawn wrong is caught. Connectivity runs in
-# metal and contacts only, from tap and source/drain diffusion up to met4.
+# layout that was edited or drawn wrong is caught. A ring's strap is traced
+# through tap, licon, li, metal and vias only. The dummy rules also follow
+# poly and source/drain diffusion, each joined only through licon.
 
 from pathlib import Path
 
@@ -77,8 +78,7 @@ class View:
             raise Unable(f"{path} holds no cell {name}")
         self.top = self.layout.cell(name)
         self.dbu = self.layout.dbu
-        self.l2n = None
-        self.nets = None
+        self.graphs = {}
 
     def index(self, layer):
         return self.layout.layer(*GDS_LAYERS[layer])
@@ -102,34 +102,40 @@ class View:
                 shapes.next()
         return sorted(found, key=lambda item: (item[1].y, item[1].x))
 
-    def extract(self):
-        # Diffusion enters only as source/drain (diff not under poly) and
-        # joins through licon, so a gate never shorts its own channel.
+    def extract(self, graph):
+        # In the full graph diffusion enters only as source/drain (diff not
+        # under poly) and joins through licon, so a gate never shorts its own
+        # channel. The metal graph leaves poly and diffusion out, so that a
+        # strap through a gate or a channel does not count.
         l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.top, []))
-        layers = {name: l2n.make_polygon_layer(self.index(name), name)
-                  for name in STACK + ("diff", "poly")}
-        layers["sd"] = layers["diff"] - layers["poly"]
-        l2n.register(layers["sd"], "sd")
+        names = STACK + (("diff", "poly") if graph == "full" else ())
+        layers = {name: l2n.make_polygon_layer(self.index(name), name) for name in names}
+        conductors = list(STACK)
+        if graph == "full":
+            layers["sd"] = layers["diff"] - layers["poly"]
+            l2n.register(layers["sd"], "sd")
+            conductors += ["poly", "sd"]
 
-        for name in STACK + ("poly", "sd"):
+        for name in conductors:
             l2n.connect(layers[name])
         for lower, upper in zip(STACK, STACK[1:]):
             l2n.connect(layers[lower], layers[upper])
-        l2n.connect(layers["sd"], layers["licon"])
-        l2n.connect(layers["poly"], layers["licon"])
+        if graph == "full":
+            l2n.connect(layers["sd"], layers["licon"])
+            l2n.connect(layers["poly"], layers["licon"])
         for metal in METALS:
             texts = l2n.make_text_layer(self.index(f"{metal}_label"), f"{metal}_label")
             l2n.connect(layers[metal], texts)
 
         l2n.extract_netlist()
-        self.l2n = l2n
-        self.nets = layers
+        self.graphs[graph] = (l2n, layers)
 
-    def net(self, layer, point):
+    def net(self, layer, point, graph="full"):
         """Identity of the net on a layer at a point, or None."""
-        if self.nets is None:
-            self.extract()
-        net = self.l2n.probe_net(self.nets[layer], point)
+        if graph not in self.graphs:
+            self.extract(graph)
+        l2n, layers = self.graphs[graph]
+        net = l2n.probe_net(layers[layer], point)
         if net is None:
             return None
         return (net.circuit().cell_index, net.cluster_id)
@@ -200,24 +206,36 @@ def ring_implant(view, spec, loop):
         well = view.region("nwell")
         misses += [Miss("ring_implant", "ring tap outside nwell", view.um(interior(item)))
                    for item in (ring - well).each()]
-        gates = view.region("poly") & view.region("diff")
-        misses += [Miss("ring_implant", "gate outside nwell", view.um(interior(item)))
-                   for item in gates.each() if not (db.Region(item) - well).is_empty()]
+    if misses:
+        raise first(misses)
+    if spec.ring != "nwell":
+        return
+
+    # The well that holds the ring must hold every gate too, so a well split
+    # between ring and array leaves the array's well unbiased.
+    holders = [db.Region(item) for item in well.each() if (ring - db.Region(item)).is_empty()]
+    if not holders:
+        raise Miss("ring_implant", "ring tap spans more than one nwell", view.um(interior(loop)))
+    own = holders[0]
+    gates = view.region("poly") & view.region("diff")
+    misses = [Miss("ring_implant", "gate outside the nwell that holds the ring", view.um(interior(item)))
+              for item in gates.each() if not (db.Region(item) - own).is_empty()]
     if misses:
         raise first(misses)
 
 
 def ring_strapped(view, spec, loop):
     point = interior(loop)
-    ring = view.net("tap", point)
+    ring = view.net("tap", point, "metal")
     labels = view.labels(spec.rail)
     if ring is None or not labels:
         raise Miss("ring_strapped", f"no {spec.rail} label on the ring net", view.um(point))
-    misses = [Miss("ring_strapped", f"ring tap not joined in metal to {spec.rail}", view.um(place))
-              for metal, place in labels if view.net(metal, place) != ring]
+    misses = [Miss("ring_strapped", f"ring tap not joined to {spec.rail} through licon, li and metal",
+                   view.um(place))
+              for metal, place in labels if view.net(metal, place, "metal") != ring]
     if misses:
         raise first(misses)
-    return ring
+    return view.net("tap", point)
 
 
 def rows(view):

@@ -278,7 +278,7 @@ def test_gate_outside_nwell_fails(edit, capsys):
     layout.cut("nwell", (gate.left, gate.bottom, gate.right, gate.bottom + 0.1))
     code, out = layout.check(capsys)
     assert code != 0
-    assert out == f"auctile check: pair_p: ring_implant: gate outside nwell at {centre(gate)} um"
+    assert out == f"auctile check: pair_p: ring_implant: gate outside the nwell that holds the ring at {centre(gate)} um"
 
 
 # ----------------------------------------------------------------------
@@ -297,7 +297,7 @@ def test_ring_without_its_via_fails(edit, capsys):
     layout.cut("via", *[(box.left, box.bottom, box.right, box.top) for box in vias])
     code, out = layout.check(capsys)
     assert code != 0
-    assert out == "auctile check: pair_n: ring_strapped: ring tap not joined in metal to VSS at (14.425, 1.350) um"
+    assert out == "auctile check: pair_n: ring_strapped: ring tap not joined to VSS through licon, li and metal at (14.425, 1.350) um"
 
 
 def test_mirror_ring_held_by_one_via_passes(edit, capsys):
@@ -311,7 +311,7 @@ def test_mirror_ring_held_by_one_via_passes(edit, capsys):
     layout.cut("via", (box.left, box.bottom, box.right, box.top))
     code, out = layout.check(capsys)
     assert code != 0
-    assert "bias_mirror: ring_strapped: ring tap not joined in metal to VDD" in out
+    assert "bias_mirror: ring_strapped: ring tap not joined to VDD through licon, li and metal" in out
 
 
 def test_rail_label_renamed_fails(edit, capsys):
@@ -332,7 +332,7 @@ def test_rail_label_moved_to_another_spine_fails(edit, capsys):
     code, out = layout.check(capsys)
     assert code != 0
     x, y = tail.disp.x * layout.dbu, tail.disp.y * layout.dbu + 0.1
-    assert out == f"auctile check: pair_n: ring_strapped: ring tap not joined in metal to VSS at ({x:.3f}, {y:.3f}) um"
+    assert out == f"auctile check: pair_n: ring_strapped: ring tap not joined to VSS through licon, li and metal at ({x:.3f}, {y:.3f}) um"
 
 
 # ----------------------------------------------------------------------
