@@ -5,10 +5,12 @@
 VENV    ?= .venv
 PYTHON  := $(VENV)/bin/python
 RUN     := PYTHONPATH=$(CURDIR) $(PYTHON)
-CELLS   := $(wildcard cells/*.yaml)
+FOLDERS := cells tests/cases/sweep
+CELLS   := $(foreach folder,$(FOLDERS),$(wildcard $(folder)/*.yaml))
 SOURCES := $(wildcard auctile/*.py)
+SEARCH  := $(foreach folder,$(FOLDERS),--cells $(folder))
 
-.PHONY: all views update-netlists test check signoff clean
+.PHONY: all views update-netlists test test-check check signoff clean
 
 all: views
 
@@ -28,7 +30,7 @@ $(VENV)/pyvenv.cfg: pyproject.toml
 views: build/.views
 
 build/.views: $(VENV)/pyvenv.cfg $(CELLS) $(SOURCES)
-	$(RUN) -m auctile build --cells cells --out build
+	$(RUN) -m auctile build $(SEARCH) --out build
 	touch $@
 
 update-netlists: views
@@ -41,8 +43,11 @@ update-netlists: views
 test: $(VENV)/pyvenv.cfg
 	$(RUN) -m pytest -q tests
 
+test-check: $(VENV)/pyvenv.cfg
+	$(RUN) -m pytest -q tests/test_check.py
+
 check: views
-	$(RUN) -m auctile check --cells cells --gds build/gds
+	$(RUN) -m auctile check $(SEARCH) --gds build/gds
 
 signoff: views
 	signoff run signoff/ramp_adc.toml

@@ -213,10 +213,7 @@ def ring_implant(view, spec, loop):
 
     # The well that holds the ring must hold every gate too, so a well split
     # between ring and array leaves the array's well unbiased.
-    holders = [db.Region(item) for item in well.each() if (ring - db.Region(item)).is_empty()]
-    if not holders:
-        raise Miss("ring_implant", "ring tap spans more than one nwell", view.um(interior(loop)))
-    own = holders[0]
+    own = well.interacting(ring)
     gates = view.region("poly") & view.region("diff")
     misses = [Miss("ring_implant", "gate outside the nwell that holds the ring", view.um(interior(item)))
               for item in gates.each() if not (db.Region(item) - own).is_empty()]
@@ -315,34 +312,36 @@ def check_cell(spec, path):
 # Command
 # ----------------------------------------------------------------------
 
-def described(cells_folder, names):
+def described(cells_folders, names):
     """Cell descriptions to check and the lines of those that cannot load."""
-    folder = Path(cells_folder)
+    if isinstance(cells_folders, (str, Path)):
+        cells_folders = [cells_folders]
+    folders = [Path(folder) for folder in cells_folders]
     problems = []
     if not names:
         try:
-            specs = loader.load_all(folder)
+            specs = loader.load_all(*folders)
         except loader.LoadError as error:
             return {}, [str(error)]
         if not specs:
-            problems.append(f"{folder}: no cell files")
+            problems.append(f"{', '.join(map(str, folders))}: no cell files")
         return specs, problems
 
     specs = {}
     for name in dict.fromkeys(names):
-        path = folder / f"{name}.yaml"
-        if not path.is_file():
-            problems.append(f"{name}: no cell file {path}")
+        paths = [folder / f"{name}.yaml" for folder in folders if (folder / f"{name}.yaml").is_file()]
+        if not paths:
+            problems.append(f"{name}: no cell file {folders[0] / f'{name}.yaml'}")
             continue
         try:
-            specs[name] = loader.load(path)
+            specs[name] = loader.load(paths[0])
         except loader.LoadError as error:
             problems.append(f"{name}: {error}")
     return specs, problems
 
 
-def run(cells_folder, gds_folder, names):
-    specs, problems = described(cells_folder, names)
+def run(cells_folders, gds_folder, names):
+    specs, problems = described(cells_folders, names)
     for problem in problems:
         print(f"auctile check: {problem}")
     failed = len(problems)

@@ -6,11 +6,11 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import loader, netlist, tiler
+from . import drawing, loader, netlist, tiler
 
 
 def build(arguments):
-    specs = loader.load_all(arguments.cells)
+    specs = loader.load_all(*arguments.cells)
     netlists = Path(arguments.out) / "netlist"
     netlists.mkdir(parents=True, exist_ok=True)
     for name, spec in specs.items():
@@ -43,7 +43,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
 
     command = commands.add_parser("build", help="netlists, cell files and merged layouts")
-    command.add_argument("--cells", default="cells")
+    command.add_argument("--cells", action="append", help="folder of cell files, may be repeated")
     command.add_argument("--out", default="build")
     command.set_defaults(run=build)
 
@@ -55,13 +55,15 @@ def main(argv=None):
 
     command = commands.add_parser("check", help="guard rings and dummies of merged layouts")
     command.add_argument("names", nargs="*", help="cells to check, default every described cell")
-    command.add_argument("--cells", default="cells")
+    command.add_argument("--cells", action="append", help="folder of cell files, may be repeated")
     command.add_argument("--gds", default="build/gds")
     command.set_defaults(run=check)
 
     arguments = parser.parse_args(argv)
+    if getattr(arguments, "cells", "") is None:
+        arguments.cells = ["cells"]
     try:
         return arguments.run(arguments)
-    except (loader.LoadError, tiler.MergeError) as error:
+    except (loader.LoadError, drawing.DrawError, tiler.MergeError) as error:
         print(f"auctile: {error}", file=sys.stderr)
         return 1

@@ -42,11 +42,17 @@ class Library:
     def array(self, parent, child, x, y, count_x, pitch_x, count_y=1, pitch_y=0.0):
         """Arrayed reference, so that a row of contacts costs one record."""
         if count_x < 1 or count_y < 1:
-            return
+            owner = self.owner.get(parent.name, parent.name)
+            raise DrawError(f"{owner}: no {child.name} fits in {parent.name} "
+                            f"at ({x:.3f}, {y:.3f}) um, {count_x} x {count_y}")
         parent.insert(db.CellInstArray(
             child.cell_index(), db.Trans(to_dbu(x), to_dbu(y)),
             db.Vector(to_dbu(pitch_x), 0), db.Vector(0, to_dbu(pitch_y)),
             count_x, count_y))
+
+
+class DrawError(Exception):
+    pass
 
 
 def to_dbu(value):
@@ -55,8 +61,11 @@ def to_dbu(value):
 
 def fit(span, size, pitch):
     """Number of features of a size at a pitch that fit in a span, and the first offset."""
+    # Counted in grid steps, because a span that equals the size exactly
+    # can come out a rounding error short in floating point.
+    span, size, pitch = (round(value / rules.GRID) for value in (span, size, pitch))
     if span < size:
         return 0, 0.0
-    count = int((span - size) / pitch + 1e-9) + 1
-    used = (count - 1) * pitch + size
-    return count, rules.snap((span - used) / 2)
+    count = (span - size) // pitch + 1
+    spare = span - ((count - 1) * pitch + size)
+    return count, rules.snap(spare // 2 * rules.GRID)

@@ -4,6 +4,7 @@
 
 import math
 import re
+from fractions import Fraction
 from pathlib import Path
 
 import yaml
@@ -15,9 +16,18 @@ NAME       = re.compile(r"[a-z][a-z0-9_]*")
 NET        = re.compile(r"[A-Z][A-Z0-9_]*")
 GROUP      = re.compile(r"[A-Z]")
 
-MIN_WIDTH  = 0.42
-MIN_LENGTH = 0.15
-TOLERANCE  = 1e-9
+MIN_WIDTH   = 0.42
+MAX_WIDTH   = 10.0
+MIN_LENGTH  = 0.15
+MAX_LENGTH  = 10.0
+MAX_FINGERS = 16
+MAX_DUMMIES = 2
+MAX_UNITS   = 16      # pattern columns, and rows of a mirror map
+MAX_PAIR_GROUPS = 4
+TOLERANCE   = 1e-9
+
+NAMED      = ("ABBA", "interdigitated")
+LINE_BREAKS = "\n\r\v\f\x1c\x1d\x1e\x85\u2028\u2029"
 
 RING_OF    = {"nfet_01v8": "ptap", "pfet_01v8": "nwell"}
 RAIL_OF    = {"nfet_01v8": "VSS",  "pfet_01v8": "VDD"}
@@ -67,6 +77,10 @@ class _Checker:
         return value
 
     def text(self, value, field):
+        # YAML 1.1 reads bare ON, OFF, YES, NO, Y and N as booleans.
+        if isinstance(value, bool):
+            self.fail(field, f"must be a string, not a boolean ({value}), so quote a name "
+                             f"such as ON, OFF, YES, NO, Y or N")
         if not isinstance(value, str):
             self.fail(field, f"must be a string, not {_kind(value)}")
         return value
@@ -83,15 +97,17 @@ class _Checker:
             self.fail(field, f"{value!r} is not among the ports")
         return value
 
-    def integer(self, value, field, least):
+    def integer(self, value, field, least, most=None):
         # YAML true and false load as bool, which Python counts as int.
         if isinstance(value, bool) or not isinstance(value, int):
             self.fail(field, f"must be an integer, not {_kind(value)}")
         if value < least:
             self.fail(field, f"must be at least {least}, not {value}")
+        if most is not None and value > most:
+            self.fail(field, f"must be at most {most}, not {value}")
         return value
 
-    def length(self, value, field, least):
+    def length(self, value, field, least, most):
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             self.fail(field, f"must be a number, not {_kind(value)}")
         # A NaN passes every comparison, so it is refused before the limits.
@@ -99,6 +115,8 @@ class _Checker:
             self.fail(field, f"must be finite, not {value}")
         if value <= 0 or value < least - TOLERANCE:
             self.fail(field, f"must be at least {least} um, not {value}")
+        if value > most + TOLERANCE:
+            self.fail(field, f"must be at most {most} um, not {value}")
         steps = value / GRID
         if abs(steps - round(steps)) > 1e-6:
             self.fail(field, f"{value} is off the {GRID} um grid")
@@ -122,22 +140,23 @@ def _ports(check, value):
     return list(value)
 
 
-def _unit(check, value, device):
+def _unit(check, value):
     check.mapping(value, "unit")
     check.keys(value, UNIT_KEYS, UNIT_KEYS, "unit.")
-    least = MIN_WIDTH if device in MOS else 0
-    w = check.length(value["w"], "unit.w", least)
-    l = check.length(value["l"], "unit.l", MIN_LENGTH)
-    fingers = check.integer(value["fingers"], "unit.fingers", 2)
+    w = check.length(value["w"], "unit.w", MIN_WIDTH, MAX_WIDTH)
+    l = check.length(value["l"], "unit.l", MIN_LENGTH, MAX_LENGTH)
+    fingers = check.integer(value["fingers"], "unit.fingers", 2, MAX_FINGERS)
     if fingers % 2:
         check.fail("unit.fingers", f"must be even, not {fingers}")
     return Unit(w=w, l=l, fingers=fingers)
 
 
-def _groups(check, value, primitive, ports, gate):
+def _groups(check, value, primitive, ports, source, gate):
     check.mapping(value, "groups")
     if not value:
         check.fail("groups", "must hold at least one group")
+    if primitive == "diffpair" and len(value) > MAX_PAIR_GROUPS:
+        check.fail("groups", f"a diffpair holds at most {MAX_PAIR_GROUPS} groups, not {len(value)}")
     keys = GROUP_KEYS[primitive]
     groups = {}
     for name, body in value.items():
@@ -148,24 +167,71 @@ def _groups(check, value, primitive, ports, gate):
         check.keys(body, keys, keys, f"{where}.")
         units = check.integer(body["units"], f"{where}.units", 1)
         drain = check.net(body["drain"], f"{where}.drain", ports)
+        if drain == source:
+            check.fail(f"{where}.drain", f"{drain!r} is the source, which would short every unit")
         if primitive == "diffpair":
             gate = check.net(body["gate"], f"{where}.gate", ports)
         groups[name] = Group(name=name, units=units, drain=drain, gate=gate)
     return groups
 
 
+def _abba(halves):
+    """Left half of an ABBA row, groups in passes forward and back."""
+    left = []
+    remaining = dict(halves)
+    order = list(halves)
+    while any(remaining.values()):
+        for name in order:
+            if remaining[name]:
+                left.append(name)
+                remaining[name] -= 1
+        order.reverse()
+    return "".join(left)
+
+
+def _interdigitated(halves):
+    """Left half of an interdigitated row, each group spread evenly."""
+    places = []
+    for index, (name, count) in enumerate(halves.items()):
+        places += [(Fraction(2 * unit + 1, 2 * count), index, name) for unit in range(count)]
+    return "".join(name for _, _, name in sorted(places))
+
+
+def _named(check, name, primitive, groups):
+    """One common-centroid row: a left half, an odd group's centre unit, the mirror image."""
+    if name not in NAMED:
+        check.fail("pattern", f"{name!r} is not a named pattern ({', '.join(NAMED)}) or a list of rows")
+    if name == "interdigitated" and primitive != "mirror":
+        check.fail("pattern", "interdigitated is for mirror arrays, a diffpair takes ABBA or an explicit map")
+    odd = [group.name for group in groups.values() if group.units % 2]
+    if len(odd) > 1:
+        group = groups[odd[1]]
+        check.fail(f"groups.{group.name}.units",
+                   f"group {group.name} has an odd count ({group.units}), and the centre of the "
+                   f"{name} row is taken by group {odd[0]}, so the row cannot be common-centroid")
+    halves = {group.name: group.units // 2 for group in groups.values()}
+    left = _abba(halves) if name == "ABBA" else _interdigitated(halves)
+    return [left + "".join(odd) + left[::-1]]
+
+
 def _pattern(check, value, primitive, groups):
+    if isinstance(value, str):
+        value = _named(check, value, primitive, groups)
     if not isinstance(value, list) or not value:
-        check.fail("pattern", "must be a non-empty list of rows")
+        check.fail("pattern", "must be a named pattern or a non-empty list of rows")
     rows = [check.text(row, "pattern") for row in value]
     if primitive == "diffpair" and len(rows) != 1:
         check.fail("pattern", f"a diffpair takes exactly one row, not {len(rows)}")
+    if len(rows) > MAX_UNITS:
+        check.fail("pattern", f"holds {len(rows)} rows, at most {MAX_UNITS} are drawn")
     width = len(rows[0])
     if width == 0:
         check.fail("pattern", "rows must not be empty")
     for row in rows:
         if len(row) != width:
             check.fail("pattern", f"row {row!r} is {len(row)} long, the first row is {width}")
+    if width > MAX_UNITS:
+        check.fail("pattern", f"rows of {width} units, at most {MAX_UNITS} are drawn")
 
     # Unit positions by group
     places = {name: [] for name in groups}
@@ -211,6 +277,9 @@ def _cell(check, data, stem):
     about = check.text(data["about"], "about")
     if not about.strip():
         check.fail("about", "must not be empty")
+    # The text becomes a SPICE comment, where a second line would be live.
+    if any(mark in about for mark in LINE_BREAKS):
+        check.fail("about", "must be one line, it goes into the netlist as a comment")
     primitive = check.choice(data["primitive"], "primitive", PRIMITIVES)
     device = check.choice(data["device"], "device", DEVICES)
     if device not in MOS:
@@ -218,7 +287,7 @@ def _cell(check, data, stem):
                              f"a {primitive} needs one of {', '.join(MOS)}")
 
     ports = _ports(check, data["ports"])
-    unit = _unit(check, data["unit"], device)
+    unit = _unit(check, data["unit"])
     source = check.net(data["source"], "source", ports)
 
     # Common gate of a mirror
@@ -230,9 +299,9 @@ def _cell(check, data, stem):
     elif "gate" in data:
         check.fail("gate", "unknown key, a diffpair gives the gate of each group")
 
-    groups = _groups(check, data["groups"], primitive, ports, gate)
+    groups = _groups(check, data["groups"], primitive, ports, source, gate)
     pattern = _pattern(check, data["pattern"], primitive, groups)
-    dummies = check.integer(data["dummies"], "dummies", 1)
+    dummies = check.integer(data["dummies"], "dummies", 1, MAX_DUMMIES)
 
     ring = check.choice(data["ring"], "ring", RINGS)
     if ring != RING_OF[device]:
@@ -240,6 +309,18 @@ def _cell(check, data, stem):
     rail = check.net(data["rail"], "rail", ports)
     if rail != RAIL_OF[device]:
         check.fail("rail", f"{device} takes the {RAIL_OF[device]} rail, not {rail}")
+
+    # Ring units share their outer columns with the source, so a mirror's
+    # dummy ring sits on the rail only when the source is the rail.
+    if primitive == "mirror" and source != rail:
+        check.fail("source", f"a mirror's source must be its rail {rail}, not {source}")
+
+    # Every port needs a drawn net to carry its label.
+    used = {source, rail, gate} | {group.drain for group in groups.values()} \
+        | {group.gate for group in groups.values()}
+    for net in ports:
+        if net not in used:
+            check.fail("ports", f"{net!r} is not the source, the rail, a gate or a drain of any group")
 
     return CellSpec(name=name, about=about, primitive=primitive, device=device,
                     ports=ports, unit=unit, source=source, groups=groups,
@@ -254,6 +335,11 @@ class _UniqueKeys(yaml.SafeLoader):
         seen = set()
         for key_node, _ in node.value:
             key = self.construct_object(key_node, deep=deep)
+            try:
+                hash(key)
+            except TypeError:
+                raise yaml.constructor.ConstructorError(
+                    None, None, f"a {_kind(key).split()[-1]} cannot be a key", key_node.start_mark)
             if key in seen:
                 raise yaml.constructor.ConstructorError(
                     None, None, f"key {key!r} given twice", key_node.start_mark)
@@ -283,16 +369,17 @@ def load(path):
     return spec
 
 
-def load_all(folder):
-    folder = Path(folder)
-    if not folder.is_dir():
-        raise LoadError(folder, "folder", "is not a folder")
+def load_all(*folders):
+    """Every cell file of the folders, a name defined only once among them."""
     cells = {}
     origin = {}
-    for path in sorted(folder.glob("*.yaml"), key=lambda item: item.name):
-        spec = load(path)
-        if spec.name in cells:
-            raise LoadError(path, "cell", f"{spec.name!r} is also defined in {origin[spec.name]}")
-        cells[spec.name] = spec
-        origin[spec.name] = path
+    for folder in map(Path, folders):
+        if not folder.is_dir():
+            raise LoadError(folder, "folder", "is not a folder")
+        for path in sorted(folder.glob("*.yaml"), key=lambda item: item.name):
+            spec = load(path)
+            if spec.name in cells:
+                raise LoadError(path, "cell", f"{spec.name!r} is also defined in {origin[spec.name]}")
+            cells[spec.name] = spec
+            origin[spec.name] = path
     return cells

@@ -152,10 +152,15 @@ def draw_row(lib, owner, parent, row, device, y, spans):
     lib.array(parent, unit, 0, y, len(row.units), device.unit_width)
     lib.array(parent, column, 0, y, len(row.units) + 1, device.unit_width)
 
+    # Column vias as arrays, the source on every even column and each
+    # unit's drain on its odd ones, to keep a wide row's file small.
     via = contacts.via1(lib)
-    for index in range(len(row.units) * device.fingers + 1):
-        net = column_net(row, device, index)
-        lib.place(parent, via, index * device.pitch, y + track_y(row, device, net, "top"))
+    columns = len(row.units) * device.fingers
+    lib.array(parent, via, 0, y + track_y(row, device, row.source, "top"),
+              columns // 2 + 1, 2 * device.pitch)
+    for position, item in enumerate(row.units):
+        lib.array(parent, via, position * device.unit_width + device.pitch,
+                  y + track_y(row, device, item.drain, "top"), device.fingers // 2, 2 * device.pitch)
     for position, item in enumerate(row.units):
         x = position * device.unit_width + device.unit_width / 2
         lib.place(parent, via, x, y + track_y(row, device, item.gate, "bottom"))

@@ -11,7 +11,7 @@ import pytest
 
 from auctile import check, cli, loader, tiler
 from auctile.check import GDS_LAYERS
-from auctile.rules import RING_TAP_WIDTH
+from auctile.rules import IMPLANT_ENCLOSE, RING_TAP_WIDTH
 
 ROOT   = Path(__file__).resolve().parent.parent
 CELLS  = ROOT / "cells"
@@ -74,6 +74,9 @@ class Edit:
 
     def add(self, layer, *box):
         self.shapes(layer).insert(self.box(*box))
+
+    def label(self, layer, text, x, y):
+        self.shapes(layer).insert(db.DText(text, db.DTrans(db.DVector(x, y))).to_itype(self.dbu))
 
     def keep_only(self, layer, *box):
         self.put(layer, self.region(layer) & db.Region(self.box(*box)))
@@ -138,6 +141,22 @@ def test_real_cells_pass(built, capsys):
 def test_command_line(built, capsys):
     assert cli.main(["check", "pair_n", "--cells", str(CELLS), "--gds", str(built)]) == 0
     assert capsys.readouterr().out.strip() == "auctile check: pair_n: pass"
+
+
+# ----------------------------------------------------------------------
+# Report order
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("least, other", [
+    (((5.0, 1.0), "gate outside the ring"), ((1.0, 2.0), "gate outside the ring")),
+    (((1.0, 2.0), "gate outside the ring"), ((3.0, 2.0), "gate outside the ring")),
+    (((2.0, 2.0), "MIM top plate outside the ring"), ((2.0, 2.0), "gate outside the ring")),
+], ids=["lower y", "lower x", "same place"])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_first_takes_the_least_miss(least, other, reverse):
+    low = check.Miss("ring_closed", least[1], least[0])
+    high = check.Miss("ring_closed", other[1], other[0])
+    assert check.first([high, low] if reverse else [low, high]) is low
 
 
 # ----------------------------------------------------------------------
@@ -234,6 +253,36 @@ def test_resistor_body_must_be_inside(edit, capsys):
                    f"at (2.000, {outer.top + 1.175:.3f}) um")
 
 
+def tap_loop(layout, x, y, size=1.5):
+    """A square one-hole tap loop under psdm, lower left corner at (x, y)."""
+    width = RING_TAP_WIDTH
+    sides = ((x, y, x + size, y + width), (x, y + size - width, x + size, y + size),
+             (x, y, x + width, y + size), (x + size - width, y, x + size, y + size))
+    for side in sides:
+        layout.add("tap", *side)
+    grow = IMPLANT_ENCLOSE
+    layout.add("psdm", x - grow, y - grow, x + size + grow, y + size + grow)
+
+
+@pytest.mark.parametrize("corner", ["below left", "above right"])
+def test_empty_tap_loop_beside_the_ring_passes(edit, capsys, corner):
+    # Merged loops come out by position, not drawing order, so the empty loop
+    # is placed once ahead of the ring and once behind it.
+    layout = edit("pair_n")
+    outer, _ = ring(layout)
+    if corner == "below left":
+        tap_loop(layout, outer.left - 3.0, outer.bottom - 3.0)
+    else:
+        tap_loop(layout, outer.right + 1.5, outer.top + 1.5)
+    assert_passes(*layout.check(capsys), "pair_n")
+
+    view = check.View(layout.folder / "pair_n.gds", "pair_n")
+    real = outer.to_itype(layout.dbu)
+    loops = [item.bbox() for item in view.region("tap").each()]
+    assert loops.index(real) == (1 if corner == "below left" else 0)
+    assert check.ring_closed(view).bbox() == real
+
+
 # ----------------------------------------------------------------------
 # ring_implant
 # ----------------------------------------------------------------------
@@ -279,6 +328,33 @@ def test_gate_outside_nwell_fails(edit, capsys):
     code, out = layout.check(capsys)
     assert code != 0
     assert out == f"auctile check: pair_p: ring_implant: gate outside the nwell that holds the ring at {centre(gate)} um"
+
+
+def cut_nwell_slot(layout, bridge):
+    """Cut a 0.4 um nwell slot all round just inside the ring, less a bridge at x = 5 um."""
+    _, inner = ring(layout)
+    left, bottom, right, top = inner.left, inner.bottom, inner.right, inner.top
+    slot = 0.4
+    layout.cut("nwell",
+               (left, bottom, 5.0, bottom + slot), (5.0 + bridge, bottom, right, bottom + slot),
+               (left, top - slot, right, top),
+               (left, bottom, left + slot, top),
+               (right - slot, bottom, right, top))
+
+
+def test_nwell_slot_inside_the_ring_fails(edit, capsys):
+    layout = edit("pair_p")
+    cut_nwell_slot(layout, 0.0)
+    gate = layout.rows()[0][0]
+    code, out = layout.check(capsys)
+    assert code != 0
+    assert out == f"auctile check: pair_p: ring_implant: gate outside the nwell that holds the ring at {centre(gate)} um"
+
+
+def test_nwell_slot_bridged_by_a_sliver_passes(edit, capsys):
+    layout = edit("pair_p")
+    cut_nwell_slot(layout, KEEP)
+    assert_passes(*layout.check(capsys), "pair_p")
 
 
 # ----------------------------------------------------------------------
@@ -333,6 +409,73 @@ def test_rail_label_moved_to_another_spine_fails(edit, capsys):
     assert code != 0
     x, y = tail.disp.x * layout.dbu, tail.disp.y * layout.dbu + 0.1
     assert out == f"auctile check: pair_n: ring_strapped: ring tap not joined to VSS through licon, li and metal at ({x:.3f}, {y:.3f}) um"
+
+
+def rail_label(layout, rail):
+    """Place of the rail's met3 label in um."""
+    label = next(shape for shape in layout.labels("met3_label") if shape.text_string == rail)
+    return label.text_trans.disp.x * layout.dbu, label.text_trans.disp.y * layout.dbu
+
+
+def unstrapped(rail, place):
+    return (f"ring_strapped: ring tap not joined to {rail} through licon, li and metal "
+            f"at ({place[0]:.3f}, {place[1]:.3f}) um")
+
+
+@pytest.mark.parametrize("offset", [-2.0, 2.0], ids=["below", "above"])
+def test_rail_label_on_a_floating_island_fails(edit, capsys, offset):
+    layout = edit("pair_n")
+    outer, _ = ring(layout)
+    x, y = outer.right + 1.0, rail_label(layout, "VSS")[1] + offset
+    layout.add("met3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    layout.label("met3_label", "VSS", x, y)
+    code, out = layout.check(capsys)
+    assert code != 0
+    assert out == f"auctile check: pair_n: {unstrapped('VSS', (x, y))}"
+
+
+def full_nets(layout, rail):
+    """Nets of the ring tap and of the rail label, traced through poly and diffusion too."""
+    view = check.View(layout.folder / f"{layout.name}.gds", layout.name)
+    loop = check.ring_closed(view)
+    place = db.DPoint(*rail_label(layout, rail)).to_itype(layout.dbu)
+    return view.net("tap", check.interior(loop)), view.net("met3", place)
+
+
+def test_ring_joined_through_poly_only_fails(edit, capsys):
+    # A poly strip below the row runs from a licon on the ring's li to the
+    # first end dummy's gate.
+    layout = edit("pair_n")
+    layout.cut("via", *[(box.left, box.bottom, box.right, box.top) for box in ring_vias(layout)])
+    _, inner = ring(layout)
+    gate = layout.rows()[0][0]
+    y = gate.bottom - 0.4
+    layout.add("poly", inner.left - 0.35, y, gate.left + 0.2, y + 0.25)
+    layout.add("licon", inner.left - 0.29, y + 0.04, inner.left - 0.12, y + 0.21)
+    code, out = layout.check(capsys)
+    assert code != 0
+    assert out == f"auctile check: pair_n: {unstrapped('VSS', rail_label(layout, 'VSS'))}"
+
+    ring_net, rail_net = full_nets(layout, "VSS")
+    assert ring_net == rail_net
+
+
+def test_ring_joined_through_diffusion_only_fails(edit, capsys):
+    # A diff strip runs from a licon on the ring's li into the first column
+    # of the bottom dummy row, which is on VDD.
+    layout = edit("bias_mirror")
+    layout.cut("via", *[(box.left, box.bottom, box.right, box.top) for box in ring_vias(layout)])
+    _, inner = ring(layout)
+    gate = layout.rows()[0][0]
+    y = gate.bottom + 0.5
+    layout.add("diff", inner.left - 0.35, y, gate.left - 0.2, y + 0.5)
+    layout.add("licon", inner.left - 0.29, y + 0.165, inner.left - 0.12, y + 0.335)
+    code, out = layout.check(capsys)
+    assert code != 0
+    assert out == f"auctile check: bias_mirror: {unstrapped('VDD', rail_label(layout, 'VDD'))}"
+
+    ring_net, rail_net = full_nets(layout, "VDD")
+    assert ring_net == rail_net
 
 
 # ----------------------------------------------------------------------
@@ -460,6 +603,50 @@ def test_ring_unit_column_off_the_rail_fails(edit, capsys):
     assert code != 0
     assert out == (f"auctile check: bias_mirror: dummy_ring: ring unit source or drain not on VDD "
                    f"at {centre(row[6])} um")
+
+
+def float_column(layout, row, number):
+    """Cut the met1 strip of a source/drain column (0 at the left end) just above its row."""
+    gates = layout.rows()[row]
+    half = (gates[1].left - gates[0].right) / 2
+    columns = [gates[0].left - half]
+    columns += [(left.right + right.left) / 2 for left, right in zip(gates, gates[1:])]
+    columns += [gates[-1].right + half]
+    x, y = columns[number], gates[0].top + 0.2
+    layout.cut("met1", (x - 0.2, y, x + 0.2, y + CUT))
+
+
+@pytest.mark.parametrize("row", [0, -1], ids=["bottom", "top"])
+def test_ring_unit_gate_off_the_rail_in_each_dummy_row(edit, capsys, row):
+    layout = edit("bias_mirror")
+    gate = layout.rows()[row][6]
+    cut_gate(layout, gate)
+    code, out = layout.check(capsys)
+    assert code != 0
+    assert out == f"auctile check: bias_mirror: dummy_ring: ring unit gate not on VDD at {centre(gate)} um"
+
+
+@pytest.mark.parametrize("column, gate", [(1, 0), (-2, -2)], ids=["left", "right"])
+def test_ring_unit_column_off_the_rail_in_each_dummy_column(edit, capsys, column, gate):
+    # dummy_ends already checks the gates of every end dummy, so the dummy
+    # columns are broken at the drain between their two fingers instead.
+    layout = edit("bias_mirror")
+    float_column(layout, 3, column)
+    code, out = layout.check(capsys)
+    assert code != 0
+    assert out == (f"auctile check: bias_mirror: dummy_ring: ring unit source or drain not on VDD "
+                   f"at {centre(layout.rows()[3][gate])} um")
+
+
+@pytest.mark.parametrize("column, gate", [(0, 0), (-1, -1)], ids=["first", "last"])
+def test_row_end_column_off_the_rail_fails(edit, capsys, column, gate):
+    # The end columns of a row lie on one side of one gate only.
+    layout = edit("bias_mirror")
+    float_column(layout, 0, column)
+    code, out = layout.check(capsys)
+    assert code != 0
+    assert out == (f"auctile check: bias_mirror: dummy_ring: ring unit source or drain not on VDD "
+                   f"at {centre(layout.rows()[0][gate])} um")
 
 
 # ----------------------------------------------------------------------

@@ -44,9 +44,29 @@ REFUSED = {
     "bad_group_name":      "groups.AA",
     "mirror_without_gate": "gate",
     "mirror_group_gate":   "groups.A.gate",
+    "unused_port":         "ports",
+    "multi_line_about":    "about",
+    "folded_about":        "about",
+    "unhashable_key":      "yaml",
+    "unhashable_group":    "yaml",
+    "wide_width":          "unit.w",
+    "long_length":         "unit.l",
+    "many_fingers":        "unit.fingers",
+    "many_dummies":        "dummies",
+    "long_row":            "pattern",
+    "tall_map":            "pattern",
+    "many_pair_groups":    "groups",
+    "drain_is_source":     "groups.A.drain",
+    "mirror_source_off_rail": "source",
+    "abba_two_odd":        "groups.B.units",
+    "interdigitated_pair": "pattern",
+    "unknown_pattern_name": "pattern",
 }
 
-ACCEPTED = ["length_at_limit", "width_at_limit", "mirror_with_dummy"]
+ACCEPTED = ["length_at_limit", "width_at_limit", "mirror_with_dummy",
+            "width_at_most", "length_at_most", "fingers_at_most", "dummies_at_most",
+            "row_at_most", "rows_at_most", "pair_groups_at_most",
+            "abba_pair", "abba_pair_four", "abba_odd_centre", "interdigitated_mirror"]
 
 
 def test_every_case_is_listed():
@@ -86,6 +106,80 @@ def test_reasons():
 def test_limits():
     assert loader.load(CASES / "length_at_limit.yaml").unit.l == 0.15
     assert loader.load(CASES / "width_at_limit.yaml").unit.w == 0.42
+    assert loader.load(CASES / "width_at_most.yaml").unit.w == loader.MAX_WIDTH
+    assert loader.load(CASES / "length_at_most.yaml").unit.l == loader.MAX_LENGTH
+    assert loader.load(CASES / "fingers_at_most.yaml").unit.fingers == loader.MAX_FINGERS
+    assert loader.load(CASES / "dummies_at_most.yaml").dummies == loader.MAX_DUMMIES
+    assert len(loader.load(CASES / "row_at_most.yaml").pattern[0]) == loader.MAX_UNITS
+    assert len(loader.load(CASES / "rows_at_most.yaml").pattern) == loader.MAX_UNITS
+    assert len(loader.load(CASES / "pair_groups_at_most.yaml").groups) == loader.MAX_PAIR_GROUPS
+
+
+def test_refusals_name_what_is_wrong():
+    reasons = {}
+    for stem in ("unused_port", "multi_line_about", "unhashable_key", "unhashable_group", "abba_two_odd"):
+        with pytest.raises(LoadError) as caught:
+            loader.load(CASES / f"{stem}.yaml")
+        reasons[stem] = caught.value.reason
+    assert "'ID'" in reasons["unused_port"]
+    assert "one line" in reasons["multi_line_about"]
+    assert reasons["unhashable_key"] == "a list cannot be a key at line 7, column 1"
+    assert reasons["unhashable_group"] == "a list cannot be a key at line 15, column 5"
+    assert "group B" in reasons["abba_two_odd"] and "group A" in reasons["abba_two_odd"]
+
+
+# ----------------------------------------------------------------------
+# Named patterns
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("stem, rows", [
+    ("abba_pair",             ["ABBA"]),
+    ("abba_pair_four",        ["ABBAABBA"]),
+    ("abba_odd_centre",       ["AARAA"]),
+    ("interdigitated_mirror", ["ARAAAARA"]),
+])
+def test_named_pattern_rows(stem, rows):
+    assert loader.load(CASES / f"{stem}.yaml").pattern == rows
+
+
+def test_named_and_explicit_pattern_load_alike():
+    named = loader.load(CASES / "abba_pair.yaml")
+    explicit = loader.load(CELLS / "pair_n.yaml")
+    assert named.pattern == explicit.pattern == ["ABBA"]
+
+
+def halves(**counts):
+    return dict(counts)
+
+
+def test_abba_passes_run_forward_and_back():
+    assert loader._abba(halves(A=3, B=3)) == "ABBAAB"
+    assert loader._abba(halves(A=1, B=3)) == "ABBB"
+    assert loader._abba(halves(B=3, A=1)) == "BABB"
+
+
+def test_interdigitated_spreads_each_group():
+    assert loader._interdigitated(halves(R=1, A=3)) == "ARAA"
+    assert loader._interdigitated(halves(A=3, R=1)) == "AARA"
+    assert loader._interdigitated(halves(A=2, B=2, C=1)) == "ABCAB"
+
+
+@pytest.mark.parametrize("counts", [
+    {"A": 2, "B": 2}, {"A": 4, "B": 4}, {"A": 2, "B": 6}, {"A": 6, "B": 2},
+    {"R": 3, "S": 2, "A": 4, "B": 2, "C": 4}, {"A": 1, "B": 8},
+])
+@pytest.mark.parametrize("name", ["ABBA", "interdigitated"])
+def test_named_rows_are_common_centroid(tmp_path, counts, name):
+    lines = ["cell: named", "about: named pattern", "primitive: mirror", "device: pfet_01v8",
+             f"ports: [VBP, {', '.join(f'O{group}' for group in counts)}, VDD]",
+             "unit: {w: 1.5, l: 1.0, fingers: 2}", "source: VDD", "gate: VBP", "groups:"]
+    lines += [f"  {group}: {{units: {units}, drain: O{group}}}" for group, units in counts.items()]
+    lines += [f"pattern: {name}", "dummies: 1", "ring: nwell", "rail: VDD"]
+    path = tmp_path / "named.yaml"
+    path.write_text("\n".join(lines) + "\n")
+    row, = loader.load(path).pattern
+    assert row == row[::-1]
+    assert {group: row.count(group) for group in counts} == counts
 
 
 def test_dummy_in_pattern():

@@ -1,0 +1,18 @@
+# ----------------------------------------------------------------------
+# abba_pair.yaml: diffpair placed by the named pattern ABBA
+# ----------------------------------------------------------------------
+
+cell: abba_pair
+about: diffpair placed by the named pattern ABBA
+primitive: diffpair
+device: nfet_01v8
+ports: [INP, INN, OUTN, OUTP, TAIL, VSS]
+unit: {w: 2.0, l: 0.5, fingers: 2}
+source: TAIL
+groups:
+  A: {units: 2, gate: INP, drain: OUTN}
+  B: {units: 2, gate: INN, drain: OUTP}
+pattern: ABBA
+dummies: 1
+ring: ptap
+rail: VSS

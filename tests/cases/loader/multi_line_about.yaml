@@ -1,0 +1,20 @@
+# ----------------------------------------------------------------------
+# multi_line_about.yaml: about text over two lines
+# ----------------------------------------------------------------------
+
+cell: multi_line_about
+about: |
+  NMOS input pair
+  matched to within 1 mV
+primitive: diffpair
+device: nfet_01v8
+ports: [INP, INN, OUTN, OUTP, TAIL, VSS]
+unit: {w: 2.0, l: 0.5, fingers: 2}
+source: TAIL
+groups:
+  A: {units: 2, gate: INP, drain: OUTN}
+  B: {units: 2, gate: INN, drain: OUTP}
+pattern: [ABBA]
+dummies: 1
+ring: ptap
+rail: VSS
