@@ -90,7 +90,7 @@ def latchup_reach(spec, rows, offsets, device, taps):
         below = max(level for level in taps if level < y0)
         above = min(level for level in taps if level > y0 + device.w)
         middle = min(max((below + above) / 2, y0), y0 + device.w)
-        reach = min(middle - below, above - middle) - r.LICON / 2
+        reach = r.snap(min(middle - below, above - middle) - r.LICON / 2)
         if reach > LATCHUP_REACH:
             raise DrawError(f"{spec.name}: row {number + 1} of the array lies {reach:.3f} um from "
                             f"a tap contact, beyond the {LATCHUP_REACH} um drawn for latch-up")

@@ -13,8 +13,9 @@ any design work and against the specification alone.
 
 Only the cells pair_n, pair_p and bias_mirror are built so far, with the
 loader, netlister, tiler, the layout checker ``auctile check`` and sign-off by
-``signoff`` (drc, lvs, pex) in CI. A test or run that does not exist yet is
-marked planned.
+``signoff`` (drc, lvs, pex) in CI. The sweep cells of ``tests/cases/sweep``
+are signed off with them. A test or run that does not exist yet is marked
+planned.
 
 1 Findings of the design review
 -------------------------------
@@ -111,7 +112,8 @@ covers it.
      - Medium
      - The checker also proves that every ring is joined in metal to its
        cell's VDD or VSS port.
-     - The checker's ring_strapped rule, and the planted fault
+     - The checker's ring_strapped rule (traced through licon, li and metal,
+       section 3, case 6), and the planted fault
        unstrapped_ring (a signoff fault whose command is the checker).
    * - 9
      - signoff merges series resistors and does not compare their bodies. A
@@ -185,3 +187,110 @@ estimates.
        no longer time.
      - Not built yet. Listed in signoff/pending under ``plan:`` as
        plan:case:autozero_time.
+
+3 Cases of the library's repair
+-------------------------------
+
+Random legal descriptions, built on the landed library and run through
+``signoff run --only drc,lvs,pex`` and ``auctile check``, came out clean in 21
+of 30 cells, and a second reading of the checker and loader found rules whose
+tests could not fail. The nine cases in the following table were mended at
+their cause, and no rule was eased. The sweep cells named in the last column
+are listed in the ``[library]`` of ``signoff/ramp_adc.toml``, so that every
+CI run takes them through lock, drc, lvs and pex. The tests are in
+``tests/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - No.
+     - Case
+     - Fix
+     - Covered by
+   * - 1
+     - Units 0.50 to 0.575 um wide drew no source or drain contacts, because
+       a licon span equal to the mcon size came out a rounding error short,
+       and a contact row of no contacts was skipped without a word.
+     - Contacts are fitted in whole grid steps. A contact row that cannot
+       fit raises an error naming the cell and the place.
+     - test_tiler.py (every width on the grid from 0.42 to 10 um against a
+       hand count, a row that cannot fit); sweep cells sweep_w042,
+       sweep_w050, sweep_w0545, sweep_w0575, sweep_w0625, sweep_w063,
+       sweep_w097 and sweep_w131, one at each step of the contact count.
+   * - 2
+     - Wide arrays whose only taps were the ring failed Magic's LU.2 and
+       LU.3 (diffusion within 15 um of a tap contact).
+     - Every array of more than one row has a tap strip in each gap between
+       rows, as wide as the ring, contacted along its length and joined in
+       li to both sides of the ring. The strips span the full row, so a wide
+       row needs no strip between columns. The tiler refuses a row farther
+       than 14 um from a tap contact, and the loader's maxima (unit width
+       10 um, sixteen units a row and rows a map) keep every legal
+       description inside that.
+     - test_tiler.py (the reach just inside and past 14 um, the worst row
+       in both orders, and a square grow from the tap contacts of the drawn
+       arrays); sweep cells sweep_lu_n3x3, sweep_lu_n3x5, sweep_lu_p2x4 and
+       sweep_lu_p3x3 (the four arrays of the failing runs) and sweep_rows16.
+   * - 3
+     - A port that no group uses was accepted and left without a label, so
+       lvs and pex failed.
+     - The loader refuses a port that is not the source, the rail, the
+       mirror's gate or a group's gate or drain.
+     - tests/cases/loader/unused_port.yaml.
+   * - 4
+     - A second line of ``about`` became a live SPICE line.
+     - The loader refuses a line break in ``about``.
+     - tests/cases/loader/multi_line_about.yaml and folded_about.yaml.
+   * - 5
+     - A list or mapping given as a key crashed the duplicate-key loader
+       with a raw TypeError.
+     - It is refused as a YAML error with its line and column.
+     - tests/cases/loader/unhashable_key.yaml and unhashable_group.yaml.
+   * - 6
+     - ring_strapped accepted a strap through poly or diffusion.
+     - The strap is traced through tap, licon, li, mcon, met1 to met4 and
+       their vias only. The message says "not joined to VSS through licon,
+       li and metal". The dummy rules still follow poly and source/drain
+       diffusion, each joined only through licon.
+     - test_check.py (a strap through a dummy gate's poly, a strap through
+       diffusion into a dummy row).
+   * - 7
+     - ring_implant accepted an n-well split between ring and array.
+     - Every gate must lie in the merged well polygon that touches the ring.
+     - test_check.py (a 0.4 um slot all round inside the ring fails, the
+       same slot bridged by 5 nm passes).
+   * - 8
+     - Edits of check.py left every checker test passing. Of the nine
+       planted edits, seven pass every test of the checker as it landed
+       before this repair, the left-side-only edit was caught already, and
+       the rail-label edit does not apply to that checker.
+     - Tests reach each rule with unequal values in both orders, with a
+       second, empty tap loop placed before and after the ring, with a
+       broken ring unit on every side of the dummy ring, with a broken end
+       column on each side and with a rail label on a floating shape.
+     - The planted faults checker_*.patch, each an edit of check.py that
+       ``make test-check`` must fail, run by signoff in every CI run.
+   * - 9
+     - Cell files could not name their placement as the specification does.
+     - ``pattern: ABBA`` builds one common-centroid row, half of every group
+       in passes forward and back and then its mirror image.
+       ``pattern: interdigitated`` (mirror arrays only) spreads each group's
+       half evenly and mirrors it. A group of odd count takes the centre,
+       and the loader refuses a second one, naming it.
+     - test_loader.py (generated rows, both orders of the groups, the
+       refusals); sweep cells sweep_w042 and sweep_abba_centre (ABBA),
+       sweep_w131 and sweep_l4 (interdigitated).
+
+The same work found three more kinds of description that the loader
+accepted and the library could not draw right. Each is refused now with the
+file and the field. A mirror whose source is not its rail would put its dummy
+ring on a signal net, because ring units share their outer columns with the
+source, and the checker fails it. A group whose drain is the source would
+short every unit. Sizes had no upper bound, and the loader's maxima (unit
+width and length 10 um, sixteen fingers, two dummies, sixteen units a row and
+sixteen rows a map, four groups a diffpair) now bound the latch-up reach and
+the size of every cell file. The largest descriptions (tests/cases/tiler) are
+drawn in the tests, where every cell file stays under 50 KB, but are not
+signed off. A bare port name such as ON, which YAML reads as a boolean, was
+already refused, and the message now asks for quotes.

@@ -61,12 +61,14 @@ REFUSED = {
     "abba_two_odd":        "groups.B.units",
     "interdigitated_pair": "pattern",
     "unknown_pattern_name": "pattern",
+    "boolean_port":        "ports",
 }
 
 ACCEPTED = ["length_at_limit", "width_at_limit", "mirror_with_dummy",
             "width_at_most", "length_at_most", "fingers_at_most", "dummies_at_most",
             "row_at_most", "rows_at_most", "pair_groups_at_most",
-            "abba_pair", "abba_pair_four", "abba_odd_centre", "interdigitated_mirror"]
+            "abba_pair", "abba_pair_four", "abba_odd_centre", "interdigitated_mirror",
+            "quoted_port"]
 
 
 def test_every_case_is_listed():
@@ -117,7 +119,8 @@ def test_limits():
 
 def test_refusals_name_what_is_wrong():
     reasons = {}
-    for stem in ("unused_port", "multi_line_about", "unhashable_key", "unhashable_group", "abba_two_odd"):
+    for stem in ("unused_port", "multi_line_about", "unhashable_key", "unhashable_group", "abba_two_odd",
+                 "boolean_port"):
         with pytest.raises(LoadError) as caught:
             loader.load(CASES / f"{stem}.yaml")
         reasons[stem] = caught.value.reason
@@ -126,6 +129,7 @@ def test_refusals_name_what_is_wrong():
     assert reasons["unhashable_key"] == "a list cannot be a key at line 7, column 1"
     assert reasons["unhashable_group"] == "a list cannot be a key at line 15, column 5"
     assert "group B" in reasons["abba_two_odd"] and "group A" in reasons["abba_two_odd"]
+    assert "quote" in reasons["boolean_port"]
 
 
 # ----------------------------------------------------------------------
@@ -144,7 +148,7 @@ def test_named_pattern_rows(stem, rows):
 
 def test_named_and_explicit_pattern_load_alike():
     named = loader.load(CASES / "abba_pair.yaml")
-    explicit = loader.load(CELLS / "pair_n.yaml")
+    explicit = loader.load(CASES / "width_at_limit.yaml")
     assert named.pattern == explicit.pattern == ["ABBA"]
 
 

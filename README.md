@@ -14,6 +14,21 @@ The cells built so far are listed in the following table.
 
 The parts of the design that are not built yet are listed under `plan:` in `signoff/pending`.
 
+A primitive's `pattern` is either an explicit map of rows or a named pattern. `ABBA` builds one common-centroid row from the groups' unit counts, and `interdigitated` (mirror arrays only) spreads each group evenly along one row. One group may have an odd count, and it takes the centre. Arrays of more than one row get a tap strip between rows, so that every diffusion stays within latch-up reach of a tap contact.
+
+The loader accepts the ranges in the following table and refuses anything else with the file, the field and the reason.
+
+| Field | Range |
+|---|---|
+| `unit.w` | 0.42 to 10 um, on the 5 nm grid |
+| `unit.l` | 0.15 to 10 um, on the 5 nm grid |
+| `unit.fingers` | even, 2 to 16 |
+| `dummies` | 1 or 2 |
+| `pattern` | up to 16 units a row, one row for a diffpair, up to 16 rows for a mirror |
+| `groups` | up to 4 for a diffpair |
+
+The sweep cells in `tests/cases/sweep` span these ranges and are signed off with the design's cells.
+
 ## 2 Setting up and running
 
 The project needs the SKY130 PDK under `$PDK_ROOT`, KLayout, Magic, Netgen and ngspice, and the sign-off command `signoff`, which judges what the project builds. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
@@ -30,6 +45,7 @@ Further targets are listed in the following table.
 | Target | Action |
 |---|---|
 | `make check` | layout checker on the merged layouts (guard rings, dummies) |
+| `make test-check` | the layout checker's tests alone, the command of its planted faults |
 | `make signoff` | `signoff run signoff/ramp_adc.toml` |
 | `make update-netlists` | copies the built netlists to `netlist/` |
 | `make clean` | removes `build/` |
