@@ -19,7 +19,7 @@ STACK      = ("tap", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3
 METALS     = ("li", "met1", "met2", "met3", "met4")
 IMPLANT_OF = {"ptap": "psdm", "nwell": "nsdm"}
 
-RULES      = ("ring_closed", "ring_implant", "ring_strapped", "dummy_ends", "dummy_ring")
+RULES      = ("ring_closed", "ring_implant", "ring_strapped", "strips_strapped", "dummy_ends", "dummy_ring")
 
 # Ring gaps up to twice this reach (um) are located for the report.
 GAP_REACH  = 1.0
@@ -235,6 +235,18 @@ def ring_strapped(view, spec, loop):
     return view.net("tap", point)
 
 
+def strips_strapped(view, spec, loop):
+    # A tap inside the ring that floats in metal still satisfies Magic's
+    # latch-up rule and LVS, which see it on the substrate or well node.
+    ring = view.net("tap", interior(loop), "metal")
+    inside = view.region("tap").inside(hole_of(loop))
+    misses = [Miss("strips_strapped", f"tap strip not joined to {spec.rail} through licon, li and metal",
+                   view.um(interior(item)))
+              for item in inside.each() if view.net("tap", interior(item), "metal") != ring]
+    if misses:
+        raise first(misses)
+
+
 def rows(view):
     """Diffusion rows, bottom first, each with its gates sorted by x."""
     gates = view.region("poly") & view.region("diff")
@@ -303,6 +315,7 @@ def check_cell(spec, path):
     loop = ring_closed(view)
     ring_implant(view, spec, loop)
     rail = ring_strapped(view, spec, loop)
+    strips_strapped(view, spec, loop)
     dummy_ends(view, spec, rail)
     if spec.primitive == "mirror":
         dummy_ring(view, spec, rail)

@@ -227,11 +227,16 @@ CI run takes them through lock, drc, lvs and pex. The tests are in
        row needs no strip between columns. The tiler refuses a row farther
        than 14 um from a tap contact, and the loader's maxima (unit width
        10 um, sixteen units a row and rows a map) keep every legal
-       description inside that.
+       description inside that. A strip that floats in metal still passes
+       drc, lvs and pex, which see it on the substrate or well node, so the
+       checker's strips_strapped rule traces every tap inside the ring to
+       the rail through licon, li and metal.
      - test_tiler.py (the reach just inside and past 14 um, the worst row
        in both orders, and a square grow from the tap contacts of the drawn
-       arrays); sweep cells sweep_lu_n3x3, sweep_lu_n3x5, sweep_lu_p2x4 and
-       sweep_lu_p3x3 (the four arrays of the failing runs) and sweep_rows16.
+       arrays); test_check.py (a strip held at one end, a floating strip);
+       the planted fault floating_tap_strip; sweep cells sweep_lu_n3x3,
+       sweep_lu_n3x5, sweep_lu_p2x4 and sweep_lu_p3x3 (the four arrays of
+       the failing runs) and sweep_rows16.
    * - 3
      - A port that no group uses was accepted and left without a label, so
        lvs and pex failed.

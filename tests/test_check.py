@@ -479,6 +479,56 @@ def test_ring_joined_through_diffusion_only_fails(edit, capsys):
 
 
 # ----------------------------------------------------------------------
+# strips_strapped
+# ----------------------------------------------------------------------
+
+def strips(layout):
+    """Tap strips inside the ring as boxes in um, bottom first."""
+    pieces = [item for item in layout.region("tap").each() if item.holes() == 0]
+    return sorted((item.bbox().to_dtype(layout.dbu) for item in pieces), key=lambda box: box.bottom)
+
+
+def cut_strip_li(layout, strip, sides):
+    """Cut a strip's li between the ring and the strip's tap, at the given ends."""
+    _, inner = ring(layout)
+    cuts = {"left": (inner.left + 0.05, inner.left + 0.15), "right": (inner.right - 0.15, inner.right - 0.05)}
+    layout.cut("li", *[(cuts[side][0], strip.bottom - 0.1, cuts[side][1], strip.top + 0.1) for side in sides])
+
+
+def test_mirror_has_a_strip_between_every_row(edit):
+    layout = edit("bias_mirror")
+    assert len(strips(layout)) == len(layout.rows()) - 1
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_strip_held_at_one_end_passes(edit, capsys, side):
+    layout = edit("bias_mirror")
+    cut_strip_li(layout, strips(layout)[2], [side])
+    assert_passes(*layout.check(capsys), "bias_mirror")
+
+
+def test_floating_strip_fails(edit, capsys):
+    layout = edit("bias_mirror")
+    strip = strips(layout)[2]
+    cut_strip_li(layout, strip, ["left", "right"])
+    code, out = layout.check(capsys)
+    assert code != 0
+    assert out == (f"auctile check: bias_mirror: strips_strapped: tap strip not joined to VDD "
+                   f"through licon, li and metal at {centre(strip)} um")
+
+
+@pytest.mark.parametrize("pair", [(1, 4), (4, 1)])
+def test_two_floating_strips_report_the_lowest(edit, capsys, pair):
+    layout = edit("bias_mirror")
+    found = strips(layout)
+    for index in pair:
+        cut_strip_li(layout, found[index], ["left", "right"])
+    code, out = layout.check(capsys)
+    assert code != 0
+    assert out.endswith(f"at {centre(found[1])} um")
+
+
+# ----------------------------------------------------------------------
 # dummy_ends
 # ----------------------------------------------------------------------
 
