@@ -16,18 +16,18 @@ NAME       = re.compile(r"[a-z][a-z0-9_]*")
 NET        = re.compile(r"[A-Z][A-Z0-9_]*")
 GROUP      = re.compile(r"[A-Z]")
 
-MIN_WIDTH   = 0.42
-MAX_WIDTH   = 10.0
-MIN_LENGTH  = 0.15
-MAX_LENGTH  = 10.0
-MAX_FINGERS = 16
-MAX_DUMMIES = 2
-MAX_UNITS   = 16      # pattern columns, and rows of a mirror map
+MIN_WIDTH       = 0.42
+MAX_WIDTH       = 10.0
+MIN_LENGTH      = 0.15
+MAX_LENGTH      = 10.0
+MAX_FINGERS     = 16
+MAX_DUMMIES     = 2
+MAX_UNITS       = 16      # units a pattern row, and rows of a mirror map
 MAX_PAIR_GROUPS = 4
-TOLERANCE   = 1e-9
+TOLERANCE       = 1e-9
 
-NAMED      = ("ABBA", "interdigitated")
-LINE_BREAKS = "\n\r\v\f\x1c\x1d\x1e\x85\u2028\u2029"
+NAMED           = ("ABBA", "interdigitated")
+LINE_BREAKS     = "\n\r\v\f\x1c\x1d\x1e\x85\u2028\u2029"
 
 RING_OF    = {"nfet_01v8": "ptap", "pfet_01v8": "nwell"}
 RAIL_OF    = {"nfet_01v8": "VSS",  "pfet_01v8": "VDD"}

@@ -7,15 +7,15 @@ from . import rules as r
 from .drawing import DrawError, fit
 from .spec import DUMMY
 
-ROW_GAP = 0.6
-RING_CLEAR = 0.9
-SPINE_CLEAR = 0.6
+ROW_GAP       = 0.6
+RING_CLEAR    = 0.9
+SPINE_CLEAR   = 0.6
 
 # Tap strips between rows hold every diffusion within latch-up reach
 # (LU.2 and LU.3, 15 um from a tap contact), drawn here with a margin.
-STRIP_CLEAR = 0.3
-STRIP_GAP = r.snap(2 * STRIP_CLEAR + ring.WIDTH)
-STRIP_END = 0.3
+STRIP_CLEAR   = 0.3
+STRIP_GAP     = r.snap(2 * STRIP_CLEAR + ring.WIDTH)
+STRIP_END     = 0.3
 LATCHUP_REACH = 14.0
 
 

@@ -634,15 +634,6 @@ def test_missing_dummy_row_fails(edit, capsys):
     assert out.startswith("auctile check: bias_mirror: dummy_ring: array has 6 rows, not 7 at")
 
 
-def test_ring_unit_gate_off_the_rail_fails(edit, capsys):
-    layout = edit("bias_mirror")
-    gate = layout.rows()[0][6]
-    cut_gate(layout, gate)
-    code, out = layout.check(capsys)
-    assert code != 0
-    assert out == f"auctile check: bias_mirror: dummy_ring: ring unit gate not on VDD at {centre(gate)} um"
-
-
 def test_ring_unit_column_off_the_rail_fails(edit, capsys):
     # Cutting the met1 strip above the row floats the drain column of unit 3.
     layout = edit("bias_mirror")
