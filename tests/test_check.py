@@ -667,27 +667,26 @@ def test_ring_unit_gate_off_the_rail_in_each_dummy_row(edit, capsys, row):
     assert out == f"auctile check: bias_mirror: dummy_ring: ring unit gate not on VDD at {centre(gate)} um"
 
 
+def assert_column_miss(layout, capsys, row, column, gate):
+    """Float one column of a row and expect the miss at the given gate."""
+    float_column(layout, row, column)
+    code, out = layout.check(capsys)
+    assert code != 0
+    assert out == (f"auctile check: bias_mirror: dummy_ring: ring unit source or drain not on VDD "
+                   f"at {centre(layout.rows()[row][gate])} um")
+
+
 @pytest.mark.parametrize("column, gate", [(1, 0), (-2, -2)], ids=["left", "right"])
 def test_ring_unit_column_off_the_rail_in_each_dummy_column(edit, capsys, column, gate):
     # dummy_ends already checks the gates of every end dummy, so the dummy
     # columns are broken at the drain between their two fingers instead.
-    layout = edit("bias_mirror")
-    float_column(layout, 3, column)
-    code, out = layout.check(capsys)
-    assert code != 0
-    assert out == (f"auctile check: bias_mirror: dummy_ring: ring unit source or drain not on VDD "
-                   f"at {centre(layout.rows()[3][gate])} um")
+    assert_column_miss(edit("bias_mirror"), capsys, 3, column, gate)
 
 
 @pytest.mark.parametrize("column, gate", [(0, 0), (-1, -1)], ids=["first", "last"])
 def test_row_end_column_off_the_rail_fails(edit, capsys, column, gate):
     # The end columns of a row lie on one side of one gate only.
-    layout = edit("bias_mirror")
-    float_column(layout, 0, column)
-    code, out = layout.check(capsys)
-    assert code != 0
-    assert out == (f"auctile check: bias_mirror: dummy_ring: ring unit source or drain not on VDD "
-                   f"at {centre(layout.rows()[0][gate])} um")
+    assert_column_miss(edit("bias_mirror"), capsys, 0, column, gate)
 
 
 # ----------------------------------------------------------------------
