@@ -20,7 +20,7 @@ from .drawing import DrawError, Library
 
 MAX_ROWS          = 8
 MAX_ROW_INSTANCES = 8
-MAX_PINS          = 96      # sub-cell ports, so that the cell file stays under 50 KB
+MAX_PINS          = 128     # sub-cell ports, so that the cell file stays under 50 KB
 MAX_NET_NAME      = 32      # characters, each port is a label in the cell file
 
 TOP_KEYS          = ("cell", "about", "primitive", "ports", "instances", "rows")

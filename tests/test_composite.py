@@ -129,7 +129,7 @@ def test_refusals_name_what_is_wrong():
     assert "'OUT' is on no instance pin" in loader_cases.reason(CASES, "port_on_no_pin")
     assert "row 1" in loader_cases.reason(CASES, "in_two_rows")
     assert "'lower' is in no row" in loader_cases.reason(CASES, "in_no_row")
-    assert "at most 96" in loader_cases.reason(CASES, "many_pins")
+    assert "at most 128" in loader_cases.reason(CASES, "many_pins")
     assert "itself" in loader_cases.reason(CASES, "holds_itself")
     assert "'pair_q' is not a described cell" in linked_reason("unknown_cell")
     assert "is a composite" in linked_reason("composite_in_composite")
@@ -187,7 +187,7 @@ def test_sweep_composites_reach_each_limit():
     specs = loader.load_all(SWEEP)
     assert len(specs["sweep_comp_rows8"].rows) == composite.MAX_ROWS
     assert len(specs["sweep_comp_wide8"].rows[0]) == composite.MAX_ROW_INSTANCES
-    pins = specs["sweep_comp_pins96"].pins()
+    pins = specs["sweep_comp_pins128"].pins()
     assert len(pins) == composite.MAX_PINS
     assert max(len(net) for _, _, net in pins) == composite.MAX_NET_NAME
 

@@ -1,9 +1,9 @@
 # ----------------------------------------------------------------------
-# pins_at_most.yaml: sixteen pairs, the most sub-cell ports
+# pins_at_most.yaml: twenty-one pairs and a capacitor, the most sub-cell ports
 # ----------------------------------------------------------------------
 
 cell: pins_at_most
-about: Sixteen pairs, the most sub-cell ports
+about: Twenty-one pairs and a capacitor, the most sub-cell ports
 primitive: composite
 ports: [INP, INN, DN, DP, TAIL, VSS]
 instances:
@@ -23,6 +23,13 @@ instances:
   n14: {cell: pair_n, nets: {INP: INP, INN: INN, OUTN: DN, OUTP: DP, TAIL: TAIL, VSS: VSS}}
   n15: {cell: pair_n, nets: {INP: INP, INN: INN, OUTN: DN, OUTP: DP, TAIL: TAIL, VSS: VSS}}
   n16: {cell: pair_n, nets: {INP: INP, INN: INN, OUTN: DN, OUTP: DP, TAIL: TAIL, VSS: VSS}}
+  n17: {cell: pair_n, nets: {INP: INP, INN: INN, OUTN: DN, OUTP: DP, TAIL: TAIL, VSS: VSS}}
+  n18: {cell: pair_n, nets: {INP: INP, INN: INN, OUTN: DN, OUTP: DP, TAIL: TAIL, VSS: VSS}}
+  n19: {cell: pair_n, nets: {INP: INP, INN: INN, OUTN: DN, OUTP: DP, TAIL: TAIL, VSS: VSS}}
+  n20: {cell: pair_n, nets: {INP: INP, INN: INN, OUTN: DN, OUTP: DP, TAIL: TAIL, VSS: VSS}}
+  n21: {cell: pair_n, nets: {INP: INP, INN: INN, OUTN: DN, OUTP: DP, TAIL: TAIL, VSS: VSS}}
+  hold: {cell: in_reference, nets: {REF: DN, VSS: VSS}}
 rows:
   - [n1, n2, n3, n4, n5, n6, n7, n8]
   - [n9, n10, n11, n12, n13, n14, n15, n16]
+  - [n17, n18, n19, n20, n21, hold]

@@ -1,15 +1,14 @@
 # ----------------------------------------------------------------------
-# sweep_comp_pins96.yaml: sixteen pairs, the most sub-cell ports
+# sweep_comp_pins128.yaml: twenty-one pairs, the most sub-cell ports
 # ----------------------------------------------------------------------
 
 # Every drain is a port of its own, so each pin takes a track, and the
 # PMOS tail carries the longest net name.
 
-cell: sweep_comp_pins96
-about: Sixteen input pairs in two rows, 96 sub-cell ports
+cell: sweep_comp_pins128
+about: Twenty-one input pairs and a capacitor in three rows, 128 sub-cell ports
 primitive: composite
-ports: [INP, INN, QN1, QN2, QN3, QN4, QN5, QN6, QN7, QN8, QP1, QP2, QP3, QP4, QP5, QP6, QP7, QP8,
-        DN1, DN2, DN3, DN4, DN5, DN6, DN7, DN8, DP1, DP2, DP3, DP4, DP5, DP6, DP7, DP8, TAIL_OF_THE_EIGHT_PMOS_INPUTS_32, TAILN, VDD, VSS]
+ports: [INP, INN, QN1, QN2, QN3, QN4, QN5, QN6, QN7, QN8, QP1, QP2, QP3, QP4, QP5, QP6, QP7, QP8, DN1, DN2, DN3, DN4, DN5, DN6, DN7, DN8, DN9, DN10, DN11, DN12, DN13, DP1, DP2, DP3, DP4, DP5, DP6, DP7, DP8, DP9, DP10, DP11, DP12, DP13, TAIL_OF_THE_EIGHT_PMOS_INPUTS_32, TAILN, HOLD, VDD, VSS]
 instances:
   p1: {cell: sweep_w050, nets: {INP: INP, INN: INN, OUTN: QN1, OUTP: QP1, TAIL: TAIL_OF_THE_EIGHT_PMOS_INPUTS_32, VDD: VDD}}
   p2: {cell: sweep_w050, nets: {INP: INP, INN: INN, OUTN: QN2, OUTP: QP2, TAIL: TAIL_OF_THE_EIGHT_PMOS_INPUTS_32, VDD: VDD}}
@@ -27,6 +26,13 @@ instances:
   n6: {cell: sweep_w042, nets: {INP: INP, INN: INN, OUTN: DN6, OUTP: DP6, TAIL: TAILN, VSS: VSS}}
   n7: {cell: sweep_w042, nets: {INP: INP, INN: INN, OUTN: DN7, OUTP: DP7, TAIL: TAILN, VSS: VSS}}
   n8: {cell: sweep_w042, nets: {INP: INP, INN: INN, OUTN: DN8, OUTP: DP8, TAIL: TAILN, VSS: VSS}}
+  n9: {cell: sweep_w042, nets: {INP: INP, INN: INN, OUTN: DN9, OUTP: DP9, TAIL: TAILN, VSS: VSS}}
+  n10: {cell: sweep_w042, nets: {INP: INP, INN: INN, OUTN: DN10, OUTP: DP10, TAIL: TAILN, VSS: VSS}}
+  n11: {cell: sweep_w042, nets: {INP: INP, INN: INN, OUTN: DN11, OUTP: DP11, TAIL: TAILN, VSS: VSS}}
+  n12: {cell: sweep_w042, nets: {INP: INP, INN: INN, OUTN: DN12, OUTP: DP12, TAIL: TAILN, VSS: VSS}}
+  n13: {cell: sweep_w042, nets: {INP: INP, INN: INN, OUTN: DN13, OUTP: DP13, TAIL: TAILN, VSS: VSS}}
+  hold: {cell: sweep_cap_w2, nets: {TOP: HOLD, VSS: VSS}}
 rows:
   - [p1, p2, p3, p4, p5, p6, p7, p8]
   - [n1, n2, n3, n4, n5, n6, n7, n8]
+  - [n9, n10, n11, n12, n13, hold]

@@ -68,7 +68,7 @@ A `composite` places instances of other described cells in rows and routes their
 
 | Field | Range |
 |---|---|
-| `instances` | cells of any primitive but `composite`, every port of the sub-cell mapped once, 96 sub-cell ports in all at most |
+| `instances` | cells of any primitive but `composite`, every port of the sub-cell mapped once, 128 sub-cell ports in all at most |
 | `rows` | 1 to 8, each of 1 to 8 instances, every instance in exactly one row |
 | nets | upper-case names of up to 32 characters, each joining two pins or more unless it is a port |
 | p-tap rails | one net for every instance in a p-tap ring, because they share the substrate |
