@@ -33,6 +33,10 @@ LINE_BREAKS     = "\n\r\v\f\x1c\x1d\x1e\x85\u2028\u2029"
 RING_OF    = {"nfet_01v8": "ptap", "pfet_01v8": "nwell"}
 RAIL_OF    = {"nfet_01v8": "VSS",  "pfet_01v8": "VDD"}
 
+# A pfet_01v8 diffpair may sit in a well on any of its port nets, such as
+# the top plate of a boosted switch's capacitor.
+FLOATING_WELL = ("pfet_01v8", "diffpair")
+
 TOP_KEYS   = ("cell", "about", "primitive", "device", "ports", "unit", "source",
               "gate", "groups", "pattern", "dummies", "ring", "rail")
 OPTIONAL_KEYS = ("gate",)
@@ -193,6 +197,17 @@ def _groups(check, value, primitive, ports, source, gate):
     return groups
 
 
+def _gates_off_rail(check, groups, primitive, rail):
+    # The end dummies' gates sit on the rail, and so does the body, so a
+    # unit gated by the rail never turns on and the layout checker could
+    # not tell it from a dummy.
+    for name, group in groups.items():
+        if group.gate == rail:
+            field = "gate" if primitive == "mirror" else f"groups.{name}.gate"
+            check.fail(field, f"{rail!r} is the rail, which holds the body and the dummy gates, "
+                              f"so the unit would never turn on")
+
+
 def _abba(halves):
     """Left half of an ABBA row, groups in passes forward and back."""
     left = []
@@ -347,8 +362,12 @@ def _mos_cell(check, data, common):
     if ring != RING_OF[device]:
         check.fail("ring", f"{device} takes a {RING_OF[device]} ring, not {ring}")
     rail = check.net(data["rail"], "rail", ports)
-    if rail != RAIL_OF[device]:
+    if device == "nfet_01v8" and rail != RAIL_OF[device]:
         check.fail("rail", f"{device} takes the {RAIL_OF[device]} rail, not {rail}")
+    if (device, primitive) != FLOATING_WELL and rail != RAIL_OF[device]:
+        check.fail("rail", f"a {device} {primitive} takes the {RAIL_OF[device]} rail, not {rail}, "
+                           f"only a diffpair may sit in a well on another net")
+    _gates_off_rail(check, groups, primitive, rail)
 
     # Ring units share their outer columns with the source, so a mirror's
     # dummy ring sits on the rail only when the source is the rail.

@@ -8,7 +8,7 @@ import pytest
 
 import loader_cases
 
-from auctile import loader
+from auctile import loader, primitives
 from auctile.loader import LoadError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -64,13 +64,17 @@ REFUSED = {
     "interdigitated_pair": "pattern",
     "unknown_pattern_name": "pattern",
     "boolean_port":        "ports",
+    "nfet_rail_on_source": "rail",
+    "floating_well_mirror": "rail",
+    "floating_well_gate":  "groups.B.gate",
+    "mirror_gate_on_rail": "gate",
 }
 
 ACCEPTED = ["length_at_limit", "width_at_limit", "mirror_with_dummy",
             "width_at_most", "length_at_most", "fingers_at_most", "dummies_at_most",
             "row_at_most", "rows_at_most", "pair_groups_at_most",
             "abba_pair", "abba_pair_four", "abba_odd_centre", "interdigitated_mirror",
-            "quoted_port"]
+            "quoted_port", "floating_well_pair", "floating_well_drain"]
 
 
 def test_every_case_is_listed():
@@ -124,6 +128,37 @@ def test_refusals_name_what_is_wrong():
     assert reasons["unhashable_group"] == "a list cannot be a key at line 15, column 5"
     assert "group B" in reasons["abba_two_odd"] and "group A" in reasons["abba_two_odd"]
     assert "quote" in reasons["boolean_port"]
+
+
+# ----------------------------------------------------------------------
+# Floating wells
+# ----------------------------------------------------------------------
+
+def test_floating_well_is_every_body():
+    spec = loader.load(CASES / "floating_well_pair.yaml")
+    assert (spec.ring, spec.rail, spec.source) == ("nwell", "TOP", "TOP")
+    fingers = primitives.devices(spec)
+    assert {body for *_, body in fingers} == {"TOP"}
+    dummies = [finger for finger in fingers if finger[0].startswith("xdummy")]
+    assert len(dummies) == 4
+    assert {(drain, gate, source) for _, drain, gate, source, _ in dummies} == {("TOP", "TOP", "TOP")}
+    assert all(line.split()[4] == "TOP" for line in primitives.netlist_lines(spec))
+
+
+def test_well_on_a_drain_keeps_the_dummies_on_the_source():
+    spec = loader.load(CASES / "floating_well_drain.yaml")
+    dummies = [finger for finger in primitives.devices(spec) if finger[0].startswith("xdummy")]
+    assert {finger[1:] for finger in dummies} == {("VDD", "TOP", "VDD", "TOP")}
+
+
+def test_floating_well_refusals():
+    assert loader_cases.reason(CASES, "rail_mismatch") == "nfet_01v8 takes the VSS rail, not VDD"
+    assert loader_cases.reason(CASES, "nfet_rail_on_source") == "nfet_01v8 takes the VSS rail, not TAIL"
+    assert loader_cases.reason(CASES, "floating_well_mirror") == (
+        "a pfet_01v8 mirror takes the VDD rail, not TOP, only a diffpair may sit in a well on another net")
+    for stem, rail in (("floating_well_gate", "TOP"), ("mirror_gate_on_rail", "VDD")):
+        assert loader_cases.reason(CASES, stem) == (
+            f"{rail!r} is the rail, which holds the body and the dummy gates, so the unit would never turn on")
 
 
 # ----------------------------------------------------------------------
