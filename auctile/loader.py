@@ -365,8 +365,8 @@ def _mos_cell(check, data, common):
     if device == "nfet_01v8" and rail != RAIL_OF[device]:
         check.fail("rail", f"{device} takes the {RAIL_OF[device]} rail, not {rail}")
     if (device, primitive) != FLOATING_WELL and rail != RAIL_OF[device]:
-        check.fail("rail", f"a {device} {primitive} takes the {RAIL_OF[device]} rail, not {rail}, "
-                           f"only a diffpair may sit in a well on another net")
+        check.fail("rail", f"a {device} {primitive} takes the {RAIL_OF[device]} rail, not {rail} "
+                           f"(a well on another net is drawn for a diffpair only)")
     _gates_off_rail(check, groups, primitive, rail)
 
     # Ring units share their outer columns with the source, so a mirror's

@@ -155,7 +155,7 @@ def test_floating_well_refusals():
     assert loader_cases.reason(CASES, "rail_mismatch") == "nfet_01v8 takes the VSS rail, not VDD"
     assert loader_cases.reason(CASES, "nfet_rail_on_source") == "nfet_01v8 takes the VSS rail, not TAIL"
     assert loader_cases.reason(CASES, "floating_well_mirror") == (
-        "a pfet_01v8 mirror takes the VDD rail, not TOP, only a diffpair may sit in a well on another net")
+        "a pfet_01v8 mirror takes the VDD rail, not TOP (a well on another net is drawn for a diffpair only)")
     for stem, rail in (("floating_well_gate", "TOP"), ("mirror_gate_on_rail", "VDD")):
         assert loader_cases.reason(CASES, stem) == (
             f"{rail!r} is the rail, which holds the body and the dummy gates, so the unit would never turn on")
