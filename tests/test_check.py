@@ -1164,3 +1164,90 @@ def test_garbled_merged_composite_fails(tmp_path, capsys):
     out = capsys.readouterr().out.strip()
     assert code == 1
     assert out.startswith(f"auctile check: {COMPOSITE}: cannot read {tmp_path / f'{COMPOSITE}.gds'}")
+
+
+# ----------------------------------------------------------------------
+# Floating wells
+# ----------------------------------------------------------------------
+
+WELLS = ("sweep_well_boost", "sweep_well_w042", "sweep_well_l10", "sweep_well_apart")
+
+
+class SweepEdit(Edit):
+    def check(self, capsys):
+        self.write()
+        code = check.run(SWEEP, self.folder, [self.name])
+        return code, capsys.readouterr().out.strip()
+
+
+@pytest.fixture(scope="session")
+def wells_built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("wells")
+    layouts.drawn(out, SWEEP, lambda name, spec: name in WELLS)
+    return out / "gds"
+
+
+@pytest.fixture
+def well_edit(wells_built, tmp_path):
+    return lambda name: SweepEdit(wells_built, tmp_path / "gds", name)
+
+
+def spine_track(layout, net):
+    """The met2 track of a net that ends under its met3 spine, in um."""
+    x, y = rail_label(layout, net)
+    spine = next(item.bbox().to_dtype(layout.dbu) for item in layout.region("met3").each()
+                 if item.bbox().to_dtype(layout.dbu).contains(db.DPoint(x, y)))
+    tracks = [item.bbox().to_dtype(layout.dbu) for item in layout.region("met2").each()]
+    return next(box for box in tracks if spine.left <= box.right <= spine.right
+                and spine.bottom <= box.center().y <= spine.top)
+
+
+@pytest.mark.parametrize("name", WELLS)
+def test_floating_well_cells_pass(well_edit, capsys, name):
+    assert_passes(*well_edit(name).check(capsys), name)
+
+
+def test_floating_ring_strapped_to_a_drain_fails(well_edit, capsys):
+    # The ring's vias move from the TOP tracks to the VDD drain track, as a
+    # tiler that tied every n-well to VDD would draw it.
+    layout = well_edit("sweep_well_boost")
+    vias = ring_vias(layout)
+    assert len(vias) == 2
+    layout.cut("via", *[(box.left, box.bottom, box.right, box.top) for box in vias])
+    track = spine_track(layout, "VDD")
+    y = track.center().y
+    layout.add("met2", vias[0].left - 0.1, track.bottom, track.left, track.top)
+    layout.add("via", vias[0].left, y - 0.075, vias[0].right, y + 0.075)
+    code, out = layout.check(capsys)
+    assert code != 0
+    assert out == f"auctile check: sweep_well_boost: {unstrapped('TOP', rail_label(layout, 'TOP'))}"
+
+    view = check.View(layout.folder / "sweep_well_boost.gds", "sweep_well_boost")
+    loop = check.ring_closed(view)
+    vdd = db.DPoint(*rail_label(layout, "VDD")).to_itype(layout.dbu)
+    assert view.net("tap", check.interior(loop), "metal") == view.net("met3", vdd, "metal")
+
+
+@pytest.mark.parametrize("kept", [0, 1], ids=["gate track", "drain track"])
+def test_well_on_a_drain_is_held_by_either_track(well_edit, capsys, kept):
+    layout = well_edit("sweep_well_l10")
+    vias = ring_vias(layout)
+    assert len(vias) == 2
+    cut = vias[1 - kept]
+    layout.cut("via", (cut.left, cut.bottom, cut.right, cut.top))
+    assert_passes(*layout.check(capsys), "sweep_well_l10")
+
+    box = vias[kept]
+    layout.cut("via", (box.left, box.bottom, box.right, box.top))
+    code, out = layout.check(capsys)
+    assert code != 0
+    assert out == f"auctile check: sweep_well_l10: {unstrapped('BOOT', rail_label(layout, 'BOOT'))}"
+
+
+def test_floating_end_dummy_cut_from_its_contact_fails(well_edit, capsys):
+    layout = well_edit("sweep_well_boost")
+    gate = layout.rows()[0][-1]
+    cut_gate(layout, gate)
+    code, out = layout.check(capsys)
+    assert code != 0
+    assert out == f"auctile check: sweep_well_boost: dummy_ends: end dummy gate not on TOP at {centre(gate)} um"
