@@ -77,7 +77,7 @@ LINKED = {
 # blocked_pin holds sweep_cap_pair, whose signal sheet had no way out of
 # its VSS frame before the strip through the frame's top side.
 ACCEPTED = ["two_rows", "one_row", "rows_at_most", "row_at_most", "pins_at_most", "net_name_at_most",
-            "single_pin_port", "nets_reordered", "shorted_ports", "blocked_pin"]
+            "single_pin_port", "nets_reordered", "shorted_ports", "blocked_pin", "wells_apart"]
 
 
 def load_with_cells(stem):
@@ -355,6 +355,14 @@ def test_a_cycle_of_three_nets_is_refused():
         composite.order_tracks(SPEC, 0, rising, falling, 3)
 
 
+def test_only_p_tap_rails_must_agree():
+    spec = load_with_cells("wells_apart")
+    rails = {instance.nets[instance.spec.rail] for instance in spec.instances.values()}
+    assert {instance.spec.ring for instance in spec.instances.values()} == {"nwell"}
+    assert rails == {"VDD", "BOOT"}
+    assert "substrate" in linked_reason("substrate_split")
+
+
 # ----------------------------------------------------------------------
 # Drawing
 # ----------------------------------------------------------------------
@@ -412,6 +420,20 @@ def test_the_composite_draws_no_device(built):
             shapes = top.begin_shapes_rec(lib.layers[layer])
             shapes.unselect_cells(skip)
             assert db.Region(shapes).is_empty(), (name, layer)
+
+
+def test_wells_on_different_nets_keep_their_spacing(built):
+    # nwell.2a asks 1.27 um between wells, which the instance gap keeps.
+    _, lib, specs, _ = built
+    spec = specs["sweep_comp_well"]
+    rails = {name: instance.nets[instance.spec.rail] for name, instance in spec.instances.items()
+             if instance.spec.ring == "nwell"}
+    assert rails == {"boost": "TOP", "ppair": "VDD"}
+    wells = region(lib, lib.layout.cell("sweep_comp_well"), "nwell")
+    assert wells.count() == 2
+    assert composite.INSTANCE_GAP >= 1.27
+    assert wells.space_check(composite.dbu(composite.INSTANCE_GAP)).is_empty()
+    assert not wells.space_check(composite.dbu(composite.INSTANCE_GAP) + 1).is_empty()
 
 
 def test_every_port_is_labelled_on_a_met3_track(built):
