@@ -22,6 +22,8 @@ The comparators are described in the ramp_adc datasheet, section 1 (Comparators)
 
 A primitive's `pattern` is either an explicit map of rows or a named pattern. `ABBA` builds one common-centroid row from the groups' unit counts, and `interdigitated` (mirror arrays only) spreads each group evenly along one row. One group may have an odd count, and it takes the centre. Arrays of more than one row get a tap strip between rows, so that every diffusion stays within latch-up reach of a tap contact.
 
+An NMOS array sits on VSS in a p-tap ring and a PMOS array in an n-well ring on VDD. A PMOS diffpair may instead have its well on any of its port nets, for devices whose diffusions rise above VDD, such as those on the top plate of a bootstrapped switch's capacitor. The rail is then the body of every device, the net of the ring and the gate net of the end dummies, and it may also be the common source or a drain. A unit gated by the rail is refused in every array, because it would never turn on and the layout checker could not tell its gates from the dummies'.
+
 The loader accepts the ranges of the MOS arrays (diffpair and mirror) in the following table and refuses anything else with the file, the field and the reason.
 
 | Field | Range |
@@ -31,7 +33,8 @@ The loader accepts the ranges of the MOS arrays (diffpair and mirror) in the fol
 | `unit.fingers` | even, 2 to 16 |
 | `dummies` | 1 or 2 |
 | `pattern` | up to 16 units a row, one row for a diffpair, up to 16 rows for a mirror |
-| `groups` | up to 4 for a diffpair |
+| `groups` | up to 4 for a diffpair, each gated by a net other than the rail |
+| `ring`, `rail` | `ptap` with VSS for nfet_01v8, `nwell` with VDD for a pfet_01v8 mirror, `nwell` with any port net for a pfet_01v8 diffpair |
 
 A `cap_array` places cap_mim_m3_1 units on one grid with 1.5 um between plates. Each group's top plates are strapped on met4 through the channels between rows, every bottom plate lies on one met3 sheet, and each dummy's top plate is tied down to the VSS met3 beside it. A signal bottom sheet lies inside a met3 frame on VSS and is led out by a 0.4 um met3 strip, which carries its label, through a slot in the frame's top side. The slot takes the column gap left of the map, widened to 3.2 um so that the strip keeps Magic's 1.34 um (capm.11) from the dummy plates on both sides. The loader accepts the ranges in the following table.
 
@@ -72,6 +75,7 @@ A `composite` places instances of other described cells in rows and routes their
 | `rows` | 1 to 8, each of 1 to 8 instances, every instance in exactly one row |
 | nets | upper-case names of up to 32 characters, each joining two pins or more unless it is a port |
 | p-tap rails | one net for every instance in a p-tap ring, because they share the substrate |
+| n-well rails | any net, because instances 2 um apart keep their wells apart by more than the 1.27 um of nwell.2a |
 
 The checks against the sub-cells run once every cell file is read. They also refuse a pin with no clear way up or down, such as the signal bottom sheet of a `cap_array` inside its VSS frame, and two nets whose tracks would each have to lie below the other, because the router draws no doglegs.
 
