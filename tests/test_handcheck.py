@@ -135,7 +135,7 @@ def test_ladder_taps_against_hand(ladder):
     spec, figures = ladder
     chain = spec.chains["L"]
     _, shares = handcheck.ladder_hand(chain.units, chain.taps, spec.unit.w, spec.unit.l)
-    assert set(shares) == {"VL", "VH", "VR"}
+    assert set(shares) == {"VL", "VH", "VR", "VAZ"}
     for net, share in shares.items():
         assert handcheck.within(figures[f"ratio_{net.lower()}"], share), (net, figures[f"ratio_{net.lower()}"], share)
 
