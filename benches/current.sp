@@ -1,0 +1,69 @@
+current: supply current of the four comparators over a period
+* ----------------------------------------------------------------------
+* current.sp: supply current of the four comparators over a period
+* ----------------------------------------------------------------------
+
+.param vdd = 1.8
+
+* One period of the loop at 2 us: the reset pulse as PHI1, PHI2 until
+* 81 ns after it, the ramp to V_SAW_R at the loop's slope, then the
+* next reset. VIN sits in the middle of the input range.
+.param top = {22/36*vdd}
+.param slope = {top/1.81u}
+.param pulse = 40n
+.param hold = 121n
+.param first = 200n
+.param period = 2u
+.param second = {first + period}
+
+* The comparators draw from VDDC, and bias_mirror's outputs to them
+* pass through ammeters, so both parts of their current are counted.
+vdd VDD 0 {vdd}
+vddc VDDC 0 {vdd}
+vss VSS 0 0
+iref VBP VSS 5u
+xbias VBP ISAW ITR ITL ITH ITI ITO VDD bias_mirror
+vsaw_source ISAW VSS 0
+vspare ITO VSS 0
+vmtr ITR ITR_C 0
+vmtl ITL ITL_C 0
+vmth ITH ITH_C 0
+vmti ITI ITI_C 0
+xladder VDD VSS VAZ VR VH VL RB VSS threshold_ladder
+vin VIN VSS {0.333*vdd}
+
+vphi1 PHI1 VSS pwl(0 {vdd} {pulse} {vdd} {pulse+0.1n} 0
++ {first} 0 {first+0.1n} {vdd} {first+pulse} {vdd} {first+pulse+0.1n} 0
++ {second} 0 {second+0.1n} {vdd} {second+pulse} {vdd} {second+pulse+0.1n} 0)
+vphi2 PHI2 VSS pwl(0 {vdd} {hold} {vdd} {hold+0.1n} 0
++ {first} 0 {first+0.1n} {vdd} {first+hold} {vdd} {first+hold+0.1n} 0
++ {second} 0 {second+0.1n} {vdd} {second+hold} {vdd} {second+hold+0.1n} 0)
+vramp SAW VSS pwl(0 0 {hold} 0 {first-5n} {top} {first} {top} {first+5n} 0
++ {first+pulse} 0 {first+pulse+top/slope} {top} {second} {top} {second+5n} 0)
+
+xlow   SAW VL ITL_C VBP WIN_L VDDC VSS comparator_p
+xhigh  SAW VH ITH_C VBP WIN_H VDDC VSS comparator_n
+xreset SAW VR ITR_C VBP RST VDDC VSS comparator_n
+xin    VIN SAW VAZ PHI1 PHI2 ITI_C CMP VDDC VSS input_comparator
+cwl WIN_L VSS 25f
+cwh WIN_H VSS 25f
+crs RST VSS 25f
+ccm CMP VSS 25f
+
+.tran 1n 2.25u 0 10n
+.option klu
+
+.control
+set num_threads=1
+run
+meas tran supply avg i(vddc) from=200n to=2.2u
+meas tran bias_low avg i(vmtl) from=200n to=2.2u
+meas tran bias_high avg i(vmth) from=200n to=2.2u
+meas tran bias_reset avg i(vmtr) from=200n to=2.2u
+meas tran bias_input avg i(vmti) from=200n to=2.2u
+let bias_ua = (bias_low + bias_high + bias_reset + bias_input)*1e6
+let current_ua = -supply*1e6 + bias_ua
+print current_ua bias_ua
+.endc
+
+.end
