@@ -175,6 +175,41 @@ def gm_id_at(device, l, id_per_w, folder=TABLES):
     return between(points[index].gm_id, points[index + 1].gm_id, fraction)
 
 
+def vgs_at(device, l, id_per_w, folder=TABLES):
+    """|VGS| in V at a current density in A/um, log-linear in ID/W."""
+    source = table(device, folder)
+    points = source.curve(l)
+    place = None
+    if id_per_w > 0 and math.isfinite(id_per_w):
+        place = bracket([math.log(point.id_per_w) for point in points], math.log(id_per_w))
+    if place is None:
+        raise outside("ID/W", id_per_w, (points[0].id_per_w, points[-1].id_per_w), "A/um", source, l)
+    index, fraction = place
+    return between(points[index].vgs, points[index + 1].vgs, fraction)
+
+
+def density_at(device, l, vgs, folder=TABLES):
+    """Current density in A/um at |VGS| in V, the inverse of vgs_at."""
+    source = table(device, folder)
+    points = source.curve(l)
+    place = bracket([point.vgs for point in points], vgs)
+    if place is None:
+        raise outside("|VGS|", vgs, (points[0].vgs, points[-1].vgs), "V", source, l)
+    index, fraction = place
+    return math.exp(between(math.log(points[index].id_per_w), math.log(points[index + 1].id_per_w), fraction))
+
+
+# bias_mirror's unit: two fingers of 1.5/1 um pfet_01v8 at 1 uA
+BIAS_UNIT = (1.5, 1.0, 2, 1e-6)
+
+
+def bias_unit_current(w, l, fingers, folder=TABLES):
+    """Current of a pfet_01v8 unit on VBP, at the gate voltage of bias_mirror's unit."""
+    unit_w, unit_l, unit_fingers, unit_current = BIAS_UNIT
+    vsg = vgs_at("pfet_01v8", unit_l, unit_current / (unit_w * unit_fingers), folder)
+    return density_at("pfet_01v8", l, vsg, folder) * w * fingers
+
+
 # ----------------------------------------------------------------------
 # Pair sizing
 # ----------------------------------------------------------------------
@@ -225,6 +260,20 @@ def sigma_vt(device, w, l, instances=1):
 def offset_sigma(device, w, l, instances=1):
     """Input offset sigma in V of a pair, threshold mismatch only."""
     return math.sqrt(2) * sigma_vt(device, w, l, instances)
+
+
+# Read in the same files: sw_mm_sky130_fd_pr__res_high_po times
+# AGAUSS(0,1.0,1)/sqrt(w*l*mult) scales rsh, so it is a relative sigma.
+RES_MATCHING = 2.060e-2     # um
+
+
+def resistor_sigma(w, l, units=1):
+    """Relative sigma of a chain of equal res_high_po units in series."""
+    if not (w > 0 and l > 0 and math.isfinite(w * l)):
+        raise SizingError(f"W {w!r} and L {l!r} must be positive")
+    if not (isinstance(units, int) and units >= 1):
+        raise SizingError(f"units {units!r} must be a whole number of 1 or more")
+    return RES_MATCHING / math.sqrt(w * l * units)
 
 
 # ----------------------------------------------------------------------
@@ -282,12 +331,37 @@ class Side:
         return offset_sigma(self.device, self.unit_width, self.length, self.instances)
 
 
+# Bias of the threshold comparators. comparator_p's first tail is ITL,
+# six bias_mirror units. Each comparator's own unit U on VBP, one unit
+# of its mirror cell, feeds the second tail's diode D in comparator_p
+# and adds to IREF, two bias_mirror units, in comparator_n.
+ITL          = 6e-6
+IREF_N       = 2e-6
+MIRROR_UNIT  = (0.5, 0.5, 2)            # w, l and fingers of cmp_p_mirror and cmp_n_mirror
+TAIL2_P      = 4 / 2                    # cmp_p_bias V over D
+TAIL_N       = 6 / 6                    # cmp_n_bias T over R
+TAIL2_N      = 4 / 6                    # cmp_n_bias V over R
+
+
+def own_unit():
+    return bias_unit_current(*MIRROR_UNIT)
+
+
+def tails():
+    """First and second tail currents in A of comparator_p and comparator_n."""
+    unit = own_unit()
+    reference = IREF_N + unit
+    return {"comparator_p": (ITL, TAIL2_P * unit),
+            "comparator_n": (TAIL_N * reference, TAIL2_N * reference)}
+
+
 # Pairs and loads as drawn, with the currents of the bias that they get
+_TAILS = tails()
 PAIRS = {
     "input_comparator, first stage":  Side("in_pair",  "nfet_01v8", 2.0, 0.5, 4, 8e-6),
     "input_comparator, second stage": Side("in_pair2", "nfet_01v8", 1.0, 0.5, 4, 6e-6),
-    "comparator_p":                   Side("pair_p",   "pfet_01v8", 2.0, 0.5, 4, 6e-6),
-    "comparator_n":                   Side("pair_n",   "nfet_01v8", 2.0, 0.5, 4, 3e-6),
+    "comparator_p":                   Side("pair_p",   "pfet_01v8", 4.0, 1.0, 4, _TAILS["comparator_p"][0] / 2),
+    "comparator_n":                   Side("pair_n",   "nfet_01v8", 2.0, 1.0, 4, _TAILS["comparator_n"][0] / 2),
 }
 FIRST_LOAD   = Side("in_load",  "pfet_01v8", 1.0, 0.25, 4, 8e-6)
 SECOND_LOAD  = Side("in_load2", "pfet_01v8", 1.0, 0.5,  4, 6e-6)
@@ -316,17 +390,15 @@ def current_for_delay(device, l, gm_id, load, swing, overdrive, delay):
     return load * swing / (delay * overdrive) / gm_id
 
 
-# First stages against the delay row: 20.6 ns at 1 LSB (11.25 mV at 1.62 V).
-# The bench steps from 1 LSB below to 1 LSB above, and the output must cross
-# its balance, the stage's gain times 1 LSB away. Each output node's
-# capacitance is from Magic's extraction of 2026-12-21, and the diode-
-# limited stages of comparator_p and comparator_n have a gain of 3.5.
+# First stage of input_comparator against the delay row: 20.6 ns at 1 LSB
+# (11.25 mV at 1.62 V). The bench steps from 1 LSB below to 1 LSB above,
+# and the output must cross its balance, the stage's gain times 1 LSB
+# away. The output node's capacitance is from Magic's extraction of
+# 2026-12-21. The threshold comparators' first stages are resistor
+# loaded and are not sized here for delay.
 DELAY        = 20.6e-9
 LSB_1V62     = 16 / 36 * 1.62 / 64
-LIMITED_GAIN = 3.5
 FIRST_NODES  = {
-    "comparator_p":     ("comparator_p", 51e-15),
-    "comparator_n":     ("comparator_n", 50e-15),
     "input_comparator": ("input_comparator, first stage", 70e-15),
 }
 
@@ -336,13 +408,69 @@ def delay_currents():
     result = {}
     for name, (pair, load) in FIRST_NODES.items():
         side = PAIRS[pair]
-        if name == "input_comparator":
-            gain, ratio = first_stage_gain(), coupling_ratio()
-        else:
-            gain, ratio = LIMITED_GAIN, 1.0
+        gain, ratio = first_stage_gain(), coupling_ratio()
         result[name] = current_for_delay(side.device, side.length, side.gm_id, load,
                                          gain * ratio * LSB_1V62, 2 * ratio * LSB_1V62, DELAY)
     return result
+
+
+# ----------------------------------------------------------------------
+# Offset of the threshold comparators
+# ----------------------------------------------------------------------
+
+# Each first stage is a pair into two res_high_po loads, and the second
+# stage a pair with a PMOS mirror. The input offset is the first pair's,
+# the loads' relative mismatch times the pair's current over its gm, and
+# the second stage's offset (its pair and its mirror) over the first
+# stage's gain gm R.
+@dataclass(frozen=True)
+class Threshold:
+    pair: Side
+    load: str           # ladder cell of the loads
+    load_w: float       # um
+    load_l: float       # um
+    load_units: int     # a side
+    pair2: Side
+    mirror: Side
+
+    @property
+    def resistance(self):
+        return self.load_units * handcheck.unit_resistance(self.load_w, self.load_l)
+
+    @property
+    def gain(self):
+        return self.pair.gm * self.resistance
+
+    def resistor_offset(self):
+        relative = math.sqrt(2) * resistor_sigma(self.load_w, self.load_l, self.load_units)
+        return relative * self.pair.current / self.pair.gm
+
+    def second_stage_sigma(self):
+        mirror = self.mirror.sigma * self.mirror.gm / self.pair2.gm
+        return math.hypot(self.pair2.sigma, mirror)
+
+    def contributions(self):
+        """Input-referred offset sigmas in V, by part."""
+        return {"first pair": self.pair.sigma, "loads": self.resistor_offset(),
+                "second stage": self.second_stage_sigma() / self.gain}
+
+    def sigma(self):
+        return math.sqrt(sum(value ** 2 for value in self.contributions().values()))
+
+
+def _threshold(name, load, load_l, units, pair2, pair2_w, pair2_l, mirror):
+    """A threshold comparator as drawn, its second stage at the tail that its bias gives."""
+    second = _TAILS[name][1] / 2
+    # two units of two fingers a side in the second pair and the mirror
+    return Threshold(PAIRS[name], load, 0.35, load_l, units,
+                     Side(pair2, "nfet_01v8", pair2_w, pair2_l, 4, second),
+                     Side(mirror, "pfet_01v8", MIRROR_UNIT[0], MIRROR_UNIT[1], 4, second))
+
+
+THRESHOLDS = {
+    "comparator_p": _threshold("comparator_p", "cmp_p_load", 12.0, 20, "cmp_p_pair2", 1.0, 0.5, "cmp_p_mirror"),
+    "comparator_n": _threshold("comparator_n", "cmp_n_load", 10.0, 19, "cmp_n_pair2", 0.5, 0.5, "cmp_n_mirror"),
+}
 
 
 # ----------------------------------------------------------------------
@@ -459,7 +587,7 @@ def example():
     pairs = []
     for name, side in PAIRS.items():
         pairs.append((name, f"{side.width:g}/{side.length:g}",
-                      f"um, {side.current * 1e6:g} uA, gm/ID {side.gm_id:.3g}, gm {side.gm * 1e6:.3g} uS, "
+                      f"um, {side.current * 1e6:.3g} uA, gm/ID {side.gm_id:.3g}, gm {side.gm * 1e6:.3g} uS, "
                       f"gm/gds {side.gm / side.gds:.3g}, sigma {side.sigma * 1e3:.3g} mV"))
     residual = [
         ("Coupling ratio k", f"{coupling_ratio():.3g}", ""),
@@ -467,12 +595,22 @@ def example():
         ("Second stage sigma", f"{second_stage_sigma() * 1e3:.3g}", "mV"),
         ("Offset sigma at VIN", f"{residual_sigma() * 1e3:.3g}", "mV"),
     ]
-    delays = [(name, f"{current * 1e6:.3g}", f"uA a side, {PAIRS[key].current * 1e6:g} uA drawn")
-              for (name, current), key in zip(delay_currents().items(),
-                                              ("comparator_p", "comparator_n", "input_comparator, first stage"))]
+    delays = [(name, f"{current * 1e6:.3g}", f"uA a side, {PAIRS[FIRST_NODES[name][0]].current * 1e6:g} uA drawn")
+              for name, current in delay_currents().items()]
+    thresholds = []
+    for name, threshold in THRESHOLDS.items():
+        first, second = _TAILS[name]
+        thresholds += [
+            (f"{name} tails", f"{first * 1e6:.3g}", f"and {second * 1e6:.3g} uA"),
+            (f"{name} load", f"{threshold.resistance / 1e3:.4g}", f"kOhm a side, gain {threshold.gain:.3g}"),
+            (f"{name} second pair and mirror", f"{threshold.second_stage_sigma() * 1e3:.3g}", "mV at their input"),
+        ]
+        thresholds += [(f"{name} {part}", f"{value * 1e3:.3g}", "mV at the input")
+                       for part, value in threshold.contributions().items()]
+        thresholds += [(f"{name} offset sigma", f"{threshold.sigma() * 1e3:.3g}", "mV")]
     return [(f"Input comparator pair, {PAIR_DEVICE} at tt, 27 C", pair), ("C_SAW", ramp),
             ("Comparator pairs, W/L a side", pairs), ("Input comparator after auto-zero", residual),
-            ("First stages for 20.6 ns at 1 LSB", delays)]
+            ("First stage for 20.6 ns at 1 LSB", delays), ("Threshold comparators", thresholds)]
 
 
 def main():
@@ -484,7 +622,7 @@ def main():
     for title, rows in sections:
         print(title)
         for name, value, unit in rows:
-            print(f"  {name:<32}{value:>8}  {unit}".rstrip())
+            print(f"  {name:<36}{value:>8}  {unit}".rstrip())
     return 0
 
 

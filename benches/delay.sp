@@ -111,6 +111,13 @@ xhigh PH VH ITH VBP WIN_H VDD VSS comparator_n
 xrst  PR VR ITR VBP RST VDD VSS comparator_n
 xin   VIN PS VH PHI1 PHI2 ITI CMP VDD VSS input_comparator
 
+* The window comparators' outputs are loaded as in the top cell, and
+* the reset comparator drives the reset chain with its switch parked.
+cwl WIN_L VSS 25f
+cwh WIN_H VSS 25f
+xdelay RST VBP SAW_RE SAW VDD VSS reset_delay
+vsw SAW VSS 0
+
 .tran 0.5n 3500n
 
 .control

@@ -8,25 +8,36 @@ ramp_adc is a 6-bit single-slope ADC of SKY130 1.8 V devices whose ramp is the s
 
 Three comparator cells mark the crossings of the ramp. They are listed in the following table.
 
-==================== ================================== ================ ======================= =========
-Cell                 Input pair                         Use              Supply current at 1.8 V Area
-==================== ================================== ================ ======================= =========
-``comparator_p``     PMOS, 8/0.5 um a side, 12 uA tail  WIN_L at V_SAW_L 18 uA                   2,381 um2
-``comparator_n``     NMOS, 8/0.5 um a side, folded      WIN_H, the reset 21 uA                   4,300 um2
-``input_comparator`` NMOS, 8/0.5 um a side, auto-zeroed CMP at VIN       32 uA                   8,558 um2
-==================== ================================== ================ ======================= =========
+==================== ================================== ================ ================= =========
+Cell                 Input pair                         Use              Current at 1.8 V  Area
+==================== ================================== ================ ================= =========
+``comparator_p``     PMOS, 16/1 um a side, 6 uA tail    WIN_L at V_SAW_L 11.3 uA           3,517 um2
+``comparator_n``     NMOS, 8/1 um a side, 3.1 uA tail   WIN_H, the reset 11.5 uA           3,609 um2
+``input_comparator`` NMOS, 8/0.5 um a side, auto-zeroed CMP at VIN       32 uA             8,558 um2
+==================== ================================== ================ ================= =========
 
-The supply currents are the sums of the bias currents as drawn, bias_mirror's share included. The areas are signoff's figures of the sign-off run of 2026-12-21. Every output is buffered by two inverters, so the load on an output does not reach the gain stages.
+The currents of ``comparator_p`` and ``comparator_n`` are each cell's supply current with the current that it takes from bias_mirror, from the window bench (section 2) at tt and 1.8 V with the input 12 to 15 mV below the threshold. The input comparator's current is the sum of its bias currents as drawn. The areas are signoff's figures, from ``signoff run signoff/ramp_adc.toml --only drc,lvs,pex`` on 2026-12-22 for the two threshold comparators and from the sign-off run of 2026-12-21 for ``input_comparator``. Every output is buffered by two inverters, so the load on an output does not reach the gain stages.
 
-``comparator_p`` and ``comparator_n`` are continuous-time. Each first stage ends in a mirror with a diode on its output, which holds its gain near 3.5, so that it leaves saturation within a few ns of a crossing. A common-source second stage follows. The NMOS pair of ``comparator_n`` is folded into PMOS current sources and cascodes, which keeps it saturated with its inputs at V_SAW_R. The ports of both are listed in the following table.
+``comparator_p`` and ``comparator_n`` are continuous-time comparators of two stages. The first stage is the input pair with res_high_po loads, two chains of equal units in one row with the rail tapped at the middle. The second stage is an NMOS pair with a PMOS mirror, which drives the inverters. The first stage's gain gm R divides the second stage's offset, and the resistors neither saturate nor need a bias, so that the first stage answers a step without a recovery tail. The two cells differ in the level of the first stage's outputs X1 and X2, which the NMOS second pair needs at about 0.7 V or more. Their figures by hand (section 4) are listed in the following table.
+
+================ ============ ========== ======== ========= ============ ============
+Cell             Loads to     R a side   X1, X2   Gain gm R First tail   Second tail
+================ ============ ========== ======== ========= ============ ============
+``comparator_p`` VSS          258 kOhm   0.78 V   12.3      6 uA         2.1 uA
+``comparator_n`` VDD          208 kOhm   VDD-0.32 6.9       3.1 uA       2.0 uA
+================ ============ ========== ======== ========= ============ ============
+
+In ``comparator_p`` the input pair's 3 uA a side sets X1 and X2 near 0.78 V at every VDD, low enough to keep the PMOS input pair saturated at ff and 125 C with its gates at V_SAW_L. In ``comparator_n`` the drop across the loads is small enough to keep the NMOS input pair saturated with its inputs at V_SAW_R, 0.99 V at 1.62 V and -40 C. There the second stage's output falls only to its tail, about VDD less 1.1 V, so the inverters of ``cmp_long_buffer`` have long channels, which keep the current that the first inverter draws at that level small. Both cells still trip at tt and 1.4 V, where a step of 1 LSB took 30 ns (``comparator_n``) and 27 ns (``comparator_p``) in a deck outside CI.
+
+``comparator_p`` takes its first tail on TAIL (ITL, six bias_mirror units). One unit on VBP in its mirror cell (about 1.1 uA by the tables) feeds an NMOS diode, and the second tail mirrors it at 2:1. ``comparator_n``'s NMOS diode takes IREF (two bias_mirror units) and one such unit on VBP, and both tails mirror that diode. That unit is not ratioed to bias_mirror's, which is harmless because the tails set the speed and not the offset. The ports of both cells are listed in the following table.
 
 ========= ========= ====================================================================
 Port      Direction Function
 ========= ========= ====================================================================
 INP, INN  in        OUT is high once INP is above INN
-TAIL      in        ``comparator_p`` only, 4 uA of the pair's tail from bias_mirror
-IREF      in        ``comparator_n`` only, 4 uA from bias_mirror into its NMOS bias
-VBP       in        gate of bias_mirror, for the PMOS sources
+TAIL      in        ``comparator_p`` only, the first stage's tail, 6 uA from bias_mirror
+IREF      in        ``comparator_n`` only, 2 uA from bias_mirror into its NMOS bias
+VBP       in        gate of bias_mirror, for the cell's own bias unit
 OUT       out       decision
 VDD, VSS  supply
 ========= ========= ====================================================================
@@ -63,20 +74,43 @@ In ``ramp_adc`` PHI1 is meant to be SAW_RE, whose narrowest pulse in the sign-of
 
 The counter counts CLK_CNT, 256 periods over the nominal window of 1.32 us, so one LSB of the ramp lasts 4 periods, 20.6 ns, at every corner. A comparator's delay on the ramp adds to the count that starts or ends on its edge. The delay of WIN_L cancels where N_IN and N_W share it, but a difference of two comparators' delays does not. The difference of CMP and WIN_L shifts every code by its share of 20.6 ns, and the difference of WIN_H and WIN_L changes the gain by its share of the 1.32 us window. The derived row ``delay_1lsb`` therefore holds each comparator's delay at 1 LSB of overdrive to at most 20.6 ns, which keeps any difference under one LSB and its gain change under 1/64 (1.6%), inside the 5% gain error row. The ramp's overdrive grows by one LSB in 20.6 ns, so a comparator that meets the row has fired within about one LSB of the ramp past its threshold.
 
-The bench ``benches/delay.sp`` rests each input 1 LSB below its threshold and steps it to 1, 2, 4, 8, 16, 32 and 64 LSB above, one step every 500 ns, with the LSB taken as 16/36 VDD / 64 at each corner's VDD. The reset comparator's steps stop at 32 LSB, the last below VDD. The input comparator is auto-zeroed at the start of each step. The delay is the time from the step to the output crossing VDD/2. The figures of the extracted netlists in the following table come from ``signoff sim signoff/ramp_adc.toml delay`` at each corner on 2026-12-21, at revision 26023b5.
+The bench ``benches/delay.sp`` rests each input 1 LSB below its threshold and steps it to 1, 2, 4, 8, 16, 32 and 64 LSB above, one step every 500 ns, with the LSB taken as 16/36 VDD / 64 at each corner's VDD. The reset comparator's steps stop at 32 LSB, the last below VDD. The input comparator is auto-zeroed at the start of each step. WIN_L and WIN_H carry 25 fF each, and the reset comparator drives the input of ``reset_delay``, as in the top cell. The delay is the time from the step to the output crossing VDD/2. The rows ``delay_1lsb_ss_cold`` and ``delay_1lsb_ff_hot`` hold the same limit at the crossings ss, -40 C, 1.62 V and ff, 125 C, 1.62 V. The figures of the extracted netlists in the following table come from ``signoff sim signoff/ramp_adc.toml delay -j 2`` on 2026-12-22, with the cells of this datasheet.
 
-=========== ========= ============ ============ ============ ============
-Corner      Overdrive WIN_L        WIN_H        Reset        CMP
-=========== ========= ============ ============ ============ ============
-tt          1 LSB     13.7 ns      13.5 ns      13.3 ns      13.0 ns
-tt          8 LSB     5.5 ns       7.5 ns       7.5 ns       4.2 ns
-ss_hot      1 LSB     18.8 ns      15.9 ns      15.6 ns      17.4 ns
-ss_hot      8 LSB     6.2 ns       8.0 ns       8.0 ns       5.3 ns
-ff_cold     1 LSB     10.7 ns      11.9 ns      11.7 ns      10.3 ns
-ff_cold     8 LSB     5.1 ns       7.2 ns       7.2 ns       3.3 ns
-=========== ========= ============ ============ ============ ============
+=================== ========= ============ ============ ============ ============
+Corner              Overdrive WIN_L        WIN_H        Reset        CMP
+=================== ========= ============ ============ ============ ============
+tt                  1 LSB     24.7 ns      16.9 ns      16.8 ns      12.9 ns
+tt                  8 LSB     9.4 ns       8.4 ns       8.2 ns       4.2 ns
+ss_hot              1 LSB     29.4 ns      24.1 ns      23.8 ns      17.3 ns
+ss_hot              8 LSB     10.9 ns      11.3 ns      11.0 ns      5.3 ns
+ff_cold             1 LSB     21.1 ns      12.2 ns      12.4 ns      10.3 ns
+ff_cold             8 LSB     8.2 ns       6.2 ns       6.2 ns       3.3 ns
+ss, -40 C, 1.62 V   1 LSB     29.8 ns      27.2 ns      26.0 ns      16.2 ns
+ff, 125 C, 1.62 V   1 LSB     24.4 ns      21.0 ns      20.8 ns      14.3 ns
+=================== ========= ============ ============ ============ ============
 
-The delays at 64 LSB are 5.1 to 6.8 ns for the continuous-time comparators and 2.1 to 3.8 ns for CMP.
+The threshold comparators miss the row at 1 LSB in every figure above 20.6 ns. The locked list of open items admits no row for them, so ``signoff run`` fails on ``delay_1lsb`` and on its two crossing rows until the delay is mended. Their first stage's outputs carry about 25 fF of wiring each in the extraction, and its gain gm R sets a time constant R C of 5 to 7 ns, of which the step spends about one before the second pair switches. The second stage's output then swings with its tail current, 2 uA, into 40 to 50 fF. The current row leaves no room for a larger tail, so the delay is the part of this design that is short of its target. At 8 LSB every delay is under 13.2 ns.
+
+The bench ``benches/window.sp`` measures the trip offset of each threshold comparator with the kit's mismatch. The thresholds come from ``threshold_ladder`` and the bias from ``bias_mirror`` with 5 uA. Each input rises from 0 V at the ramp's slope, 0.34 VDD a us, to 20 mV below its nominal threshold, and then at 8 mV/us through it, so that a delay of 30 ns adds 0.24 mV. The trip offset is INP less INN when OUT rises through VDD/2. The rows ``window_low``, ``window_high`` and ``reset_offset`` hold the mean's magnitude plus three sigma of 40 samples to at most 12 mV at tt, ss_hot and ff_cold, all at 1.62 V, and the rows ending in ``_ff_hot`` do the same at ff, 125 C, 1.62 V. The limit comes from the gain error row: the delay row takes one LSB (1.6%) of its 5%, and the two window comparators share the remaining 3.4% of the 0.444 VDD window, about 12.4 mV each at 1.62 V. The reset comparator moves only the period and gets the same 12 mV. A sample whose comparator never trips leaves its figure unmeasured, which fails the row. The figures of the extracted netlists in the following table come from ``signoff sim signoff/ramp_adc.toml window -j 2`` on 2026-12-22. They are in mV.
+
+========== ========== ====== ====== ============
+Corner     Comparator Mean   Sigma  Mean+3sigma
+========== ========== ====== ====== ============
+tt         WIN_L      0.34   1.64   5.25
+tt         WIN_H      0.53   2.72   8.68
+tt         Reset      0.65   2.68   8.68
+ss_hot     WIN_L      0.36   1.72   5.52
+ss_hot     WIN_H      0.06   2.96   8.93
+ss_hot     Reset      0.21   2.93   8.99
+ff_cold    WIN_L      0.27   1.58   5.01
+ff_cold    WIN_H      0.93   2.49   8.39
+ff_cold    Reset      0.95   2.53   8.55
+ff, 125 C  WIN_L      0.10   1.70   5.21
+ff, 125 C  WIN_H      -0.03  2.73   8.23
+ff, 125 C  Reset      0.13   2.64   8.06
+========== ========== ====== ====== ============
+
+The same bench prints each cell's current, its supply current with the current that it takes from bias_mirror, below the threshold and once tripped. The rows ``window_low_current``, ``window_high_current`` and ``reset_current`` hold the first at most 12 uA at tt and 1.8 V. The run above gave 11.26 uA for ``comparator_p`` and 11.46 and 11.47 uA for the two ``comparator_n`` below the threshold, and 11.72, 10.77 and 10.85 uA once tripped. At 1.98 V ``comparator_n`` draws 13.3 uA at ff and -40 C and 18.0 uA at ff and 125 C below the threshold, in a deck outside CI that steps its input as the delay bench does. There its second stage's output rests near the first inverter's threshold, and the long channels of ``cmp_long_buffer`` hold that inverter's share to a few uA. The bench takes 161 runs, 28 minutes with ``-j 2`` (about 55 CPU-minutes). Its samples at tt, ss_hot and ff_cold can share the runs of ``benches/offset.sp``, whose rows sample the same corners at 1.62 V, which leaves 40 runs for the crossing.
 
 3 Input comparator offset
 -------------------------
@@ -104,19 +138,30 @@ ff_cold  high   2.94   1.02   6.01
 4 Hand sizing
 -------------
 
-``python -m auctile.sizing`` prints the comparator pairs from the gm/ID tables in ``auctile/tables`` at the currents that the bias gives them, and the residual offset of ``input_comparator`` after auto-zero. That residual is the second stage's offset sigma (its pair and its PMOS mirror) over the first stage's gain, referred to VIN through the coupling ratio. Its figures are listed in the following table.
+``python -m auctile.sizing`` prints the comparator pairs from the gm/ID tables in ``auctile/tables`` at the currents that the bias gives them, the residual offset of ``input_comparator`` after auto-zero and the offset of the two threshold comparators. The pairs are listed in the following table.
 
-================================== ========== ========= ===== ====== =======
-Pair                               W/L a side ID a side gm/ID gm     sigma
-================================== ========== ========= ===== ====== =======
-``input_comparator``, first stage  8/0.5 um   8 uA      19.0  152 uS 3.05 mV
-``input_comparator``, second stage 4/0.5 um   6 uA      17.7  106 uS 5.05 mV
-``comparator_p``                   8/0.5 um   6 uA      13.9  84 uS  4.14 mV
-``comparator_n``                   8/0.5 um   3 uA      21.3  64 uS  3.05 mV
-================================== ========== ========= ===== ====== =======
+================================== ========== ========= ===== ======= =======
+Pair                               W/L a side ID a side gm/ID gm      sigma
+================================== ========== ========= ===== ======= =======
+``input_comparator``, first stage  8/0.5 um   8 uA      19.0  152 uS  3.05 mV
+``input_comparator``, second stage 4/0.5 um   6 uA      17.7  106 uS  5.05 mV
+``comparator_p``                   16/1 um    3 uA      15.8  47.5 uS 2.07 mV
+``comparator_n``                   8/1 um     1.53 uA   21.6  33.1 uS 1.98 mV
+================================== ========== ========= ===== ======= =======
 
 The sigma is the threshold term of the pair alone. For ``input_comparator`` the second stage's sigma with its PMOS mirror is 6.33 mV, the first stage's gain is 36.9 and the coupling ratio is 0.54, which predict 0.32 mV at VIN against the 0.89 to 1.02 mV of the samples above. That miss is listed in the tests.
 
-The least current a side of each first stage for the delay row, from the capacitance of its output node in the extraction and the stage's gain, is 0.31 uA for ``comparator_p``, 0.20 uA for ``comparator_n`` and 3.3 uA for ``input_comparator``. That estimate covers the first stage alone. The second stages' slewing and the charge that their gates draw through the overlap capacitance set the currents drawn, which were found in the extracted delay bench.
+For the threshold comparators, the input offset sigma adds three parts: the input pair, the loads' mismatch (the kit's 2.06% over the square root of a unit's area, for the chain of a side) times the pair's current over its gm, and the second stage's offset over the first stage's gain gm R. The second stage's offset is its pair's and its mirror's, the latter scaled by the mirror's gm over the pair's. The currents follow from the bias units, and the current of each cell's own unit on VBP (0.5/0.5 um, two fingers) from the tables at the gate voltage of bias_mirror's unit. The parts are listed in the following table, in mV, with the sample sigmas of the window bench's 40 samples (section 2).
 
-C_SAW from I T / dV is 3.296 pF for I_SAW = 2 uA, T = 1.78 us and dV = 1.08 V. The extracted loads on ``vsaw`` are 200 fF of saw_cap's wiring, 20 fF of ``comparator_p``'s gate, 43 fF of the two ``comparator_n`` gates and 31 fF of the coupling capacitor in series with X, which leave 3.00 pF to draw. The 16 drawn units give 3.30 pF, and the ramp's bench will show the period that follows.
+================ ========== ===== ============ ======== ================
+Cell             First pair Loads Second stage By hand  Samples
+================ ========== ===== ============ ======== ================
+``comparator_p`` 2.07       0.20  0.62         2.17     1.58 to 1.72
+``comparator_n`` 1.98       0.17  1.64         2.57     2.49 to 2.96
+================ ========== ===== ============ ======== ================
+
+The hand figure lies within a factor of 1.38 of every sample sigma, which ``tests/test_sizing.py`` checks against the recorded samples in ``tests/cases/sizing/threshold_sigma.csv`` within 1.5. The second stages' offsets at their own inputs are 7.6 mV (``comparator_p``) and 11.2 mV (``comparator_n``), divided by gains gm R of 12.3 and 6.9.
+
+The least current a side of the input comparator's first stage for the delay row, from the capacitance of its output node in the extraction and the stage's gain, is 3.3 uA. That estimate covers the first stage alone.
+
+C_SAW from I T / dV is 3.296 pF for I_SAW = 2 uA, T = 1.78 us and dV = 1.08 V. The loads on ``vsaw`` are 200 fF of saw_cap's wiring in the extraction, 71 fF of ``comparator_p``'s gate and 82 fF of the two ``comparator_n`` gates by the tables, and 31 fF of the coupling capacitor in series with X, which leave 2.91 pF to draw. The 16 drawn units give 3.30 pF, and the ramp's bench will show the period that follows.

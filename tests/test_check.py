@@ -373,7 +373,7 @@ def test_ring_without_its_via_fails(edit, capsys):
     layout.cut("via", *[(box.left, box.bottom, box.right, box.top) for box in vias])
     code, out = layout.check(capsys)
     assert code != 0
-    assert out == "auctile check: pair_n: ring_strapped: ring tap not joined to VSS through licon, li and metal at (14.425, 1.350) um"
+    assert out == "auctile check: pair_n: ring_strapped: ring tap not joined to VSS through licon, li and metal at (20.425, 1.350) um"
 
 
 def test_mirror_ring_held_by_one_via_passes(edit, capsys):

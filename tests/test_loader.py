@@ -203,7 +203,7 @@ def test_pair_n():
     assert spec.name == "pair_n"
     assert spec.path == str(CELLS / "pair_n.yaml")
     assert spec.device == "nfet_01v8"
-    assert spec.unit.w == 2.0 and spec.unit.l == 0.5 and spec.unit.fingers == 2
+    assert spec.unit.w == 2.0 and spec.unit.l == 1.0 and spec.unit.fingers == 2
     assert spec.groups["A"].gate == "INP" and spec.groups["A"].drain == "OUTN"
     assert spec.groups["B"].gate == "INN" and spec.groups["B"].drain == "OUTP"
     assert spec.pattern == ["ABBA"]
@@ -222,8 +222,9 @@ def test_bias_mirror():
     assert spec.primitive == "mirror"
     assert spec.gate == "VBP"
     assert {group.gate for group in spec.groups.values()} == {"VBP"}
-    assert sum(group.units for group in spec.groups.values()) == 25
+    assert sum(group.units for group in spec.groups.values()) == 23
     assert len(spec.pattern) == 5
+    assert "".join(spec.pattern).count(".") == 2
 
 
 def test_load_all():

@@ -431,8 +431,168 @@ def test_current_for_delay_refuses_a_garbled_input(load, swing, overdrive, delay
 
 
 def test_every_first_stage_draws_the_current_the_delay_row_asks():
-    drawn = {"comparator_p": sizing.PAIRS["comparator_p"].current,
-             "comparator_n": sizing.PAIRS["comparator_n"].current,
-             "input_comparator": sizing.PAIRS["input_comparator, first stage"].current}
+    drawn = {"input_comparator": sizing.PAIRS["input_comparator, first stage"].current}
+    assert set(sizing.delay_currents()) == set(drawn)
     for name, least in sizing.delay_currents().items():
         assert least < drawn[name], (name, least, drawn[name])
+
+
+# ----------------------------------------------------------------------
+# Gate voltage and bias units
+# ----------------------------------------------------------------------
+
+def test_vgs_and_density_are_inverse(tmp_path):
+    # 2e-7 A/um lies at 0.7 V in the L = 1 um rows, and half-way in log
+    # between 1e-7 and 4e-7 A/um is 0.65 V in the L = 0.5 um rows
+    written(tmp_path)
+    assert sizing.vgs_at("nfet_01v8", 1.0, 2e-7, tmp_path) == pytest.approx(0.70)
+    assert sizing.vgs_at("nfet_01v8", 0.5, 2e-7, tmp_path) == pytest.approx(0.65)
+    assert sizing.density_at("nfet_01v8", 0.5, 0.65, tmp_path) == pytest.approx(2e-7, rel=1e-9)
+
+
+@pytest.mark.parametrize("vgs, inside", [(0.60, True), (0.5999, False), (0.80, True), (0.8001, False)])
+def test_vgs_at_and_past_each_end(tmp_path, vgs, inside):
+    written(tmp_path)
+    if inside:
+        assert sizing.density_at("nfet_01v8", 0.5, vgs, tmp_path) > 0
+        return
+    with pytest.raises(SizingError, match=r"\|VGS\| = .* V is outside 0.6 to 0.8 V"):
+        sizing.density_at("nfet_01v8", 0.5, vgs, tmp_path)
+
+
+def test_density_that_cannot_be_placed_refused(tmp_path):
+    written(tmp_path)
+    for density in (9.01e-7, 0.0, -1e-7, math.nan):
+        with pytest.raises(SizingError, match="ID/W"):
+            sizing.vgs_at("nfet_01v8", 0.5, density, tmp_path)
+
+
+def test_bias_unit_current_of_the_unit_itself():
+    w, l, fingers, current = sizing.BIAS_UNIT
+    assert sizing.bias_unit_current(w, l, fingers) == pytest.approx(current, rel=1e-6)
+    assert sizing.bias_unit_current(w, l, 2 * fingers) == pytest.approx(2 * current, rel=1e-6)
+
+
+# ----------------------------------------------------------------------
+# Threshold comparators against the cells
+# ----------------------------------------------------------------------
+
+def groups_of(cell):
+    spec = loader.load(CELLS / f"{cell}.yaml")
+    return spec, {name: group.units for name, group in spec.groups.items()}
+
+
+@pytest.mark.parametrize("name", sorted(sizing.THRESHOLDS))
+def test_threshold_parts_are_the_drawn_ones(name):
+    threshold = sizing.THRESHOLDS[name]
+    for side, groups in ((threshold.pair2, ("A", "B")), (threshold.mirror, ("M", "N"))):
+        for group in groups:
+            assert side_of(side.cell, group) == (side.unit_width, side.length, side.instances), (side.cell, group)
+
+    ladder = loader.load(CELLS / f"{threshold.load}.yaml")
+    (chain,) = ladder.chains.values()
+    assert (ladder.unit.w, ladder.unit.l) == (threshold.load_w, threshold.load_l)
+    assert chain.units == 2 * threshold.load_units
+    assert list(chain.taps.values()) == [threshold.load_units]
+    assert {chain.top, chain.bottom} == {"X1", "X2"}
+
+    mirror, units = groups_of(threshold.mirror.cell)
+    assert (mirror.unit.w, mirror.unit.l, mirror.unit.fingers) == sizing.MIRROR_UNIT
+    assert units["U"] == 1 and mirror.groups["U"].gate == "VBP"
+
+
+def test_threshold_bias_is_the_drawn_one():
+    _, bias_p = groups_of("cmp_p_bias")
+    _, bias_n = groups_of("cmp_n_bias")
+    _, mirror = groups_of("bias_mirror")
+    assert sizing.TAIL2_P == bias_p["V"] / bias_p["D"]
+    assert sizing.TAIL_N == bias_n["T"] / bias_n["R"]
+    assert sizing.TAIL2_N == bias_n["V"] / bias_n["R"]
+    unit = sizing.BIAS_UNIT[3]
+    assert sizing.ITL == pytest.approx(mirror["B"] * unit)
+    assert sizing.IREF_N == pytest.approx(mirror["A"] * unit) == pytest.approx(mirror["C"] * unit)
+
+
+def test_threshold_sigma_adds_its_parts():
+    threshold = sizing.THRESHOLDS["comparator_n"]
+    parts = threshold.contributions()
+    assert set(parts) == {"first pair", "loads", "second stage"}
+    assert threshold.sigma() == pytest.approx(math.sqrt(sum(value ** 2 for value in parts.values())))
+    assert parts["second stage"] == pytest.approx(threshold.second_stage_sigma() / threshold.gain)
+
+
+def test_resistor_sigma_by_hand():
+    assert sizing.resistor_sigma(0.35, 10.0) == pytest.approx(2.06e-2 / math.sqrt(3.5))
+    assert sizing.resistor_sigma(0.35, 10.0, 4) == pytest.approx(2.06e-2 / math.sqrt(14.0))
+
+
+@pytest.mark.parametrize("w, l, units, reason", [
+    (0.0, 10.0, 1, "must be positive"),
+    (0.35, math.nan, 1, "must be positive"),
+    (0.35, 10.0, 0, "whole number of 1 or more"),
+    (0.35, 10.0, 1.5, "whole number of 1 or more"),
+])
+def test_resistor_sigma_of_a_garbled_chain_refused(w, l, units, reason):
+    with pytest.raises(SizingError, match=reason):
+        sizing.resistor_sigma(w, l, units)
+
+
+# ----------------------------------------------------------------------
+# Offset sigma of the threshold comparators against the window rows
+# ----------------------------------------------------------------------
+
+# Sample sigmas of the three trip offsets at each setting at 1.62 V, 40
+# samples, recorded from a signoff run of the window bench on the
+# extracted netlists (tests/cases/sizing).
+WINDOW_SIGMAS = CASES / "threshold_sigma.csv"
+SETTINGS      = ("tt", "ss_hot", "ff_cold", "ff_hot")
+FIGURES       = {"window_low": "comparator_p", "window_high": "comparator_n", "reset": "comparator_n"}
+
+
+def read_sigmas(path):
+    """(setting, figure) to the sample sigma in V, from setting,figure,mean_mv,sigma_mv rows."""
+    rows = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = [field.strip() for field in line.split(",")]
+        if fields == ["setting", "figure", "mean_mv", "sigma_mv"]:
+            continue
+        if len(fields) != 4:
+            raise ValueError(f"{path}:{number}: {len(fields)} fields, 4 are needed")
+        setting, figure, _, sigma = fields
+        value = float(sigma)
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"{path}:{number}: sigma {sigma!r} must be positive")
+        rows[(setting, figure)] = value * 1e-3
+    return rows
+
+
+def test_recorded_window_sigmas_cover_every_row():
+    assert set(read_sigmas(WINDOW_SIGMAS)) == {(setting, figure) for setting in SETTINGS for figure in FIGURES}
+
+
+@pytest.mark.parametrize("line, reason", [
+    ("tt,window_low,0.1", "3 fields"),
+    ("tt,window_low,0.1,two", "could not convert"),
+    ("tt,window_low,0.1,-2.0", "must be positive"),
+])
+def test_garbled_sigma_file_refused(tmp_path, line, reason):
+    path = tmp_path / "sigmas.csv"
+    path.write_text("setting,figure,mean_mv,sigma_mv\n" + line + "\n")
+    with pytest.raises(ValueError, match=reason):
+        read_sigmas(path)
+
+
+def test_missing_sigma_file_refused(tmp_path):
+    with pytest.raises(OSError):
+        read_sigmas(tmp_path / "nothing.csv")
+
+
+@pytest.mark.parametrize("setting", SETTINGS)
+@pytest.mark.parametrize("figure", sorted(FIGURES))
+def test_threshold_sigma_against_forty_samples(setting, figure):
+    hand = sizing.THRESHOLDS[FIGURES[figure]].sigma()
+    simulated = read_sigmas(WINDOW_SIGMAS)[(setting, figure)]
+    print(f"{setting} {figure}: {hand * 1e3:.3f} mV by hand, {simulated * 1e3:.3f} mV over 40 samples")
+    assert sizing.within_factor(hand, simulated), (setting, figure, hand, simulated)

@@ -10,12 +10,12 @@ The cells built so far are listed in the following table.
 |---|---|---|
 | `pair_n` | diffpair | NMOS input pair of `comparator_n`, ABBA with end dummies, p-tap ring |
 | `pair_p` | diffpair | PMOS input pair of `comparator_p`, ABBA with end dummies, n-well ring |
-| `bias_mirror` | mirror | PMOS mirror of the bias, 25 units of 1 uA in a 5 x 5 common-centroid map, dummy ring, n-well ring |
+| `bias_mirror` | mirror | PMOS mirror of the bias, 23 units of 1 uA and two dummies in a 5 x 5 common-centroid map, dummy ring, n-well ring |
 | `saw_cap` | cap_array | C_SAW, 16 MIM units of 10 x 10 um in a 6 x 6 array with its dummy ring, p-tap ring |
 | `reset_delay` | inverter_chain | reset one-shot, six stages of which two are starved from VBP, driver and the reset switch on SAW, p-tap ring |
 | `threshold_ladder` | ladder | 36 res_high_po units of 3.33 kOhm with taps VL (4 units), VH (20) and VR (22), R_B of 12 units, end dummies, PMOS power-down switch, n-well ring |
-| `comparator_p` | composite | PMOS-input comparator for V_SAW_L, `pair_p`, `cmp_p_load`, `cmp_p_stage`, `cmp_p_source` and `cmp_buffer` |
-| `comparator_n` | composite | folded NMOS-input comparator for V_SAW_H and V_SAW_R, `pair_n` and the `cmp_n_*` cells with `cmp_buffer` |
+| `comparator_p` | composite | PMOS-input comparator for V_SAW_L, `pair_p` into the res_high_po loads `cmp_p_load`, a second stage of `cmp_p_pair2`, `cmp_p_mirror` and `cmp_p_bias`, and `cmp_buffer` |
+| `comparator_n` | composite | NMOS-input comparator for V_SAW_H and V_SAW_R, `pair_n` into the res_high_po loads `cmp_n_load`, a second stage of `cmp_n_pair2`, `cmp_n_mirror` and `cmp_n_bias`, and `cmp_long_buffer` |
 | `input_comparator` | composite | auto-zeroed input comparator, the `in_*` cells, among them the coupling capacitors `in_coupling` and the hold capacitor `in_reference`, with `cmp_buffer` |
 
 The comparators are described in the ramp_adc datasheet, section 1 (Comparators). The bias is planned as a `composite` cell of these. The parts of the design that are not built yet are listed under `plan:` in `signoff/pending`.
