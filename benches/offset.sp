@@ -36,9 +36,9 @@ offset: comparator trip points with the top cell's timing
 * Supplies, bias currents as bias_mirror gives them, the ladder
 vdd VDD 0 {vdd}
 vss VSS 0 0
-itl VDD ITL 4u
-ith VDD ITH 4u
-itr VDD ITR 4u
+itl VDD ITL 6u
+ith VDD ITH 2u
+itr VDD ITR 2u
 iti VDD ITI 4u
 ibias VBP VSS 5u
 xbias VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=1
