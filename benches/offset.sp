@@ -87,7 +87,7 @@ let first = 400e-9
 let second = first + 39e-9 + (0.111*supply - 0.015)/slope + creep + 150e-9
 let third = second + 39e-9 + (22/36*supply - 0.045)/slope + 2*creep + 100e-9
 let last = third + 39e-9 + (0.556*supply - 0.015)/slope + creep
-tran 1n $&last 0 5n
+tran 1n $&last 0 10n
 
 * Low end: the input comparator and WIN_L at 4/36 VDD
 meas tran held when v(PHI2)=$&half fall=2
