@@ -358,13 +358,13 @@ def tails():
 # Pairs and loads as drawn, with the currents of the bias that they get
 _TAILS = tails()
 PAIRS = {
-    "input_comparator, first stage":  Side("in_pair",  "nfet_01v8", 2.0, 0.5, 4, 8e-6),
-    "input_comparator, second stage": Side("in_pair2", "nfet_01v8", 1.0, 0.5, 4, 6e-6),
+    "input_comparator, first stage":  Side("in_pair",  "nfet_01v8", 2.0, 0.5, 4, 6e-6),
+    "input_comparator, second stage": Side("in_pair2", "nfet_01v8", 1.0, 0.5, 4, 3e-6),
     "comparator_p":                   Side("pair_p",   "pfet_01v8", 4.0, 1.0, 4, _TAILS["comparator_p"][0] / 2),
     "comparator_n":                   Side("pair_n",   "nfet_01v8", 2.0, 1.0, 4, _TAILS["comparator_n"][0] / 2),
 }
-FIRST_LOAD   = Side("in_load",  "pfet_01v8", 1.0, 0.25, 4, 8e-6)
-SECOND_LOAD  = Side("in_load2", "pfet_01v8", 1.0, 0.5,  4, 6e-6)
+FIRST_LOAD   = Side("in_load",  "pfet_01v8", 1.0, 0.25, 4, 6e-6)
+SECOND_LOAD  = Side("in_load2", "pfet_01v8", 1.0, 0.5,  4, 3e-6)
 
 
 def pair_for(device, l, gm_id, sigma_target, unit_width):
@@ -393,13 +393,14 @@ def current_for_delay(device, l, gm_id, load, swing, overdrive, delay):
 # First stage of input_comparator against the delay row: 20.6 ns at 1 LSB
 # (11.25 mV at 1.62 V). The bench steps from 1 LSB below to 1 LSB above,
 # and the output must cross its balance, the stage's gain times 1 LSB
-# away. The output node's capacitance is from Magic's extraction of
-# 2026-12-21. The threshold comparators' first stages are resistor
-# loaded and are not sized here for delay.
+# away. The output node carries 33 fF of wiring in Magic's extraction of
+# 2026-12-22, and the second pair's gate and the drains on it. The
+# threshold comparators' first stages are resistor loaded and are not
+# sized here for delay.
 DELAY        = 20.6e-9
 LSB_1V62     = 16 / 36 * 1.62 / 64
 FIRST_NODES  = {
-    "input_comparator": ("input_comparator, first stage", 70e-15),
+    "input_comparator": ("input_comparator, first stage", 55e-15),
 }
 
 
@@ -478,11 +479,16 @@ THRESHOLDS = {
 # ----------------------------------------------------------------------
 
 # The first stage's offset and the charge of the PHI1 switches are held
-# on REF, so what is left is the second stage's offset over the first
-# stage's gain, referred through the coupling ratio to the input.
+# on REF, so what is left is the second stage's offset over the gain from
+# VIN to O1. That gain is the first stage's, referred through the
+# coupling ratio, and divided by the Miller factor of the capacitance
+# from O1 back onto X: the wiring between them and the X side's
+# gate-drain overlap.
 COUPLING_SIDE  = 4.0         # um, unit of in_coupling
-COUPLING_UNITS = 2
-X_WIRING       = 35e-15      # F, wiring on X in Magic's extraction of 2026-12-21
+COUPLING_UNITS = 1
+X_WIRING       = 19.31e-15   # F, wiring on X to every net but O1, Magic's extraction of 2026-12-22
+O1_WIRING      = 2.53e-15    # F, wiring from O1 to X in the same extraction
+OVERLAP        = 0.246e-15   # F/um, gate-drain overlap of nfet_01v8 at L = 0.5 um, ngspice op at tt
 
 
 def coupling_capacitance():
@@ -500,14 +506,28 @@ def saw_loads():
     }
 
 
+def x_capacitance():
+    """Every capacitance on X, the coupling capacitor's included, in F."""
+    return coupling_capacitance() + PAIRS["input_comparator, first stage"].cgg + X_WIRING + O1_WIRING
+
+
+def miller_capacitance():
+    return O1_WIRING + OVERLAP * PAIRS["input_comparator, first stage"].width
+
+
 def coupling_ratio():
-    coupling = coupling_capacitance()
-    return coupling / (coupling + PAIRS["input_comparator, first stage"].cgg + X_WIRING)
+    return coupling_capacitance() / x_capacitance()
 
 
 def first_stage_gain():
     pair = PAIRS["input_comparator, first stage"]
     return pair.gm / (pair.gds + FIRST_LOAD.gds)
+
+
+def input_gain():
+    """Gain from VIN to O1 near the trip point."""
+    gain = first_stage_gain()
+    return gain * coupling_ratio() / (1 + gain * miller_capacitance() / x_capacitance())
 
 
 def second_stage_sigma():
@@ -519,7 +539,7 @@ def second_stage_sigma():
 
 def residual_sigma():
     """Offset sigma of input_comparator at its input after auto-zero."""
-    return second_stage_sigma() / first_stage_gain() / coupling_ratio()
+    return second_stage_sigma() / input_gain()
 
 
 # ----------------------------------------------------------------------
@@ -591,6 +611,8 @@ def example():
                       f"gm/gds {side.gm / side.gds:.3g}, sigma {side.sigma * 1e3:.3g} mV"))
     residual = [
         ("Coupling ratio k", f"{coupling_ratio():.3g}", ""),
+        ("Miller capacitance O1 to X", f"{miller_capacitance() * 1e15:.3g}", "fF"),
+        ("Gain from VIN to O1", f"{input_gain():.3g}", ""),
         ("First stage gain", f"{first_stage_gain():.3g}", ""),
         ("Second stage sigma", f"{second_stage_sigma() * 1e3:.3g}", "mV"),
         ("Offset sigma at VIN", f"{residual_sigma() * 1e3:.3g}", "mV"),

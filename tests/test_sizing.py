@@ -391,19 +391,19 @@ def recorded_sigmas():
     return rows
 
 
+CORNERS = ("tt", "ss_hot", "ff_cold", "ff_hot")
+
+
 def test_recorded_sigmas_cover_every_row():
     rows = recorded_sigmas()
-    assert set(rows) == {(corner, level) for corner in ("tt", "ss_hot", "ff_cold")
-                         for level in ("low", "mid", "high")}
+    assert set(rows) == {(corner, level) for corner in CORNERS for level in ("low", "mid", "high")}
 
 
-# A listed miss: the model gives 0.32 mV and the samples 0.89 to 1.02 mV.
-# A ramp of 10 mV/us moved three samples at tt alike, by 1.25 to 1.34 mV,
-# so the spread does not come from the ramp's rate. Its source is not
-# found yet.
-@pytest.mark.xfail(strict=True, reason="the samples' sigma is about three times the model's, "
-                                       "from a source not found yet")
-@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+# The model of the sign-off run of 2026-12-21 missed by a factor of about
+# three because it left out the Miller capacitance from O1 back onto X,
+# which held the gain from VIN to O1 near 3.7 where the first stage's gain
+# and the coupling ratio alone gave 20.
+@pytest.mark.parametrize("corner", CORNERS)
 def test_residual_sigma_against_forty_seeds(corner):
     hand = sizing.residual_sigma()
     for level in ("low", "mid", "high"):
