@@ -563,7 +563,7 @@ def within_factor(hand, simulated, factor=SIGMA_FACTOR):
 
 PAIR_DEVICE    = "nfet_01v8"
 PAIR_LENGTH    = 0.5        # um
-PAIR_CURRENT   = 8e-6       # A a side
+PAIR_CURRENT   = 6e-6       # A a side
 PAIR_WIDTH     = 8.0        # um a side
 PAIR_INSTANCES = 4
 

@@ -11,12 +11,12 @@ as the ratio of two counts of one ramp (the architecture, section 2.1). The
 design review of the architecture records one review of the plan, made before
 any design work and against the specification alone.
 
-The cells pair_n, pair_p, bias_mirror, saw_cap, threshold_ladder and
-reset_delay are built so far, with the loader, netlister, tiler, the layout
-checker ``auctile check``, the reset bench and sign-off by ``signoff`` (drc,
-lvs, pex and the reset row) in CI. The sweep cells of ``tests/cases/sweep``
-are signed off with them. A test or run that does not exist yet is marked
-planned.
+The cells bias_mirror, saw_cap, threshold_ladder, reset_delay and the three
+comparators are built so far, with the loader, netlister, tiler, the layout
+checker ``auctile check``, the reset, offset, delay and current benches and
+sign-off by ``signoff`` (drc, lvs, pex and their rows) in CI. The sweep cells
+of ``tests/cases/sweep`` are signed off with them. A test or run that does
+not exist yet is marked planned.
 
 1 Findings of the design review
 -------------------------------
@@ -190,8 +190,10 @@ estimates.
        comparator (a later step). The reset row requires it of the extracted
        reset pulse at every corner, and the offset bench gives the auto-zero
        no longer time.
-     - Not built yet. Listed in signoff/pending under ``plan:`` as
-       plan:case:autozero_time.
+     - The offset and delay benches give the auto-zero PHI1 of 39 ns, under
+       the narrowest reset pulse, and PHI2 until 81 ns after it (section 6,
+       finding 14). The cell that drives them is listed under ``plan:`` as
+       plan:cell:phase_logic.
 
 3 Cases of the library's repair
 -------------------------------
@@ -407,9 +409,9 @@ benches raised the cases in the following table.
        floating node, and PHI2 (meant to last until WIN_L rises) samples
        the first stage's output onto REF, which holds the PHI1 switches'
        charge, and a second stage compares the output with REF.
-     - The offset rows, with PHI1 of 20 ns and PHI2 of 100 ns in the bench.
-       The top cell's wiring of PHI1 and PHI2 is listed as
-       plan:case:autozero_time.
+     - The offset rows, with PHI1 of 20 ns and PHI2 of 100 ns in the bench
+       as built then (39 ns and 120 ns since the repair of section 7). The
+       cell that drives them is listed as plan:cell:phase_logic.
    * - 2
      - Every floating node (X and the sampled reference) moved with the
        wiring that ran beside it in the composite's channels: 2.8 fF from
@@ -476,3 +478,186 @@ benches raised the cases in the following table.
        readme come from signoff or were rerun with its start-up file. The
        design runs before that, case 1's among them, were not.
      - None, a working note.
+
+6 Findings 12 to 14 of the review of the revision
+-------------------------------------------------
+
+The design review of the architecture records a second review, of the plan
+as revised after the comparators were built. The following table holds its
+findings 12 to 14, each with the fix as built and the row or run that covers
+it. Findings 15 and 16 belong to the loop and the top cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 32 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 12
+     - With VIN at 0.556 VDD (0.90 V) at ss, -40 C and 1.62 V, neither half
+       of a transmission gate conducts, so CMP's delay at 1 LSB was about
+       90 ns at the top of the input range, and the auto-zero switch on X
+       at VAZ (0.90 V) has the same limit.
+     - High
+     - The VIN and ramp switches are NMOS with clock-boosted gates, about
+       0.85 VDD above the node that they pass. VAZ moved to a ladder tap of
+       its own at 24/36 VDD (1.08 V at 1.62 V), where the PMOS halves of
+       the auto-zero and hold switches conduct at ss and -40 C, so these
+       two switches need no boost.
+     - The row delay_1lsb_ss_cold, which steps the input comparator at
+       each end and the middle of the input range.
+   * - 13
+     - The off channels of minimum-length switches on X and REF leak nA at
+       ff and 125 C while O1 rests at a rail, and the stored auto-zero
+       drifts.
+     - High
+     - The PMOS halves on X and REF are 0.3 um long with 1 um fingers,
+       about 5 pA a finger with no gate drive at ff and 125 C. The NMOS
+       halves see at least 0.3 V of negative gate drive. O1's swing is
+       left unclamped, since at that leakage it needs no clamp.
+     - The offset rows at ff, 125 C, 1.62 V (offset_low_ff_hot,
+       offset_mid_ff_hot, offset_high_ff_hot) and the drift of section 7,
+       case 3.
+   * - 14
+     - PHI2 released at the V_SAW_L crossing puts the comparator's delay on
+       the lowest levels and a VIN-dependent step on the ramp inside the
+       window.
+     - Medium
+     - The benches end PHI2 120 ns after the reset starts, 81 ns after a
+       PHI1 of 39 ns, which is the earliest end that the plan allows, and
+       well before the earliest V_SAW_L crossing (about 240 ns). CMP held
+       low while PHI2 is high belongs to phase_logic.
+     - The offset and delay benches. phase_logic is listed under ``plan:``
+       as plan:cell:phase_logic.
+
+7 Cases of the comparator repair
+--------------------------------
+
+A review of the comparators outside the three signed-off corners, made on
+revision 2231b0d with ``signoff sim`` on the extracted cells, raised cases 1
+to 6 of the following table. Cases 7 to 14 were found while mending them.
+The figures marked as outside CI come from ``signoff sim`` runs or from
+ngspice runs of the decks that signoff wrote, on 2026-12-22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 30 26
+
+   * - No.
+     - Case
+     - Action
+     - Covered by
+   * - 1
+     - CMP was slow at the top of the input range when cold: 90.7 ns at
+       1 LSB at ss, -40 C, 1.62 V with VIN at 0.556 VDD, because the NMOS
+       ramp switch stopped following the ramp.
+     - Clock-boosted VIN and ramp switches (section 6, finding 12). The
+       delay bench steps the input comparator at 0.111, 0.333 and
+       0.556 VDD.
+     - delay_1lsb and delay_1lsb_ss_cold.
+   * - 2
+     - With mismatch at ff, 125 C, 1.62 V the window and reset comparators
+       tripped late or never, since a first stage of gain 3.5 divided a
+       common-source second stage's mismatch by little.
+     - Both comparators were redrawn with a second differential stage
+       behind a first stage of more gain, and sized from their offset.
+     - The rows window_low_offset, window_high_offset and reset_offset at
+       tt, ss_hot and ff_cold, and the same rows ending in ``_ff_hot``.
+   * - 3
+     - The offset bench tripped the input comparator 0.5 to 0.8 us after
+       PHI2 on a ramp of 50 mV/us, not as the top cell will. Timed as the
+       top, the old cell at ff, 125 C, 1.62 V tripped 8.0 and 14.0 mV
+       early in the middle and at the high end (nominal, outside CI), and
+       REF drifted by 107 mV over the high end's ramp. The new cell gave
+       -1.0 and -1.2 mV in the same deck, and REF moved by 5.3 mV, of
+       which 4.8 mV also showed at -40 C, so that its leakage accounts for
+       about 0.5 mV.
+     - The bench converts at the three levels in a row with PHI1 of 39 ns
+       and PHI2 of 120 ns, reaches each level at the loop's slope and
+       creeps through it at 40 mV/us. VAZ comes from the ladder's tap.
+       The switches on X and REF were mended (finding 13).
+     - The offset rows and their crossing rows at ff, 125 C, 1.62 V.
+   * - 4
+     - The four comparators drew 85.2 uA over a period at tt and 1.8 V
+       against 56 uA in the plan.
+     - The input comparator's stages take 12 and 6 uA, and the threshold
+       comparators were resized.
+     - comparator_current, at most 60 uA at tt, 1.8 V, from
+       ``benches/current.sp``.
+   * - 5
+     - At tt and 1.4 V sample 4 did not trip, and the stretch rows gave
+       12.0 to 18.0 mV over samples 1 to 5.
+     - Mended by the new input comparator.
+     - The stretch rows offset_low_1v4, offset_mid_1v4 and
+       offset_high_1v4.
+   * - 6
+     - A clean-clone CI took 31.5 minutes on two cores, most of the faults'
+       time in the 120 runs of half_width_input for a fault that is a
+       listed miss.
+     - half_width_input is judged on offset_mid_nominal, one nominal run
+       at tt, with a limit of 10 mV less three sigma of tt's samples.
+     - The CI time in the datasheet's verification section.
+   * - 7
+     - An operating point does not charge a boost capacitor, so an
+       auto-zero that starts from it left CIN at 0.54 V with VIN at
+       0.90 V at -40 C, and the input comparator at the high end never
+       tripped at 1 LSB.
+     - Each bench runs one conversion, or one period, before the first
+       that it measures.
+     - The offset and delay benches.
+   * - 8
+     - The PMOS half of a switch leaks with no gate drive at ff and 125 C:
+       11.7 nA at 1 x 0.15 um, 200 pA at 0.42 x 0.25 um, 17 pA at
+       2 x 0.25 um and about 1 pA at 1 x 0.5 um (ngspice op, outside CI).
+       A first draw with 0.42 um fingers let REF drift 10.7 mV over the
+       high end's ramp.
+     - 1 um fingers, 0.3 um long (finding 13).
+     - The offset rows at ff, 125 C, 1.62 V.
+   * - 9
+     - The X switch's charge moved O1 by up to 250 mV after PHI1, into the
+       range where the PMOS hold switch does not conduct at -40 C, so REF
+       held the wrong level (offsets of -2.4 to -5.5 mV at -40 C and
+       1.62 V, nominal, outside CI).
+     - NMOS halves whose gates fall as the PMOS gates rise cancel most of
+       the overlap charge. O1 now moves by 20 to 170 mV.
+     - The offset rows at ff_cold.
+   * - 10
+     - Wiring from O1 to X (6.7 fF where both shared a channel) and the X
+       side's gate-drain overlap act as a Miller capacitance, which held
+       the gain from VIN to O1 near 3.7 where the first stage and the
+       coupling ratio alone give about 16. The old hand model missed the
+       samples' sigma by a factor of three for that reason.
+     - The first pair, its load and the switches sit in one row, so O1
+       keeps a channel of its own (2.5 fF to X). The hand model divides
+       the gain by the Miller factor.
+     - tests/test_sizing.py, the residual sigma against the samples of
+       each offset row.
+   * - 11
+     - A common-source stage behind the second stage, tried to cancel the
+       second stage's systematic offset, made the offset at a slow ramp
+       worse (+8 mV, nominal), because the Miller capacitance of its gate
+       slowed the node before it.
+     - Not kept.
+     - None, a design run.
+   * - 12
+     - At a 10 ns time step the creeping ramp moves 0.4 mV a step, and the
+       trip points fell on that grid. Against a 1 ns step, a 10 ns step
+       moved the input comparator's offsets by at most 0.05 mV in one
+       sample, and a 5 ns step by up to 0.16 mV.
+     - The offset bench keeps 10 ns, which holds each sample within a
+       step's 0.4 mV.
+     - None, a working note.
+   * - 13
+     - reset_delay as the reset comparator's load stalled the simulator
+       while the comparator's output was held high for 100 ns.
+     - Every output of the delay bench carries 25 fF, a gate of the
+       counter, the phase logic or reset_delay with its wiring.
+     - The delay bench.
+   * - 14
+     - The delay bench's time step of 5 ns gave delays up to 1.5 ns short
+       of a 0.5 ns step.
+     - 1 ns at most, within 0.1 ns of 0.5 ns.
+     - The delay rows.

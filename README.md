@@ -13,10 +13,10 @@ The cells built so far are listed in the following table.
 | `bias_mirror` | mirror | PMOS mirror of the bias, 23 units of 1 uA and two dummies in a 5 x 5 common-centroid map, dummy ring, n-well ring |
 | `saw_cap` | cap_array | C_SAW, 16 MIM units of 10 x 10 um in a 6 x 6 array with its dummy ring, p-tap ring |
 | `reset_delay` | inverter_chain | reset one-shot, six stages of which two are starved from VBP, driver and the reset switch on SAW, p-tap ring |
-| `threshold_ladder` | ladder | 36 res_high_po units of 3.33 kOhm with taps VL (4 units), VH (20) and VR (22), R_B of 12 units, end dummies, PMOS power-down switch, n-well ring |
+| `threshold_ladder` | ladder | 36 res_high_po units of 3.33 kOhm with taps VL (4 units), VH (20), VR (22) and VAZ (24), R_B of 12 units, end dummies, PMOS power-down switch, n-well ring |
 | `comparator_p` | composite | PMOS-input comparator for V_SAW_L, `pair_p` into the res_high_po loads `cmp_p_load`, a second stage of `cmp_p_pair2`, `cmp_p_mirror` and `cmp_p_bias`, and `cmp_buffer` |
 | `comparator_n` | composite | NMOS-input comparator for V_SAW_H and V_SAW_R, `pair_n` into the res_high_po loads `cmp_n_load`, a second stage of `cmp_n_pair2`, `cmp_n_mirror` and `cmp_n_bias`, and `cmp_long_buffer` |
-| `input_comparator` | composite | auto-zeroed input comparator, the `in_*` cells, among them the coupling capacitors `in_coupling` and the hold capacitor `in_reference`, with `cmp_buffer` |
+| `input_comparator` | composite | auto-zeroed input comparator, the `in_*` cells, among them the coupling capacitor `in_coupling`, the hold capacitor `in_reference` and the clock boosts of the input switches (`in_boost_*`, `in_gate_*`, `in_top_*`), with `cmp_buffer` |
 
 The comparators are described in the ramp_adc datasheet, section 1 (Comparators). The bias is planned as a `composite` cell of these. The parts of the design that are not built yet are listed under `plan:` in `signoff/pending`.
 
@@ -83,7 +83,7 @@ The sweep cells in `tests/cases/sweep` span these ranges and are signed off with
 
 ## 2 Hand checks
 
-The ladder and C_SAW are simulated in ngspice at tt from the netlists in `netlist/` and compared with hand figures from the PDK's typical parameters in `tests/test_handcheck.py`, within 2%. A unit of res_high_po is taken as the body's sheet resistance (325 ohm/sq) over its effective width and length plus the head resistance (345.8 ohm um over the effective width plus 0.156 um). A cap_mim_m3_1 unit is taken as 2 fF/um2 of plate area plus 0.15 fF/um of perimeter. The figures in the following table come from one run of these decks on 2026-12-21, in ngspice 45 with the PDK's combined model library.
+The ladder and C_SAW are simulated in ngspice at tt from the netlists in `netlist/` and compared with hand figures from the PDK's typical parameters in `tests/test_handcheck.py`, within 2%. A unit of res_high_po is taken as the body's sheet resistance (325 ohm/sq) over its effective width and length plus the head resistance (345.8 ohm um over the effective width plus 0.156 um). A cap_mim_m3_1 unit is taken as 2 fF/um2 of plate area plus 0.15 fF/um of perimeter. The figures in the following table come from one run of these decks on 2026-12-21, in ngspice 45 with the PDK's combined model library, and the VAZ tap's from a run on 2026-12-22.
 
 | Figure | Simulated | Hand | Deviation |
 |---|---|---|---|
@@ -92,20 +92,21 @@ The ladder and C_SAW are simulated in ngspice at tt from the netlists in `netlis
 | VL / VDD | 0.11089 | 0.11111 | -0.20% |
 | VH / VDD | 0.55445 | 0.55556 | -0.20% |
 | VR / VDD | 0.60989 | 0.61111 | -0.20% |
+| VAZ / VDD | 0.66534 | 0.66667 | -0.20% |
 | C_SAW, 16 units | 3.2967 pF | 3.2960 pF | +0.02% |
 
 The tap ratios sit low by the switch's on-resistance (about 240 ohm). The same tests run the netlists with every unit one grid step either side of 2% off its hand figure, and require the check to pass and to fail.
 
 ### 2.1 Input pair gm and offset
 
-The gm/ID tables in `auctile/tables` come from ngspice sweeps at tt and 27 C of one nfet_01v8 and one pfet_01v8 of W = 5 um, nf = 1, at |VDS| = 0.6 V, and `make gmid` regenerates them. Each length keeps its longest run of rows in which gm/ID falls as |VGS| rises, because leakage flattens gm/ID at the lowest |VGS| and the pfet model has a shallow bump in it at 0.15 and 2 um. The rows kept are listed in each file's header. `auctile/sizing.py` reads a pair's gm/ID from the table at its current density and predicts gm as gm/ID times ID. `tests/test_sizing.py` compares that with ngspice's gm of one side of the input pair of `input_comparator` (4 instances of 2 by 0.5 um at 8 uA, VDS held at 0.6 V by a servo on the gate) within 15%. It compares the offset sigma from the kit's threshold mismatch, sqrt(2) sigma(VT), with 40 samples of the same pair in one op of the kit's tt_mm section (seed 40) within a factor of 1.5. The figures in the following table come from one run of `tests/test_sizing.py` on 2026-12-21, in ngspice 45 with the PDK's combined model library.
+The gm/ID tables in `auctile/tables` come from ngspice sweeps at tt and 27 C of one nfet_01v8 and one pfet_01v8 of W = 5 um, nf = 1, at |VDS| = 0.6 V, and `make gmid` regenerates them. Each length keeps its longest run of rows in which gm/ID falls as |VGS| rises, because leakage flattens gm/ID at the lowest |VGS| and the pfet model has a shallow bump in it at 0.15 and 2 um. The rows kept are listed in each file's header. `auctile/sizing.py` reads a pair's gm/ID from the table at its current density and predicts gm as gm/ID times ID. `tests/test_sizing.py` compares that with ngspice's gm of one side of the input pair of `input_comparator` (4 instances of 2 by 0.5 um at 6 uA, VDS held at 0.6 V by a servo on the gate) within 15%. It compares the offset sigma from the kit's threshold mismatch, sqrt(2) sigma(VT), with 40 samples of the same pair in one op of the kit's tt_mm section (seed 40) within a factor of 1.5. The figures in the following table come from one run of `tests/test_sizing.py` on 2026-12-22, in ngspice 45 with the PDK's combined model library.
 
 | Figure | Device | Simulated | Table or hand | Deviation |
 |---|---|---|---|---|
-| gm | nfet_01v8 | 150.24 uS | 152.04 uS | +1.2% |
-| gm | pfet_01v8 | 102.32 uS | 103.80 uS | +1.4% |
-| Offset sigma | nfet_01v8 | 3.044 mV | 3.049 mV | +0.2% |
-| Offset sigma | pfet_01v8 | 4.253 mV | 4.141 mV | -2.6% |
+| gm | nfet_01v8 | 117.55 uS | 118.62 uS | +0.9% |
+| gm | pfet_01v8 | 82.68 uS | 83.68 uS | +1.2% |
+| Offset sigma | nfet_01v8 | 3.042 mV | 3.049 mV | +0.2% |
+| Offset sigma | pfet_01v8 | 4.258 mV | 4.141 mV | -2.7% |
 
 ### 2.2 Offset of the input comparator after auto-zero
 
