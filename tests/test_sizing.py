@@ -399,6 +399,15 @@ def test_recorded_sigmas_cover_every_row():
     assert set(rows) == {(corner, level) for corner in CORNERS for level in ("low", "mid", "high")}
 
 
+def test_input_gain_by_hand():
+    gain, ratio = sizing.first_stage_gain(), sizing.coupling_ratio()
+    miller = sizing.miller_capacitance() / sizing.x_capacitance()
+    assert sizing.input_gain() == pytest.approx(gain * ratio / (1 + gain * miller), rel=1e-12)
+    # O1's wiring and the X side's overlap, 2.53 fF and 8 um at 0.246 fF/um
+    assert sizing.miller_capacitance() == pytest.approx(2.53e-15 + 8 * 0.246e-15, rel=1e-9)
+    assert 1 < sizing.input_gain() < gain * ratio
+
+
 # The model of the sign-off run of 2026-12-21 missed by a factor of about
 # three because it left out the Miller capacitance from O1 back onto X,
 # which held the gain from VIN to O1 near 3.7 where the first stage's gain
