@@ -16,10 +16,12 @@ current: supply current of the four comparators over a period
 .param period = 2u
 .param second = {first + period}
 
-* The comparators draw from VDDC, and bias_mirror's outputs to them
-* pass through ammeters, so both parts of their current are counted.
+* The comparators draw from VDDC through an ammeter, and bias_mirror's
+* outputs to them pass through ammeters, so both parts of their current
+* are counted. A second supply source in place of the first ammeter
+* stalled the simulator's convergence.
 vdd VDD 0 {vdd}
-vddc VDDC 0 {vdd}
+vddc VDD VDDC 0
 vss VSS 0 0
 iref VBP VSS 5u
 xbias VBP ISAW ITR ITL ITH ITI ITO VDD bias_mirror
@@ -62,7 +64,7 @@ meas tran bias_high avg i(vmth) from=200n to=2.2u
 meas tran bias_reset avg i(vmtr) from=200n to=2.2u
 meas tran bias_input avg i(vmti) from=200n to=2.2u
 let bias_ua = (bias_low + bias_high + bias_reset + bias_input)*1e6
-let current_ua = -supply*1e6 + bias_ua
+let current_ua = supply*1e6 + bias_ua
 print current_ua bias_ua
 .endc
 
