@@ -16,12 +16,15 @@ current: supply current of the four comparators over a period
 .param period = 2u
 .param second = {first + period}
 
-* The comparators draw from VDDC through an ammeter, and bias_mirror's
-* outputs to them pass through ammeters, so both parts of their current
-* are counted. A second supply source in place of the first ammeter
-* stalled the simulator's convergence.
+* Each comparator draws from VDD through an ammeter of its own, and
+* bias_mirror's outputs to them pass through ammeters, so both parts of
+* each one's current are counted. Separate supply sources in place of
+* these ammeters stalled the simulator's convergence.
 vdd VDD 0 {vdd}
-vddc VDD VDDC 0
+vdl VDD VDD_L 0
+vdh VDD VDD_H 0
+vdr VDD VDD_R 0
+vdi VDD VDD_I 0
 vss VSS 0 0
 iref VBP VSS 5u
 xbias VBP ISAW ITR ITL ITH ITI ITO VDD bias_mirror
@@ -43,10 +46,10 @@ vphi2 PHI2 VSS pwl(0 {vdd} {hold} {vdd} {hold+0.1n} 0
 vramp SAW VSS pwl(0 0 {hold} 0 {first-5n} {top} {first} {top} {first+5n} 0
 + {first+pulse} 0 {first+pulse+top/slope} {top} {second} {top} {second+5n} 0)
 
-xlow   SAW VL ITL_C VBP WIN_L VDDC VSS comparator_p
-xhigh  SAW VH ITH_C VBP WIN_H VDDC VSS comparator_n
-xreset SAW VR ITR_C VBP RST VDDC VSS comparator_n
-xin    VIN SAW VAZ PHI1 PHI2 ITI_C CMP VDDC VSS input_comparator
+xlow   SAW VL ITL_C VBP WIN_L VDD_L VSS comparator_p
+xhigh  SAW VH ITH_C VBP WIN_H VDD_H VSS comparator_n
+xreset SAW VR ITR_C VBP RST VDD_R VSS comparator_n
+xin    VIN SAW VAZ PHI1 PHI2 ITI_C CMP VDD_I VSS input_comparator
 cwl WIN_L VSS 25f
 cwh WIN_H VSS 25f
 crs RST VSS 25f
@@ -58,14 +61,20 @@ ccm CMP VSS 25f
 .control
 set num_threads=1
 run
-meas tran supply avg i(vddc) from=200n to=2.2u
+meas tran supply_low avg i(vdl) from=200n to=2.2u
+meas tran supply_high avg i(vdh) from=200n to=2.2u
+meas tran supply_reset avg i(vdr) from=200n to=2.2u
+meas tran supply_input avg i(vdi) from=200n to=2.2u
 meas tran bias_low avg i(vmtl) from=200n to=2.2u
 meas tran bias_high avg i(vmth) from=200n to=2.2u
 meas tran bias_reset avg i(vmtr) from=200n to=2.2u
 meas tran bias_input avg i(vmti) from=200n to=2.2u
-let bias_ua = (bias_low + bias_high + bias_reset + bias_input)*1e6
-let current_ua = supply*1e6 + bias_ua
-print current_ua bias_ua
+let window_low_ua = (supply_low + bias_low)*1e6
+let window_high_ua = (supply_high + bias_high)*1e6
+let reset_ua = (supply_reset + bias_reset)*1e6
+let input_ua = (supply_input + bias_input)*1e6
+let current_ua = window_low_ua + window_high_ua + reset_ua + input_ua
+print current_ua window_low_ua window_high_ua reset_ua input_ua
 .endc
 
 .end

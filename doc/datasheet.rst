@@ -42,32 +42,41 @@ OUT       out       decision
 VDD, VSS  supply
 ========= ========= ====================================================================
 
-``input_comparator`` samples VIN on a coupling capacitor of two 4 x 4 um MIM units whose other plate is the floating node X. While PHI1 is high, the first stage's input is shorted to its output, which sets X near VAZ. While PHI2 is high, the input plate holds VIN and the first stage's output O1 is sampled onto REF, a MIM capacitor of 8 units. PHI2 must outlast PHI1 by the first stage's settling, so that REF holds O1 with the charge of the PHI1 switches in it. After PHI2 falls the input plate moves to SAW, and the second stage compares O1 with REF, so that its own offset counts divided by the first stage's gain of about 37. The coupling ratio k is about 0.54 (from the tables and the extracted wiring on X), within 0.66. X sits at VAZ, 0.556 VDD, after the auto-zero, and moves by k (SAW - VIN), which is lowest with SAW at the ramp's bottom and VIN at 0.556 VDD and highest with SAW at V_SAW_R and VIN at 0.111 VDD. The range of X by hand is listed in the following table, against the 0.2 V that it must keep inside both rails.
+``input_comparator`` samples VIN on a coupling capacitor of one 4 x 4 um MIM unit whose other plate is the floating node X. While PHI1 is high, the first stage's input X is shorted to its output O1, which sets X near VAZ. While PHI2 is high, the input plate CIN holds VIN and O1 is sampled onto REF, a MIM capacitor of 8 units. PHI2 must outlast PHI1 by the first stage's settling, so that REF holds O1 with the charge that the X switch left on X. After PHI2 falls, the hold switch opens, then the VIN switch, and then the ramp switch closes, one inverter delay apart. The second stage then compares O1 with REF, and its own offset counts divided by the gain from VIN to O1. The first stage is an NMOS pair of 8/0.5 um a side with a PMOS mirror (12 uA), the second an NMOS pair of 4/0.5 um a side with a PMOS mirror (6 uA), followed by two inverters.
 
-====== ========= =========== ===========
-VDD    X lowest  X highest   VDD - 0.2 V
-====== ========= =========== ===========
-1.40 V 0.36 V    1.16 V      1.20 V
-1.62 V 0.41 V    1.34 V      1.42 V
-1.98 V 0.51 V    1.64 V      1.78 V
-====== ========= =========== ===========
+VAZ is a ladder tap of its own at 24/36 VDD, 1.08 V at 1.62 V. There the PMOS halves of the auto-zero switch (X to O1) and of the hold switch (O1 onto REF) still conduct at ss, -40 C and 1.62 V, where neither half of a transmission gate conducts at 0.556 VDD. Each switch has an NMOS half whose gate falls as the PMOS gate rises, so that their overlap charges mostly cancel. O1 rests near VDD before the trip, so these switches sit off with no gate drive, and at ff and 125 C a PMOS of 0.42 um fingers or of minimum length then leaks from 0.2 to 12 nA. The PMOS halves have 1 um fingers, 0.3 um long, which leak about 5 pA a finger there.
 
-The ramp bench is to print the range measured. The ports of ``input_comparator`` are listed in the following table.
+The VIN and ramp switches pass up to 0.556 VDD, so their NMOS gates are clock-boosted. A capacitor of four 4 x 4 um MIM units is charged to VDD while its switch is off. When the switch's enable rises, the capacitor's bottom plate is pulled onto the node that the switch passes, and its top plate onto the switch's gate, which then sits about 0.85 VDD above that node and follows it. No oxide sees more than VDD. The PMOS devices on the top plate sit in an n-well on that plate, and the gate is discharged through an NMOS whose gate stays at VDD. The lifted gates and top plates swing by more than VDD while X and REF float, so their cells sit in the top row of the layout and their nets in the top channels. In the extraction they couple no more than 0.2 fF to X or REF. The first pair, its load and the switches sit in one row, so that O1 keeps a channel of its own, 2.5 fF from X.
+
+The coupling ratio k, the coupling capacitor over all of X's capacitance, is 0.44 by hand (section 4). X sits at VAZ after the auto-zero and moves by k (SAW - VIN), lowest at the start of a ramp with VIN at 0.556 VDD and highest at V_SAW_R with VIN at 0.111 VDD. The range of X in the extracted offset bench (nominal, the three conversions of section 3, outside CI on 2026-12-22) is listed in the following table, against the 0.2 V that it must keep inside both rails.
+
+================== ========= =========== ===========
+Corner             X lowest  X highest   VDD - 0.2 V
+================== ========= =========== ===========
+tt, 1.40 V         0.55 V    1.18 V      1.20 V
+tt, 1.62 V         0.64 V    1.38 V      1.42 V
+ss, 125 C, 1.62 V  0.64 V    1.39 V      1.42 V
+ff, 125 C, 1.62 V  0.65 V    1.39 V      1.42 V
+ss, -40 C, 1.62 V  0.64 V    1.37 V      1.42 V
+ff, -40 C, 1.98 V  0.76 V    1.68 V      1.78 V
+================== ========= =========== ===========
+
+The ports of ``input_comparator`` are listed in the following table.
 
 ========= ========= ====================================================================
 Port      Direction Function
 ========= ========= ====================================================================
 VIN       in        input, sampled while PHI2 is high
 SAW       in        the ramp, compared with the sample once PHI2 is low
-VAZ       in        level of X in auto-zero, the ladder's V_SAW_H tap
-PHI1      in        first stage auto-zero, high for at least 20 ns
-PHI2      in        sampling, high from PHI1's rise to at least 80 ns after its fall
+VAZ       in        level of X in auto-zero, the ladder's tap at 24/36 VDD
+PHI1      in        first stage auto-zero, high for at least 39 ns
+PHI2      in        sampling, high from PHI1's rise to at least 81 ns after its fall
 IREF      in        4 uA from bias_mirror into its NMOS bias
 CMP       out       high once SAW is above the sampled VIN
 VDD, VSS  supply
 ========= ========= ====================================================================
 
-In ``ramp_adc`` PHI1 is meant to be SAW_RE, whose narrowest pulse in the sign-off run of 2026-12-21 was 39.7 ns (ss_hot), and PHI2 to last from the reset until WIN_L rises, about 300 ns. This wiring belongs to the top cell and is listed under ``plan:`` until it is built.
+In ``ramp_adc`` PHI1 is meant to be SAW_RE, whose narrowest pulse in the sign-off run of 2026-12-21 was 39.7 ns (ss_hot), and PHI2 to end on a bias-tracked delay after SAW_RE falls, at least 81 ns after it and 50 ns before the earliest V_SAW_L crossing, about 240 ns after the reset at low R and C and -40 C. The benches give PHI1 39 ns and PHI2 120 ns, the shortest hold. This wiring belongs to ``phase_logic``, which is listed under ``plan:`` until it is built.
 
 2 Comparator delay
 ------------------
