@@ -59,9 +59,17 @@ signoff: views
 MC_SAMPLES ?= 500
 MC_CORNERS ?= tt ss_hot ff_cold
 
+# Each corner at its own temperature, which folds the crossing rows at
+# 125 C onto the corner's runs
+mc_temp_tt      := 27
+mc_temp_ss_hot  := 125
+mc_temp_ff_cold := -40
+
 mc: views
 	for corner in $(MC_CORNERS); do \
-	    signoff sim signoff/ramp_adc.toml offset --corner $$corner --at vdd=1.62 \
+	    case $$corner in tt) temp=$(mc_temp_tt);; ss_hot) temp=$(mc_temp_ss_hot);; ff_cold) temp=$(mc_temp_ff_cold);; \
+	        *) echo "mc: no temperature for $$corner"; exit 1;; esac; \
+	    signoff sim signoff/ramp_adc.toml offset --corner $$corner --at vdd=1.62 --at temp=$$temp \
 	        --samples $(MC_SAMPLES) --out build/mc/$$corner || exit 1; \
 	done
 	$(RUN) -m auctile.montecarlo $(foreach corner,$(MC_CORNERS),--run $(corner)=build/mc/$(corner)/spec/offset) \

@@ -51,7 +51,8 @@ def sample_figures(log):
 
 def collect(folder):
     """Offsets by level over every sample folder of one corner's run."""
-    logs = sorted(Path(folder).glob("*/run.log"))
+    # signoff writes the nominal run of a row without samples beside them
+    logs = sorted(Path(folder).glob("*_sample_*/run.log"))
     if not logs:
         raise MonteCarloError(f"{folder}: no sample run logs")
     values = {level: [] for level in LEVELS}

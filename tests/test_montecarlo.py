@@ -49,27 +49,36 @@ def test_report_holds_a_row_for_each_level():
 
 def test_a_missing_figure_fails(tmp_path):
     run = copied(tmp_path)
-    log = run / "s2" / "run.log"
+    log = run / "tt_vdd_1.62_sample_2" / "run.log"
     log.write_text(log.read_text().replace("offset_mid_mv = 2.0\n", ""))
-    with pytest.raises(MonteCarloError, match="s2/run.log: no offset_mid_mv"):
+    with pytest.raises(MonteCarloError, match="sample_2/run.log: no offset_mid_mv"):
         montecarlo.collect(run)
 
 
 @pytest.mark.parametrize("value", ["2.0.1", "nan", "inf"])
 def test_a_garbled_figure_fails(tmp_path, value):
     run = copied(tmp_path)
-    log = run / "s1" / "run.log"
+    log = run / "tt_vdd_1.62_sample_1" / "run.log"
     log.write_text(log.read_text().replace("offset_low_mv = 1.0", f"offset_low_mv = {value}"))
-    with pytest.raises(MonteCarloError, match="s1/run.log: offset_low_mv"):
+    with pytest.raises(MonteCarloError, match="sample_1/run.log: offset_low_mv"):
         montecarlo.collect(run)
 
 
 def test_a_figure_printed_twice_fails(tmp_path):
     run = copied(tmp_path)
-    log = run / "s3" / "run.log"
+    log = run / "tt_vdd_1.62_sample_3" / "run.log"
     log.write_text(log.read_text() + "offset_high_mv = 4.0\n")
     with pytest.raises(MonteCarloError, match="printed twice"):
         montecarlo.collect(run)
+
+
+def test_the_nominal_run_beside_the_samples_is_left_out(tmp_path):
+    run = copied(tmp_path)
+    nominal = run / "tt_vdd_1.62"
+    nominal.mkdir()
+    (nominal / "run.log").write_text("offset_low_mv = 90.0\noffset_mid_mv = 90.0\noffset_high_mv = 90.0\n")
+    assert montecarlo.collect(run) == montecarlo.collect(RUN)
+    assert len(montecarlo.collect(run)["low"]) == 3
 
 
 def test_a_folder_without_logs_fails(tmp_path):
