@@ -44,7 +44,7 @@ VDD, VSS  supply
 
 ``input_comparator`` samples VIN on a coupling capacitor of one 4 x 4 um MIM unit whose other plate is the floating node X. While PHI1 is high, the first stage's input X is shorted to its output O1, which sets X near VAZ. While PHI2 is high, the input plate CIN holds VIN and O1 is sampled onto REF, a MIM capacitor of 8 units. PHI2 must outlast PHI1 by the first stage's settling, so that REF holds O1 with the charge that the X switch left on X. After PHI2 falls, the hold switch opens, then the VIN switch, and then the ramp switch closes, one inverter delay apart. The second stage then compares O1 with REF, and its own offset counts divided by the gain from VIN to O1. The first stage is an NMOS pair of 8/0.5 um a side with a PMOS mirror (12 uA), the second an NMOS pair of 4/0.5 um a side with a PMOS mirror (6 uA), followed by two inverters.
 
-VAZ is a ladder tap of its own at 24/36 VDD, 1.08 V at 1.62 V. There the PMOS halves of the auto-zero switch (X to O1) and of the hold switch (O1 onto REF) still conduct at ss, -40 C and 1.62 V, where neither half of a transmission gate conducts at 0.556 VDD. Each switch has an NMOS half whose gate falls as the PMOS gate rises, so that their overlap charges mostly cancel. O1 rests near VDD before the trip, so these switches sit off with no gate drive, and at ff and 125 C a PMOS of 0.42 um fingers or of minimum length then leaks from 0.2 to 12 nA. The PMOS halves have 1 um fingers, 0.3 um long, which leak about 5 pA a finger there.
+VAZ is a ladder tap of its own at 24/36 VDD, 1.08 V at 1.62 V. There the PMOS halves of the auto-zero switch (X to O1) and of the hold switch (O1 onto REF) still conduct at ss, -40 C and 1.62 V, where neither half of a transmission gate conducts at 0.556 VDD. Each switch has an NMOS half whose gate falls as the PMOS gate rises, so that their overlap charges mostly cancel. O1 rests near VDD before the trip, so these switches sit off with no gate drive, and at ff and 125 C a PMOS of 0.42 um fingers or of minimum length then leaks from 0.2 to 12 nA. The PMOS halves have 1 um fingers, 0.3 um long, which leak about 4 pA a finger there.
 
 The VIN and ramp switches pass up to 0.556 VDD, so their NMOS gates are clock-boosted. A capacitor of four 4 x 4 um MIM units is charged to VDD while its switch is off. When the switch's enable rises, the capacitor's bottom plate is pulled onto the node that the switch passes, and its top plate onto the switch's gate, which then sits about 0.85 VDD above that node and follows it. No oxide sees more than VDD. The PMOS devices on the top plate sit in an n-well on that plate, and the gate is discharged through an NMOS whose gate stays at VDD. The lifted gates and top plates swing by more than VDD while X and REF float, so their cells sit in the top row of the layout and their nets in the top channels. In the extraction they couple no more than 0.2 fF to X or REF. The first pair, its load and the switches sit in one row, so that O1 keeps a channel of its own, 2.5 fF from X.
 
@@ -83,7 +83,7 @@ In ``ramp_adc`` PHI1 is meant to be SAW_RE, whose narrowest pulse in the sign-of
 
 The counter counts CLK_CNT, 256 periods over the nominal window of 1.32 us, so one LSB of the ramp lasts 4 periods, 20.6 ns, at every corner. A comparator's delay on the ramp adds to the count that starts or ends on its edge. The delay of WIN_L cancels where N_IN and N_W share it, but a difference of two comparators' delays does not. The difference of CMP and WIN_L shifts every code by its share of 20.6 ns, and the difference of WIN_H and WIN_L changes the gain by its share of the 1.32 us window. The derived row ``delay_1lsb`` therefore holds each comparator's delay at 1 LSB of overdrive to at most 20.6 ns, which keeps any difference under one LSB and its gain change under 1/64 (1.6%), inside the 5% gain error row. The ramp's overdrive grows by one LSB in 20.6 ns, so a comparator that meets the row has fired within about one LSB of the ramp past its threshold.
 
-The bench ``benches/delay.sp`` rests each input 1 LSB below its threshold and steps it to 1, 2, 4, 8, 16, 32 and 64 LSB above, one step every 500 ns, with the LSB taken as 16/36 VDD / 64 at each corner's VDD. The reset comparator's steps stop at 32 LSB, the last below VDD. The input comparator is auto-zeroed at the start of each step. WIN_L and WIN_H carry 25 fF each, and the reset comparator drives the input of ``reset_delay``, as in the top cell. The delay is the time from the step to the output crossing VDD/2. The rows ``delay_1lsb_ss_cold`` and ``delay_1lsb_ff_hot`` hold the same limit at the crossings ss, -40 C, 1.62 V and ff, 125 C, 1.62 V. The figures of the extracted netlists in the following table come from ``signoff sim signoff/ramp_adc.toml delay -j 2`` on 2026-12-22, with the cells of this datasheet.
+The bench ``benches/delay.sp`` rests each input 1 LSB below its threshold and steps it to 1, 2, 4, 8, 16, 32 and 64 LSB above for 100 ns, one step every 300 ns after a first period that charges the input comparators' boost capacitors, with the LSB taken as 16/36 VDD / 64 at each corner's VDD. The reset comparator's steps and those of the input comparator at the high end stop at 32 LSB, past which the ramp never goes. Three input comparators sit at 0.111, 0.333 and 0.556 VDD, and each auto-zeroes at the start of every period with PHI1 for 39 ns and PHI2 for 120 ns, as the top cell will drive them. Every output carries 25 fF, a gate of the counter, the phase logic or ``reset_delay`` with its wiring. The delay is the time from the step to the output crossing VDD/2, on a time step of 1 ns at most, which agreed with a 0.5 ns step within 0.1 ns. The rows ``delay_1lsb_ss_cold`` and ``delay_1lsb_ff_hot`` hold the same limit at the crossings ss, -40 C, 1.62 V and ff, 125 C, 1.62 V. Each row takes one run of about 45 s. The figures of the extracted netlists in the following table come from the sign-off run named in section 7, in ns. CMP is the slowest of the three input levels.
 
 =================== ========= ============ ============ ============ ============
 Corner              Overdrive WIN_L        WIN_H        Reset        CMP
@@ -174,3 +174,19 @@ The hand figure lies within a factor of 1.38 of every sample sigma, which ``test
 The least current a side of the input comparator's first stage for the delay row, from the capacitance of its output node in the extraction and the stage's gain, is 3.3 uA. That estimate covers the first stage alone.
 
 C_SAW from I T / dV is 3.296 pF for I_SAW = 2 uA, T = 1.78 us and dV = 1.08 V. The loads on ``vsaw`` are 200 fF of saw_cap's wiring in the extraction, 71 fF of ``comparator_p``'s gate and 82 fF of the two ``comparator_n`` gates by the tables, and 31 fF of the coupling capacitor in series with X, which leave 2.91 pF to draw. The 16 drawn units give 3.30 pF, and the ramp's bench will show the period that follows.
+
+6 Leakage of the stored auto-zero
+---------------------------------
+
+Between the end of PHI2 and the trip, X and REF float for up to 1.7 us. O1 rests near VDD before the trip, so the switches on X and REF then see most of VDD with no gate drive. The cell before this repair had minimum-length switches there. The offset bench's deck was run at ff and 1.62 V, nominal, on the extracted cell of revision 2231b0d and on the cell of this datasheet (ngspice on the decks that ``signoff sim`` wrote, outside CI, on 2026-12-22). The old cell's VAZ was the V_SAW_H tap. The figures are listed in the following table. REF's drift is its change from 30 ns after PHI2 to the trip in the conversion at the high end, which includes what the coupling from O1 moves it.
+
+======== ====== ======== ======== ======== ==================
+Cell     Temp   Low      Middle   High     REF drift at high
+======== ====== ======== ======== ======== ==================
+2231b0d  125 C  +1.6 mV  -8.0 mV  -14.0 mV +106.7 mV
+2231b0d  -40 C  +2.4 mV  +2.1 mV  +2.1 mV  +6.2 mV
+repaired 125 C  -0.8 mV  -1.0 mV  -1.2 mV  -5.3 mV
+repaired -40 C  +1.2 mV  +1.2 mV  +1.2 mV  -4.8 mV
+======== ====== ======== ======== ======== ==================
+
+In the repaired cell REF's move is nearly the same at both temperatures, so its leakage accounts for about 0.5 mV of it, and the offset moves by 0.4 mV from the low end to the high end at 125 C. By hand, 4 fingers of the hold switch at 4 pA each over 1.65 us move REF's 158 fF by 0.17 mV, and REF's error reaches VIN divided by the gain from VIN to O1 (section 4).

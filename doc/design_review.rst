@@ -515,7 +515,7 @@ it. Findings 15 and 16 belong to the loop and the top cell.
        drifts.
      - High
      - The PMOS halves on X and REF are 0.3 um long with 1 um fingers,
-       about 5 pA a finger with no gate drive at ff and 125 C. The NMOS
+       about 4 pA a finger with no gate drive at ff and 125 C. The NMOS
        halves see at least 0.3 V of negative gate drive. O1's swing is
        left unclamped, since at that leakage it needs no clamp.
      - The offset rows at ff, 125 C, 1.62 V (offset_low_ff_hot,
@@ -611,7 +611,8 @@ ngspice runs of the decks that signoff wrote, on 2026-12-22.
    * - 8
      - The PMOS half of a switch leaks with no gate drive at ff and 125 C:
        11.7 nA at 1 x 0.15 um, 200 pA at 0.42 x 0.25 um, 17 pA at
-       2 x 0.25 um and about 1 pA at 1 x 0.5 um (ngspice op, outside CI).
+       2 x 0.25 um, 4 pA at 1 x 0.3 um and about 1 pA at 1 x 0.5 um, each
+       with 1 V across it (ngspice op, outside CI).
        A first draw with 0.42 um fingers let REF drift 10.7 mV over the
        high end's ramp.
      - 1 um fingers, 0.3 um long (finding 13).
