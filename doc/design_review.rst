@@ -598,7 +598,11 @@ ngspice runs of the decks that signoff wrote, on 2026-12-22.
        time in the 120 runs of half_width_input for a fault that is a
        listed miss.
      - half_width_input is judged on offset_mid_nominal, one nominal run
-       at tt, with a limit of 10 mV less three sigma of tt's samples.
+       at tt, with a limit of 10 mV less three sigma of tt's samples. The
+       auto-zero still stores the half-width device's imbalance: in a run
+       outside CI the fault moved that figure from 0.71 to 0.90 mV, so it
+       stays listed as ramp_adc:faults:half_width_input, and its layout
+       form is caught by lvs.
      - The CI time in the datasheet's verification section.
    * - 7
      - An operating point does not charge a boost capacitor, so an
