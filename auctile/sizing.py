@@ -332,27 +332,27 @@ class Side:
 
 
 # Bias of the threshold comparators. comparator_p's first tail is ITL,
-# six bias_mirror units. Each comparator's own unit U on VBP, one unit
-# of its mirror cell, feeds the second tail's diode D in comparator_p
-# and adds to IREF, two bias_mirror units, in comparator_n.
+# six bias_mirror units, and its own unit U on VBP, one unit of
+# cmp_p_mirror. That current returns through the loads into the diode D,
+# which the second tail mirrors. comparator_n's IREF, two bias_mirror
+# units, feeds the diode R, which both tails mirror.
 ITL          = 6e-6
 IREF_N       = 2e-6
-MIRROR_UNIT  = (0.5, 0.5, 2)            # w, l and fingers of cmp_p_mirror and cmp_n_mirror
-TAIL2_P      = 4 / 2                    # cmp_p_bias V over D
-TAIL_N       = 6 / 6                    # cmp_n_bias T over R
-TAIL2_N      = 4 / 6                    # cmp_n_bias V over R
+OWN_UNIT_P   = (2.0, 1.0, 2)            # w, l and fingers of cmp_p_mirror
+TAIL2_P      = 2 / 3                    # cmp_p_bias V over D
+TAIL_N       = 4 / 2                    # cmp_n_bias T over R
+TAIL2_N      = 5 / 2                    # cmp_n_bias V over R
 
 
 def own_unit():
-    return bias_unit_current(*MIRROR_UNIT)
+    return bias_unit_current(*OWN_UNIT_P)
 
 
 def tails():
     """First and second tail currents in A of comparator_p and comparator_n."""
-    unit = own_unit()
-    reference = IREF_N + unit
-    return {"comparator_p": (ITL, TAIL2_P * unit),
-            "comparator_n": (TAIL_N * reference, TAIL2_N * reference)}
+    first_p = ITL + own_unit()
+    return {"comparator_p": (first_p, TAIL2_P * first_p),
+            "comparator_n": (TAIL_N * IREF_N, TAIL2_N * IREF_N)}
 
 
 # Pairs and loads as drawn, with the currents of the bias that they get
@@ -360,8 +360,8 @@ _TAILS = tails()
 PAIRS = {
     "input_comparator, first stage":  Side("in_pair",  "nfet_01v8", 2.0, 0.5, 4, 8e-6),
     "input_comparator, second stage": Side("in_pair2", "nfet_01v8", 1.0, 0.5, 4, 6e-6),
-    "comparator_p":                   Side("pair_p",   "pfet_01v8", 4.0, 1.0, 4, _TAILS["comparator_p"][0] / 2),
-    "comparator_n":                   Side("pair_n",   "nfet_01v8", 2.0, 1.0, 4, _TAILS["comparator_n"][0] / 2),
+    "comparator_p":                   Side("pair_p",   "pfet_01v8", 6.0, 1.0, 4, _TAILS["comparator_p"][0] / 2),
+    "comparator_n":                   Side("pair_n",   "nfet_01v8", 4.0, 1.0, 4, _TAILS["comparator_n"][0] / 2),
 }
 FIRST_LOAD   = Side("in_load",  "pfet_01v8", 1.0, 0.25, 4, 8e-6)
 SECOND_LOAD  = Side("in_load2", "pfet_01v8", 1.0, 0.5,  4, 6e-6)
@@ -418,8 +418,9 @@ def delay_currents():
 # Offset of the threshold comparators
 # ----------------------------------------------------------------------
 
-# Each first stage is a pair into two res_high_po loads, and the second
-# stage a pair with a PMOS mirror. The input offset is the first pair's,
+# Each first stage is a pair into two res_high_po loads joined at a
+# common node, and the second stage a pair with a PMOS mirror. The common
+# node carries no difference, so the input offset is the first pair's,
 # the loads' relative mismatch times the pair's current over its gm, and
 # the second stage's offset (its pair and its mirror) over the first
 # stage's gain gm R.
@@ -458,18 +459,20 @@ class Threshold:
         return math.sqrt(sum(value ** 2 for value in self.contributions().values()))
 
 
-def _threshold(name, load, load_l, units, pair2, pair2_w, pair2_l, mirror):
+def _threshold(name, load, load_l, units, pair2, pair2_size, mirror, mirror_size):
     """A threshold comparator as drawn, its second stage at the tail that its bias gives."""
     second = _TAILS[name][1] / 2
     # two units of two fingers a side in the second pair and the mirror
     return Threshold(PAIRS[name], load, 0.35, load_l, units,
-                     Side(pair2, "nfet_01v8", pair2_w, pair2_l, 4, second),
-                     Side(mirror, "pfet_01v8", MIRROR_UNIT[0], MIRROR_UNIT[1], 4, second))
+                     Side(pair2, "nfet_01v8", *pair2_size, 4, second),
+                     Side(mirror, "pfet_01v8", *mirror_size, 4, second))
 
 
 THRESHOLDS = {
-    "comparator_p": _threshold("comparator_p", "cmp_p_load", 12.0, 20, "cmp_p_pair2", 1.0, 0.5, "cmp_p_mirror"),
-    "comparator_n": _threshold("comparator_n", "cmp_n_load", 10.0, 19, "cmp_n_pair2", 0.5, 0.5, "cmp_n_mirror"),
+    "comparator_p": _threshold("comparator_p", "cmp_p_load", 12.0, 8, "cmp_p_pair2", (1.5, 0.25),
+                               "cmp_p_mirror", (2.0, 1.0)),
+    "comparator_n": _threshold("comparator_n", "cmp_n_load", 12.0, 12, "cmp_n_pair2", (2.0, 0.25),
+                               "cmp_n_mirror", (2.0, 0.5)),
 }
 
 

@@ -11,25 +11,27 @@ Three comparator cells mark the crossings of the ramp. They are listed in the fo
 ==================== ================================== ================ ================= =========
 Cell                 Input pair                         Use              Current at 1.8 V  Area
 ==================== ================================== ================ ================= =========
-``comparator_p``     PMOS, 16/1 um a side, 6 uA tail    WIN_L at V_SAW_L 11.3 uA           3,517 um2
-``comparator_n``     NMOS, 8/1 um a side, 3.1 uA tail   WIN_H, the reset 11.5 uA           3,609 um2
+``comparator_p``     PMOS, 24/1 um a side, 7.3 uA tail  WIN_L at V_SAW_L 11.5 uA           3,261 um2
+``comparator_n``     NMOS, 16/1 um a side, 4 uA tail    WIN_H, the reset 10.6 uA           3,532 um2
 ``input_comparator`` NMOS, 8/0.5 um a side, auto-zeroed CMP at VIN       32 uA             8,558 um2
 ==================== ================================== ================ ================= =========
 
-The currents of ``comparator_p`` and ``comparator_n`` are each cell's supply current with the current that it takes from bias_mirror, from the window bench (section 2) at tt and 1.8 V with the input 12 to 15 mV below the threshold. The input comparator's current is the sum of its bias currents as drawn. The areas are signoff's figures, from ``signoff run signoff/ramp_adc.toml --only drc,lvs,pex`` on 2026-12-22 for the two threshold comparators and from the sign-off run of 2026-12-21 for ``input_comparator``. Every output is buffered by two inverters, so the load on an output does not reach the gain stages.
+The currents of ``comparator_p`` and ``comparator_n`` are each cell's supply current with the current that it takes from bias_mirror, averaged over the period of ``benches/current.sp`` at tt and 1.8 V, in a copy of that deck outside CI that gives each comparator its own supply. The same deck unchanged gives the four comparators 55.9 uA (``signoff sim signoff/ramp_adc.toml current --corner tt`` on 2026-12-22, row ``comparator_current``, at most 60 uA). The input comparator's current is the sum of its bias currents as drawn. The areas are signoff's figures, from ``signoff run signoff/ramp_adc.toml --only drc,lvs,pex`` on 2026-12-22 for the two threshold comparators and from the sign-off run of 2026-12-21 for ``input_comparator``. Every output is buffered by two inverters, so the load on an output does not reach the gain stages.
 
-``comparator_p`` and ``comparator_n`` are continuous-time comparators of two stages. The first stage is the input pair with res_high_po loads, two chains of equal units in one row with the rail tapped at the middle. The second stage is an NMOS pair with a PMOS mirror, which drives the inverters. The first stage's gain gm R divides the second stage's offset, and the resistors neither saturate nor need a bias, so that the first stage answers a step without a recovery tail. The two cells differ in the level of the first stage's outputs X1 and X2, which the NMOS second pair needs at about 0.7 V or more. Their figures by hand (section 4) are listed in the following table.
+``comparator_p`` and ``comparator_n`` are continuous-time comparators of two stages. The first stage is the input pair with res_high_po loads, one chain from XL to XR whose middle is the common node XM. The second stage is an NMOS pair with a PMOS mirror, which drives the inverters of ``cmp_low_buffer``. The first stage's gain gm R divides the second stage's offset and lets the second pair steer most of its tail at 1 LSB, and the resistors neither saturate nor need a bias, so that the first stage answers a step without a recovery tail. XM carries no difference, so its level sets where XL and XR sit without changing the gain. Their figures by hand (section 4) are listed in the following table.
 
-================ ============ ========== ======== ========= ============ ============
-Cell             Loads to     R a side   X1, X2   Gain gm R First tail   Second tail
-================ ============ ========== ======== ========= ============ ============
-``comparator_p`` VSS          258 kOhm   0.78 V   12.3      6 uA         2.1 uA
-``comparator_n`` VDD          208 kOhm   VDD-0.32 6.9       3.1 uA       2.0 uA
-================ ============ ========== ======== ========= ============ ============
+================ =============================== ========== ========= ============ ============
+Cell             XM to                           R a side   Gain gm R First tail   Second tail
+================ =============================== ========== ========= ============ ============
+``comparator_p`` VSS through an NMOS diode       103 kOhm   6.1       7.3 uA       4.9 uA
+``comparator_n`` VDD through 44.5 kOhm, switched 155 kOhm   6.9       4 uA         5 uA
+================ =============================== ========== ========= ============ ============
 
-In ``comparator_p`` the input pair's 3 uA a side sets X1 and X2 near 0.78 V at every VDD, low enough to keep the PMOS input pair saturated at ff and 125 C with its gates at V_SAW_L. In ``comparator_n`` the drop across the loads is small enough to keep the NMOS input pair saturated with its inputs at V_SAW_R, 0.99 V at 1.62 V and -40 C. There the second stage's output falls only to its tail, about VDD less 1.1 V, so the inverters of ``cmp_long_buffer`` have long channels, which keep the current that the first inverter draws at that level small. Both cells still trip at tt and 1.4 V, where a step of 1 LSB took 30 ns (``comparator_n``) and 27 ns (``comparator_p``) in a deck outside CI.
+In ``comparator_p`` XL and XR sit the diode's V_GS plus 0.38 V above VSS, 0.94 to 1.11 V over the corners at 1.62 V in a deck outside CI. That keeps the PMOS input pair saturated at ff and 125 C with its gates at V_SAW_L, and because the diode is an NMOS device like the second pair, the second tail keeps its drain voltage at every corner. In ``comparator_n`` XL and XR sit 0.43 to 0.54 V below VDD. At -40 C and 1.62 V the PMOS mirror's diode takes most of VDD, and the drop across the common resistor keeps the second pair's diode side saturated there. The second pairs are 0.25 um long. At 0.15 um the drain-induced shift of V_T between the output and the diode side moved the trip by up to 7 mV at ff, -40 C and 1.62 V.
 
-``comparator_p`` takes its first tail on TAIL (ITL, six bias_mirror units). One unit on VBP in its mirror cell (about 1.1 uA by the tables) feeds an NMOS diode, and the second tail mirrors it at 2:1. ``comparator_n``'s NMOS diode takes IREF (two bias_mirror units) and one such unit on VBP, and both tails mirror that diode. That unit is not ratioed to bias_mirror's, which is harmless because the tails set the speed and not the offset. The ports of both cells are listed in the following table.
+``cmp_low_buffer``'s first inverter switches near 0.6 V, above the second stage's resting output at every corner, so the second stage's output swings less before the decision. At ff, -40 C and 1.98 V that output rests near the threshold in ``comparator_n``, which then draws 13.6 uA below the threshold in the deck outside CI. Both cells still trip at tt and 1.4 V, where a step of 1 LSB took 19.0 ns (``comparator_p``) and 21.3 ns (``comparator_n``) in that deck, and every sample of the offset bench's runs at 1.4 V tripped (section 2).
+
+``comparator_p`` takes its first tail on TAIL (ITL, six bias_mirror units), and one unit on VBP in its mirror cell (1.33 uA by the tables) adds to it. The whole first-stage current returns through the loads into the NMOS diode at XM, and the second tail mirrors that diode at 2:3. ``comparator_n``'s NMOS diode takes IREF (two bias_mirror units), and the tails mirror it at 2:1 and 5:2. Its VBP gates the PMOS switch at the top of the common resistor, which power-down opens by parking VBP at VDD. The ports of both cells are listed in the following table.
 
 ========= ========= ====================================================================
 Port      Direction Function
@@ -37,7 +39,7 @@ Port      Direction Function
 INP, INN  in        OUT is high once INP is above INN
 TAIL      in        ``comparator_p`` only, the first stage's tail, 6 uA from bias_mirror
 IREF      in        ``comparator_n`` only, 2 uA from bias_mirror into its NMOS bias
-VBP       in        gate of bias_mirror, for the cell's own bias unit
+VBP       in        gate of bias_mirror, for ``comparator_p``'s own unit and ``comparator_n``'s switch
 OUT       out       decision
 VDD, VSS  supply
 ========= ========= ====================================================================

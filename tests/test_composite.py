@@ -153,8 +153,8 @@ def test_instances_follow_the_rows_top_first():
 def test_instance_lines_follow_the_sub_cell_port_order():
     spec = load_with_cells("nets_reordered")
     assert composite.netlist_lines(spec) == [
-        "xupper INP INN DN DP TAILP VDD pair_p",
-        "xlower INP INN DN DP TAILN VSS pair_n",
+        "xupper INP INN DN TAILP DP VDD pair_p",
+        "xlower INP INN DN TAILN DP VSS pair_n",
     ]
 
 
@@ -163,8 +163,8 @@ def test_subckt_of_a_composite():
     lines = [line for line in text.splitlines() if line and not line.startswith("*")]
     assert lines == [
         ".subckt two_rows INP INN DN DP TAILN TAILP VDD VSS",
-        "xupper INP INN DN DP TAILP VDD pair_p",
-        "xlower INP INN DN DP TAILN VSS pair_n",
+        "xupper INP INN DN TAILP DP VDD pair_p",
+        "xlower INP INN DN TAILN DP VSS pair_n",
         ".ends two_rows",
     ]
     assert " m=" not in text

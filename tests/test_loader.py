@@ -238,7 +238,7 @@ def test_pair_n():
     assert spec.name == "pair_n"
     assert spec.path == str(CELLS / "pair_n.yaml")
     assert spec.device == "nfet_01v8"
-    assert spec.unit.w == 2.0 and spec.unit.l == 1.0 and spec.unit.fingers == 2
+    assert spec.unit.w == 4.0 and spec.unit.l == 1.0 and spec.unit.fingers == 2
     assert spec.groups["A"].gate == "INP" and spec.groups["A"].drain == "OUTN"
     assert spec.groups["B"].gate == "INN" and spec.groups["B"].drain == "OUTP"
     assert spec.pattern == ["ABBA"]

@@ -496,9 +496,12 @@ def test_threshold_parts_are_the_drawn_ones(name):
     assert list(chain.taps.values()) == [threshold.load_units]
     assert {chain.top, chain.bottom} == {"X1", "X2"}
 
-    mirror, units = groups_of(threshold.mirror.cell)
-    assert (mirror.unit.w, mirror.unit.l, mirror.unit.fingers) == sizing.MIRROR_UNIT
-    assert units["U"] == 1 and mirror.groups["U"].gate == "VBP"
+
+def test_own_unit_is_the_drawn_one():
+    mirror, units = groups_of("cmp_p_mirror")
+    assert (mirror.unit.w, mirror.unit.l, mirror.unit.fingers) == sizing.OWN_UNIT_P
+    assert units["U"] == 1
+    assert (mirror.groups["U"].gate, mirror.groups["U"].drain) == ("VBP", "TAIL")
 
 
 def test_threshold_bias_is_the_drawn_one():
