@@ -13,10 +13,10 @@ Cell                 Input pair                         Use              Current
 ==================== ================================== ================ ================= =========
 ``comparator_p``     PMOS, 24/1 um a side, 7.3 uA tail  WIN_L at V_SAW_L 11.5 uA           3,261 um2
 ``comparator_n``     NMOS, 16/1 um a side, 4 uA tail    WIN_H, the reset 10.6 uA           3,532 um2
-``input_comparator`` NMOS, 8/0.5 um a side, auto-zeroed CMP at VIN       32 uA             8,558 um2
+``input_comparator`` NMOS, 8/0.5 um a side, auto-zeroed CMP at VIN       23.1 uA           15,693 um2
 ==================== ================================== ================ ================= =========
 
-The currents of ``comparator_p`` and ``comparator_n`` are each cell's supply current with the current that it takes from bias_mirror, averaged over the period of ``benches/current.sp`` at tt and 1.8 V, in a copy of that deck outside CI that gives each comparator its own supply. The same deck unchanged gives the four comparators 55.9 uA (``signoff sim signoff/ramp_adc.toml current --corner tt`` on 2026-12-22, row ``comparator_current``, at most 60 uA). The input comparator's current is the sum of its bias currents as drawn. The areas are signoff's figures, from ``signoff run signoff/ramp_adc.toml --only drc,lvs,pex`` on 2026-12-22 for the two threshold comparators and from the sign-off run of 2026-12-21 for ``input_comparator``. Every output is buffered by two inverters, so the load on an output does not reach the gain stages.
+Each current is the cell's supply current with the current that it takes from bias_mirror, averaged over one period of ``benches/current.sp`` at tt and 1.8 V (section 5). The areas are signoff's figures. Both come from the sign-off run of section 7. Every output is buffered by two inverters, so the load on an output does not reach the gain stages.
 
 ``comparator_p`` and ``comparator_n`` are continuous-time comparators of two stages. The first stage is the input pair with res_high_po loads, one chain from XL to XR whose middle is the common node XM. The second stage is an NMOS pair with a PMOS mirror, which drives the inverters of ``cmp_low_buffer``. The first stage's gain gm R divides the second stage's offset and lets the second pair steer most of its tail at 1 LSB, and the resistors neither saturate nor need a bias, so that the first stage answers a step without a recovery tail. XM carries no difference, so its level sets where XL and XR sit without changing the gain. Their figures by hand (section 4) are listed in the following table.
 
@@ -29,7 +29,7 @@ Cell             XM to                           R a side   Gain gm R First tail
 
 In ``comparator_p`` XL and XR sit the diode's V_GS plus 0.38 V above VSS, 0.94 to 1.11 V over the corners at 1.62 V in a deck outside CI. That keeps the PMOS input pair saturated at ff and 125 C with its gates at V_SAW_L, and because the diode is an NMOS device like the second pair, the second tail keeps its drain voltage at every corner. In ``comparator_n`` XL and XR sit 0.43 to 0.54 V below VDD. At -40 C and 1.62 V the PMOS mirror's diode takes most of VDD, and the drop across the common resistor keeps the second pair's diode side saturated there. The second pairs are 0.25 um long. At 0.15 um the drain-induced shift of V_T between the output and the diode side moved the trip by up to 7 mV at ff, -40 C and 1.62 V.
 
-``cmp_low_buffer``'s first inverter switches near 0.6 V, above the second stage's resting output at every corner, so the second stage's output swings less before the decision. At ff, -40 C and 1.98 V that output rests near the threshold in ``comparator_n``, which then draws 13.6 uA below the threshold in the deck outside CI. Both cells still trip at tt and 1.4 V, where a step of 1 LSB took 19.0 ns (``comparator_p``) and 21.3 ns (``comparator_n``) in that deck, and every sample of the offset bench's runs at 1.4 V tripped (section 2).
+``cmp_low_buffer``'s first inverter switches near 0.6 V, above the second stage's resting output at every corner, so the second stage's output swings less before the decision. At ff, -40 C and 1.98 V that output rests near the threshold in ``comparator_n``, which then draws 13.6 uA below the threshold in the deck outside CI. Both cells still trip at tt and 1.4 V, where a step of 1 LSB took 19.0 ns (``comparator_p``) and 21.3 ns (``comparator_n``) in that deck, and every sample of the offset bench's runs at 1.4 V tripped (section 3).
 
 ``comparator_p`` takes its first tail on TAIL (ITL, six bias_mirror units), and one unit on VBP in its mirror cell (1.33 uA by the tables) adds to it. The whole first-stage current returns through the loads into the NMOS diode at XM, and the second tail mirrors that diode at 2:3. ``comparator_n``'s NMOS diode takes IREF (two bias_mirror units), and the tails mirror it at 2:1 and 5:2. Its VBP gates the PMOS switch at the top of the common resistor, which power-down opens by parking VBP at VDD. The ports of both cells are listed in the following table.
 
@@ -85,66 +85,94 @@ In ``ramp_adc`` PHI1 is meant to be SAW_RE, whose narrowest pulse in the sign-of
 
 The counter counts CLK_CNT, 256 periods over the nominal window of 1.32 us, so one LSB of the ramp lasts 4 periods, 20.6 ns, at every corner. A comparator's delay on the ramp adds to the count that starts or ends on its edge. The delay of WIN_L cancels where N_IN and N_W share it, but a difference of two comparators' delays does not. The difference of CMP and WIN_L shifts every code by its share of 20.6 ns, and the difference of WIN_H and WIN_L changes the gain by its share of the 1.32 us window. The derived row ``delay_1lsb`` therefore holds each comparator's delay at 1 LSB of overdrive to at most 20.6 ns, which keeps any difference under one LSB and its gain change under 1/64 (1.6%), inside the 5% gain error row. The ramp's overdrive grows by one LSB in 20.6 ns, so a comparator that meets the row has fired within about one LSB of the ramp past its threshold.
 
-The bench ``benches/delay.sp`` rests each input 1 LSB below its threshold and steps it to 1, 2, 4, 8, 16, 32 and 64 LSB above for 100 ns, one step every 300 ns after a first period that charges the input comparators' boost capacitors, with the LSB taken as 16/36 VDD / 64 at each corner's VDD. The reset comparator's steps and those of the input comparator at the high end stop at 32 LSB, past which the ramp never goes. Three input comparators sit at 0.111, 0.333 and 0.556 VDD, and each auto-zeroes at the start of every period with PHI1 for 39 ns and PHI2 for 120 ns, as the top cell will drive them. Every output carries 25 fF, a gate of the counter, the phase logic or ``reset_delay`` with its wiring. The delay is the time from the step to the output crossing VDD/2, on a time step of 1 ns at most, which agreed with a 0.5 ns step within 0.1 ns. The rows ``delay_1lsb_ss_cold`` and ``delay_1lsb_ff_hot`` hold the same limit at the crossings ss, -40 C, 1.62 V and ff, 125 C, 1.62 V. Each row takes one run of about 45 s. The figures of the extracted netlists in the following table come from the sign-off run named in section 7, in ns. CMP is the slowest of the three input levels.
+The bench ``benches/delay.sp`` rests each input 1 LSB below its threshold and steps it to 1, 2, 4, 8, 16, 32 and 64 LSB above for 100 ns, one step every 300 ns after a first period that charges the input comparators' boost capacitors, with the LSB taken as 16/36 VDD / 64 at each corner's VDD. The reset comparator's steps and those of the input comparator at the high end stop at 32 LSB, past which the ramp never goes. Three input comparators sit at 0.111, 0.333 and 0.556 VDD, and each auto-zeroes at the start of every period with PHI1 for 39 ns and PHI2 for 120 ns, as the top cell will drive them. Every output carries 25 fF, a gate of the counter, the phase logic or ``reset_delay`` with its wiring. The delay is the time from the step to the output crossing VDD/2, on a time step of 1 ns at most, which agreed with a 0.5 ns step within 0.1 ns. The rows ``delay_1lsb_ss_cold`` and ``delay_1lsb_ff_hot`` hold the same limit at the crossings ss, -40 C, 1.62 V and ff, 125 C, 1.62 V. Each row takes one run of about 45 s. The figures of the extracted netlists in the following table come from the sign-off run of section 7, in ns. CMP is the slowest of the three input levels.
 
 =================== ========= ============ ============ ============ ============
 Corner              Overdrive WIN_L        WIN_H        Reset        CMP
 =================== ========= ============ ============ ============ ============
-tt                  1 LSB     24.7 ns      16.9 ns      16.8 ns      12.9 ns
-tt                  8 LSB     9.4 ns       8.4 ns       8.2 ns       4.2 ns
-ss_hot              1 LSB     29.4 ns      24.1 ns      23.8 ns      17.3 ns
-ss_hot              8 LSB     10.9 ns      11.3 ns      11.0 ns      5.3 ns
-ff_cold             1 LSB     21.1 ns      12.2 ns      12.4 ns      10.3 ns
-ff_cold             8 LSB     8.2 ns       6.2 ns       6.2 ns       3.3 ns
-ss, -40 C, 1.62 V   1 LSB     29.8 ns      27.2 ns      26.0 ns      16.2 ns
-ff, 125 C, 1.62 V   1 LSB     24.4 ns      21.0 ns      20.8 ns      14.3 ns
+tt                  1 LSB     14.3 ns      12.3 ns      12.4 ns      12.8 ns
+tt                  8 LSB     7.3 ns       5.0 ns       5.0 ns       5.2 ns
+ss_hot              1 LSB     17.2 ns      16.1 ns      16.2 ns      16.7 ns
+ss_hot              8 LSB     8.3 ns       6.4 ns       6.4 ns       6.9 ns
+ff_cold             1 LSB     11.9 ns      9.0 ns       9.3 ns       10.2 ns
+ff_cold             8 LSB     6.3 ns       3.7 ns       3.9 ns       4.2 ns
+ss, -40 C, 1.62 V   1 LSB     15.9 ns      17.4 ns      17.3 ns      16.7 ns
+ff, 125 C, 1.62 V   1 LSB     15.2 ns      14.4 ns      14.4 ns      13.7 ns
 =================== ========= ============ ============ ============ ============
 
-The threshold comparators miss the row at 1 LSB in every figure above 20.6 ns. The locked list of open items admits no row for them, so ``signoff run`` fails on ``delay_1lsb`` and on its two crossing rows until the delay is mended. Their first stage's outputs carry about 25 fF of wiring each in the extraction, and its gain gm R sets a time constant R C of 5 to 7 ns, of which the step spends about one before the second pair switches. The second stage's output then swings with its tail current, 2 uA, into 40 to 50 fF. The current row leaves no room for a larger tail, so the delay is the part of this design that is short of its target. At 8 LSB every delay is under 13.2 ns.
+The input comparator's delay at 1 LSB changes by at most 0.16 ns across its three input levels (ss, -40 C, 1.62 V), under 0.01 LSB, so its delay adds no INL. The threshold comparators' first stages have gains gm R of 6.1 and 6.9 (section 4), which let their second pairs steer most of the tail at 1 LSB.
 
-The bench ``benches/window.sp`` measures the trip offset of each threshold comparator with the kit's mismatch. The thresholds come from ``threshold_ladder`` and the bias from ``bias_mirror`` with 5 uA. Each input rises from 0 V at the ramp's slope, 0.34 VDD a us, to 20 mV below its nominal threshold, and then at 8 mV/us through it, so that a delay of 30 ns adds 0.24 mV. The trip offset is INP less INN when OUT rises through VDD/2. The rows ``window_low``, ``window_high`` and ``reset_offset`` hold the mean's magnitude plus three sigma of 40 samples to at most 12 mV at tt, ss_hot and ff_cold, all at 1.62 V, and the rows ending in ``_ff_hot`` do the same at ff, 125 C, 1.62 V. The limit comes from the gain error row: the delay row takes one LSB (1.6%) of its 5%, and the two window comparators share the remaining 3.4% of the 0.444 VDD window, about 12.4 mV each at 1.62 V. The reset comparator moves only the period and gets the same 12 mV. A sample whose comparator never trips leaves its figure unmeasured, which fails the row. The figures of the extracted netlists in the following table come from ``signoff sim signoff/ramp_adc.toml window -j 2`` on 2026-12-22. They are in mV.
+The crossings of the transistor corners with the kit's resistor and capacitor corners were run with the same deck outside CI (ngspice on the deck that ``signoff sim`` wrote, with the kit's res_high and cap_high or res_low and cap_low sections in place of the typical ones, on 2026-12-22). The slowest comparator's delay at 1 LSB at each crossing, all at 1.62 V, is listed in the following table. None reached the row's 20.6 ns, so no row was added for them.
 
-========== ========== ====== ====== ============
-Corner     Comparator Mean   Sigma  Mean+3sigma
-========== ========== ====== ====== ============
-tt         WIN_L      0.34   1.64   5.25
-tt         WIN_H      0.53   2.72   8.68
-tt         Reset      0.65   2.68   8.68
-ss_hot     WIN_L      0.36   1.72   5.52
-ss_hot     WIN_H      0.06   2.96   8.93
-ss_hot     Reset      0.21   2.93   8.99
-ff_cold    WIN_L      0.27   1.58   5.01
-ff_cold    WIN_H      0.93   2.49   8.39
-ff_cold    Reset      0.95   2.53   8.55
-ff, 125 C  WIN_L      0.10   1.70   5.21
-ff, 125 C  WIN_H      -0.03  2.73   8.23
-ff, 125 C  Reset      0.13   2.64   8.06
-========== ========== ====== ====== ============
+=========== ======= ================ ==================
+Transistors Temp    Passives         Slowest at 1 LSB
+=========== ======= ================ ==================
+ss          -40 C   high R, high C   18.4 ns (WIN_H)
+ss          -40 C   low R, low C     17.3 ns (CMP)
+ss          125 C   high R, high C   17.9 ns (Reset)
+ss          125 C   low R, low C     18.1 ns (WIN_L)
+ff          -40 C   high R, high C   16.5 ns (WIN_H)
+ff          -40 C   low R, low C     14.3 ns (WIN_L)
+ff          125 C   high R, high C   16.3 ns (Reset)
+ff          125 C   low R, low C     15.9 ns (WIN_L)
+=========== ======= ================ ==================
 
-The same bench prints each cell's current, its supply current with the current that it takes from bias_mirror, below the threshold and once tripped. The rows ``window_low_current``, ``window_high_current`` and ``reset_current`` hold the first at most 12 uA at tt and 1.8 V. The run above gave 11.26 uA for ``comparator_p`` and 11.46 and 11.47 uA for the two ``comparator_n`` below the threshold, and 11.72, 10.77 and 10.85 uA once tripped. At 1.98 V ``comparator_n`` draws 13.3 uA at ff and -40 C and 18.0 uA at ff and 125 C below the threshold, in a deck outside CI that steps its input as the delay bench does. There its second stage's output rests near the first inverter's threshold, and the long channels of ``cmp_long_buffer`` hold that inverter's share to a few uA. The bench takes 161 runs, 28 minutes with ``-j 2`` (about 55 CPU-minutes). Its samples at tt, ss_hot and ff_cold can share the runs of ``benches/offset.sp``, whose rows sample the same corners at 1.62 V, which leaves 40 runs for the crossing.
+3 Comparator offset
+-------------------
 
-3 Input comparator offset
--------------------------
+The bench ``benches/offset.sp`` runs the four comparators with the kit's mismatch, as the top cell will drive them. The thresholds and VAZ come from ``threshold_ladder`` through its own impedance, and the comparators' bias currents from ideal sources of bias_mirror's values (a test holds the two equal), which saves the mirror's devices in the bench's 200 runs. A first auto-zero from the operating point and the end of a ramp at V_SAW_R charge the boost capacitors. Three conversions follow, at 0.111, 0.333 and 0.556 VDD, so that the three offset rows share each sample's mismatch. Each reset holds PHI1 for 39 ns and PHI2 for 120 ns. Each ramp rises from the reset at the loop's slope, 22/36 VDD in 1.81 us, to 15 mV below the level and then creeps through it at 40 mV/us to 15 mV above, so that each trip comes at the time that the real ramp reaches its level, and a delay of 10 ns adds under 0.4 mV. VIN moves to the next level while the ramp switch holds the coupling capacitor. The input comparator's offset is SAW at CMP's first rise after PHI2 less VIN. In the same conversions the ramp creeps through V_SAW_L (at the low end), V_SAW_R (after the middle) and V_SAW_H (at the high end), and each threshold comparator's offset is SAW at its output's rise less its tap. A comparator that does not trip voids the sample's run, which fails its rows. One run takes about 10 s of a core.
 
-The bench ``benches/offset.sp`` runs ``input_comparator`` with the kit's mismatch: a first auto-zero, the end of a ramp at V_SAW_R, the auto-zero under test with PHI1 for 20 ns and PHI2 for 100 ns, then a ramp fast to 20 mV below VIN and at 50 mV/us through it. The offset is SAW at CMP's rising edge less VIN. VIN is stepped to 0.111, 0.333 and 0.556 VDD with alterparam inside one run, so the three rows share each sample's mismatch. The ramp's rate adds to the mean: a ramp of 10 mV/us lowered three samples at tt by 1.25 to 1.34 mV (runs not in CI).
+The input comparator's rows hold the mean's magnitude plus three sigma of 40 samples to the specification's 10 mV at tt, ss_hot and ff_cold, all at 1.62 V. The rows ``offset_low_ff_hot``, ``offset_mid_ff_hot`` and ``offset_high_ff_hot`` do the same at ff, 125 C, 1.62 V, where the leakage of the stored auto-zero was worst (section 6). The figures of the extracted netlists in the following table come from the sample logs of the sign-off run of section 7. They are in mV. The stretch rows at tt and 1.4 V are listed with them.
 
-The figures in the following table come from ``signoff sim signoff/ramp_adc.toml offset --at vdd=1.62`` at each corner on 2026-12-21, at revision 26023b5, 40 seeds each, as the rows sample them. They are in mV, and each row's limit is 10 mV on the mean's magnitude plus three sigma.
+============== ====== ====== ====== ============
+Corner         Level  Mean   Sigma  Mean+3sigma
+============== ====== ====== ====== ============
+tt             low    0.94   1.42   5.20
+tt             mid    0.92   1.42   5.17
+tt             high   0.85   1.46   5.22
+ss_hot         low    0.06   1.39   4.22
+ss_hot         mid    0.07   1.42   4.34
+ss_hot         high   0.03   1.42   4.28
+ff_cold        low    1.55   1.53   6.15
+ff_cold        mid    1.47   1.52   6.03
+ff_cold        high   1.36   1.53   5.96
+ff, 125 C      low    -0.65  1.59   5.42
+ff, 125 C      mid    -0.75  1.56   5.41
+ff, 125 C      high   -0.97  1.59   5.74
+tt, 1.4 V      low    1.98   1.49   6.45
+tt, 1.4 V      mid    1.97   1.50   6.48
+tt, 1.4 V      high   1.98   1.49   6.45
+============== ====== ====== ====== ============
 
-======== ====== ====== ====== ===========
-Corner   Level  Mean   Sigma  Mean+3sigma
-======== ====== ====== ====== ===========
-tt       low    2.70   0.91   5.42
-tt       mid    2.68   0.89   5.35
-tt       high   2.79   0.92   5.55
-ss_hot   low    3.38   0.92   6.14
-ss_hot   mid    3.21   0.93   5.99
-ss_hot   high   3.20   0.93   5.98
-ff_cold  low    2.74   1.00   5.74
-ff_cold  mid    2.67   0.99   5.64
-ff_cold  high   2.94   1.02   6.01
-======== ====== ====== ====== ===========
+Every sample tripped at every level, at 1.4 V too. ``make mc`` runs the same bench with 500 seeds at each corner outside CI and writes the report "Input comparator offset over many seeds", which names its run. In its runs at revision 823e6d2 the worst figure of 500 seeds was 4.58 mV at tt, 4.03 mV at ss_hot and 5.38 mV at ff_cold. The input comparator has not changed since.
 
-``make mc`` runs the same bench with 500 seeds at each corner outside CI and writes the report "Input comparator offset over many seeds", which names its run. In its runs of 2026-12-21 the worst figure of 500 seeds was 4.99 mV at tt, 5.61 mV at ss_hot and 5.35 mV at ff_cold, with sigmas of 0.72 to 0.81 mV.
+A systematic offset shows without mismatch, so the row ``offset_mid_nominal`` holds the nominal offset in the middle at tt and 1.62 V to 5.7 mV, which one run decides. That is the 10 mV of the offset row less three sigma of tt's 40 samples in the middle (1.42 mV above). The sign-off run gave 0.62 mV. The planted fault ``half_width_input`` is judged on this row.
+
+The limit of the threshold comparators' rows comes from the gain error row. The delay row takes one LSB (1.6%) of its 5%, and the two window comparators share the remaining 3.4% of the 0.444 VDD window, about 12.4 mV each at 1.62 V. The reset comparator moves only the period, 12 mV of 0.99 V being 1.2%, and gets the same 12 mV. The rows ``window_low_offset``, ``window_high_offset`` and ``reset_offset`` hold the mean's magnitude plus three sigma of 40 samples to at most 12 mV at tt, ss_hot and ff_cold, all at 1.62 V, and the rows ending in ``_ff_hot`` do the same at ff, 125 C, 1.62 V. The figures of the same run are listed in the following table, in mV.
+
+============== ========== ====== ====== ============
+Corner         Comparator Mean   Sigma  Mean+3sigma
+============== ========== ====== ====== ============
+tt             WIN_L      2.47   1.95   8.31
+tt             WIN_H      1.82   1.17   5.32
+tt             Reset      1.42   1.48   5.86
+ss_hot         WIN_L      2.15   2.09   8.41
+ss_hot         WIN_H      0.96   1.26   4.73
+ss_hot         Reset      0.65   1.60   5.45
+ff_cold        WIN_L      2.53   1.90   8.22
+ff_cold        WIN_H      2.31   1.16   5.79
+ff_cold        Reset      1.92   1.43   6.21
+ff, 125 C      WIN_L      1.64   2.09   7.92
+ff, 125 C      WIN_H      0.37   1.22   4.04
+ff, 125 C      Reset      0.08   1.53   4.68
+tt, 1.4 V      WIN_L      4.96   1.89   10.64
+tt, 1.4 V      WIN_H      3.14   1.23   6.83
+tt, 1.4 V      Reset      2.69   1.52   7.24
+============== ========== ====== ====== ============
+
+A delay of 15 ns at the creep's 40 mV/us adds 0.6 mV to each mean. At 1.4 V, outside the specified range and under no row, WIN_L's figure is past 10 mV.
+
+The nominal offsets at the crossings of section 2 (one run each, the same deck outside CI) lay between -1.8 and +1.6 mV for the input comparator and between -0.8 and +3.1 mV for the threshold comparators.
 
 4 Hand sizing
 -------------
@@ -154,28 +182,43 @@ ff_cold  high   2.94   1.02   6.01
 ================================== ========== ========= ===== ======= =======
 Pair                               W/L a side ID a side gm/ID gm      sigma
 ================================== ========== ========= ===== ======= =======
-``input_comparator``, first stage  8/0.5 um   8 uA      19.0  152 uS  3.05 mV
-``input_comparator``, second stage 4/0.5 um   6 uA      17.7  106 uS  5.05 mV
-``comparator_p``                   16/1 um    3 uA      15.8  47.5 uS 2.07 mV
-``comparator_n``                   8/1 um     1.53 uA   21.6  33.1 uS 1.98 mV
+``input_comparator``, first stage  8/0.5 um   6 uA      19.8  119 uS  3.05 mV
+``input_comparator``, second stage 4/0.5 um   3 uA      19.8  59.3 uS 5.05 mV
+``comparator_p``                   24/1 um    3.67 uA   16.2  59.4 uS 1.69 mV
+``comparator_n``                   16/1 um    2 uA      22.3  44.6 uS 1.30 mV
 ================================== ========== ========= ===== ======= =======
 
-The sigma is the threshold term of the pair alone. For ``input_comparator`` the second stage's sigma with its PMOS mirror is 6.33 mV, the first stage's gain is 36.9 and the coupling ratio is 0.54, which predict 0.32 mV at VIN against the 0.89 to 1.02 mV of the samples above. That miss is listed in the tests.
+The sigma is the threshold term of the pair alone. For ``input_comparator`` the offset after auto-zero is the second stage's (its pair and its PMOS mirror, 6.53 mV) over the gain from VIN to O1. That gain is the first stage's gain (36.7) times the coupling ratio k (0.437), divided by the Miller factor 1 + A C_M / C_X, where C_M (4.5 fF) is the wiring from O1 to X and the X side's gate-drain overlap and C_X is X's whole capacitance. The gain is 5.18, and the offset sigma at VIN 1.26 mV, against 1.39 to 1.59 mV in the samples of section 3. ``tests/test_sizing.py`` checks every offset row's sample sigma against it within a factor of 1.5.
 
-For the threshold comparators, the input offset sigma adds three parts: the input pair, the loads' mismatch (the kit's 2.06% over the square root of a unit's area, for the chain of a side) times the pair's current over its gm, and the second stage's offset over the first stage's gain gm R. The second stage's offset is its pair's and its mirror's, the latter scaled by the mirror's gm over the pair's. The currents follow from the bias units, and the current of each cell's own unit on VBP (0.5/0.5 um, two fingers) from the tables at the gate voltage of bias_mirror's unit. The parts are listed in the following table, in mV, with the sample sigmas of the window bench's 40 samples (section 2).
+For the threshold comparators, the input offset sigma adds three parts: the input pair, the loads' mismatch (the kit's 2.06% over the square root of a unit's area, for the chain of a side) times the pair's current over its gm, and the second stage's offset over the first stage's gain gm R. The second stage's offset is its pair's and its mirror's, the latter scaled by the mirror's gm over the pair's. The currents follow from the bias units, and for ``comparator_p`` from the current of its own unit on VBP (2/1 um, two fingers) from the tables at the gate voltage of bias_mirror's unit. The parts are listed in the following table, in mV, with the sample sigmas of section 3 at 1.62 V.
 
 ================ ========== ===== ============ ======== ================
 Cell             First pair Loads Second stage By hand  Samples
 ================ ========== ===== ============ ======== ================
-``comparator_p`` 2.07       0.20  0.62         2.17     1.58 to 1.72
-``comparator_n`` 1.98       0.17  1.64         2.57     2.49 to 2.96
+``comparator_p`` 1.69       0.31  1.07         2.02     1.90 to 2.09
+``comparator_n`` 1.30       0.18  0.85         1.57     1.16 to 1.60
 ================ ========== ===== ============ ======== ================
 
-The hand figure lies within a factor of 1.38 of every sample sigma, which ``tests/test_sizing.py`` checks against the recorded samples in ``tests/cases/sizing/threshold_sigma.csv`` within 1.5. The second stages' offsets at their own inputs are 7.6 mV (``comparator_p``) and 11.2 mV (``comparator_n``), divided by gains gm R of 12.3 and 6.9.
+The hand figure lies within a factor of 1.35 of every sample sigma, which ``tests/test_sizing.py`` checks against the recorded samples in ``tests/cases/sizing/threshold_sigma.csv`` within 1.5. The second stages' offsets at their own inputs are 6.56 mV (``comparator_p``) and 5.87 mV (``comparator_n``), divided by gains gm R of 6.14 and 6.92.
 
-The least current a side of the input comparator's first stage for the delay row, from the capacitance of its output node in the extraction and the stage's gain, is 3.3 uA. That estimate covers the first stage alone.
+The least current a side of the input comparator's first stage for the delay row, from the capacitance of its output node in the extraction and the stage's gain, is 2.48 uA, against 6 uA drawn. That estimate covers the first stage alone.
 
-C_SAW from I T / dV is 3.296 pF for I_SAW = 2 uA, T = 1.78 us and dV = 1.08 V. The loads on ``vsaw`` are 200 fF of saw_cap's wiring in the extraction, 71 fF of ``comparator_p``'s gate and 82 fF of the two ``comparator_n`` gates by the tables, and 31 fF of the coupling capacitor in series with X, which leave 2.91 pF to draw. The 16 drawn units give 3.30 pF, and the ramp's bench will show the period that follows.
+C_SAW from I T / dV is 3.296 pF for I_SAW = 2 uA, T = 1.78 us and dV = 1.08 V. The loads on ``vsaw`` are 200 fF of saw_cap's wiring in the extraction, 104 fF of ``comparator_p``'s gate and 159 fF of the two ``comparator_n`` gates by the tables, and 19.4 fF of the coupling capacitor in series with X, which leave 2.81 pF to draw. The 16 drawn units give 3.30 pF, and the ramp's bench will show the period that follows.
+
+5 Supply current
+----------------
+
+The bench ``benches/current.sp`` runs the four comparators over one 2 us period of the loop at tt and 1.8 V, with the reset pulse as PHI1, PHI2 until 81 ns after it and the ramp to V_SAW_R at the loop's slope, with VIN in the middle of the input range. Each comparator draws from VDD through an ammeter of its own, and bias_mirror's outputs to it pass through ammeters too, so both parts of its current are counted. The row ``comparator_current`` holds the sum, averaged over the period, to at most 60 uA. The figures of the sign-off run of section 7 are listed in the following table.
+
+========== ==================== ==========
+Comparator Cell                 Current
+========== ==================== ==========
+WIN_L      ``comparator_p``     11.5 uA
+WIN_H      ``comparator_n``     10.6 uA
+Reset      ``comparator_n``     10.6 uA
+CMP        ``input_comparator`` 23.1 uA
+All four                        55.9 uA
+========== ==================== ==========
 
 6 Leakage of the stored auto-zero
 ---------------------------------

@@ -458,7 +458,8 @@ benches raised the cases in the following table.
        the bench's 20 mV either side of VIN at any level, so the three
        stretch offset rows were not measured. The other samples were not
        looked at.
-     - Listed as plan:case:offset_1v4. Not investigated yet.
+     - Listed as plan:case:offset_1v4 until the comparator repair
+       (section 7, case 5), after which every sample tripped at 1.4 V.
      - The stretch rows of the sign-off run of 2026-12-21.
    * - 9
      - The comparators are drawn on 2,381 um2 (comparator_p), 4,300 um2
@@ -538,7 +539,7 @@ it. Findings 15 and 16 belong to the loop and the top cell.
 
 A review of the comparators outside the three signed-off corners, made on
 revision 2231b0d with ``signoff sim`` on the extracted cells, raised cases 1
-to 6 of the following table. Cases 7 to 14 were found while mending them.
+to 6 of the following table. Cases 7 to 16 were found while mending them.
 The figures marked as outside CI come from ``signoff sim`` runs or from
 ngspice runs of the decks that signoff wrote, on 2026-12-22.
 
@@ -562,8 +563,11 @@ ngspice runs of the decks that signoff wrote, on 2026-12-22.
      - With mismatch at ff, 125 C, 1.62 V the window and reset comparators
        tripped late or never, since a first stage of gain 3.5 divided a
        common-source second stage's mismatch by little.
-     - Both comparators were redrawn with a second differential stage
-       behind a first stage of more gain, and sized from their offset.
+     - Both comparators were redrawn with res_high_po loads about a
+       common node, wider input pairs, a second differential stage of
+       0.25 um pairs and an output buffer of low threshold, and sized from
+       their offset with the second stage counted (datasheet, section 4).
+       At 1 LSB they take at most 17.4 ns, and every sample trips.
      - The rows window_low_offset, window_high_offset and reset_offset at
        tt, ss_hot and ff_cold, and the same rows ending in ``_ff_hot``.
    * - 3
@@ -584,7 +588,9 @@ ngspice runs of the decks that signoff wrote, on 2026-12-22.
      - The four comparators drew 85.2 uA over a period at tt and 1.8 V
        against 56 uA in the plan.
      - The input comparator's stages take 12 and 6 uA, and the threshold
-       comparators were resized.
+       comparators were resized. The sign-off run gave 55.9 uA: 11.5 uA
+       for comparator_p, 10.6 uA for each comparator_n and 23.1 uA for
+       the input comparator.
      - comparator_current, at most 60 uA at tt, 1.8 V, from
        ``benches/current.sp``.
    * - 5
@@ -598,10 +604,10 @@ ngspice runs of the decks that signoff wrote, on 2026-12-22.
        time in the 120 runs of half_width_input for a fault that is a
        listed miss.
      - half_width_input is judged on offset_mid_nominal, one nominal run
-       at tt, with a limit of 10 mV less three sigma of tt's samples. The
-       auto-zero still stores the half-width device's imbalance: in a run
-       outside CI the fault moved that figure from 0.71 to 0.90 mV, so it
-       stays listed as ramp_adc:faults:half_width_input, and its layout
+       at tt, with a limit of 10 mV less three sigma of tt's samples
+       (5.7 mV). The auto-zero still stores the half-width device's
+       imbalance. In the sign-off run the fault moved that figure from
+       0.62 to 0.71 mV, so it stays listed as ramp_adc:faults:half_width_input, and its layout
        form is caught by lvs.
      - The CI time in the datasheet's verification section.
    * - 7
@@ -666,3 +672,17 @@ ngspice runs of the decks that signoff wrote, on 2026-12-22.
        of a 0.5 ns step.
      - 1 ns at most, within 0.1 ns of 0.5 ns.
      - The delay rows.
+   * - 15
+     - In comparator_n's second stage, pairs 0.15 um long moved the trip by
+       up to 7 mV at ff, -40 C and 1.62 V (nominal, outside CI), because
+       the drain-induced shift of V_T differs between the output and the
+       diode side.
+     - The second pairs of both threshold comparators are 0.25 um long.
+     - The window and reset offset rows at ff_cold.
+   * - 16
+     - The boost capacitors and the switches on X and REF took the input
+       comparator from 8,558 to 15,693 um2, so the four comparators now
+       take 26,018 um2 against 6,000 um2 in the area budget.
+     - plan:case:comparator_area names the new figure. The packing of
+       composites comes before the top cell.
+     - The area row, pending until the top cell is drawn.

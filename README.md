@@ -14,8 +14,8 @@ The cells built so far are listed in the following table.
 | `saw_cap` | cap_array | C_SAW, 16 MIM units of 10 x 10 um in a 6 x 6 array with its dummy ring, p-tap ring |
 | `reset_delay` | inverter_chain | reset one-shot, six stages of which two are starved from VBP, driver and the reset switch on SAW, p-tap ring |
 | `threshold_ladder` | ladder | 36 res_high_po units of 3.33 kOhm with taps VL (4 units), VH (20), VR (22) and VAZ (24), R_B of 12 units, end dummies, PMOS power-down switch, n-well ring |
-| `comparator_p` | composite | PMOS-input comparator for V_SAW_L, `pair_p` into the res_high_po loads `cmp_p_load`, a second stage of `cmp_p_pair2`, `cmp_p_mirror` and `cmp_p_bias`, and `cmp_buffer` |
-| `comparator_n` | composite | NMOS-input comparator for V_SAW_H and V_SAW_R, `pair_n` into the res_high_po loads `cmp_n_load`, a second stage of `cmp_n_pair2`, `cmp_n_mirror` and `cmp_n_bias`, and `cmp_long_buffer` |
+| `comparator_p` | composite | PMOS-input comparator for V_SAW_L, `pair_p` into the res_high_po loads `cmp_p_load` over the NMOS diode of `cmp_p_bias`, a second stage of `cmp_p_pair2`, `cmp_p_mirror` and `cmp_p_bias`, and `cmp_low_buffer` |
+| `comparator_n` | composite | NMOS-input comparator for V_SAW_H and V_SAW_R, `pair_n` into the res_high_po loads `cmp_n_load` under the switched common resistor `cmp_n_common`, a second stage of `cmp_n_pair2`, `cmp_n_mirror` and `cmp_n_bias`, and `cmp_low_buffer` |
 | `input_comparator` | composite | auto-zeroed input comparator, the `in_*` cells, among them the coupling capacitor `in_coupling`, the hold capacitor `in_reference` and the clock boosts of the input switches (`in_boost_*`, `in_gate_*`, `in_top_*`), with `cmp_buffer` |
 
 The comparators are described in the ramp_adc datasheet, section 1 (Comparators). The bias is planned as a `composite` cell of these. The parts of the design that are not built yet are listed under `plan:` in `signoff/pending`.
@@ -110,7 +110,7 @@ The gm/ID tables in `auctile/tables` come from ngspice sweeps at tt and 27 C of 
 
 ### 2.2 Offset of the input comparator after auto-zero
 
-`auctile/sizing.py` also predicts the offset sigma of `input_comparator` at its input: the second stage's offset sigma (its pair and its PMOS mirror, 6.33 mV) over the first stage's gain from the tables (36.9), over the coupling ratio (0.54), 0.32 mV. The first stage's gain of the extracted netlist at tt agrees, 37 for steps of 0.25 and 1 LSB. The 40 samples of each offset row in the sign-off sims of 2026-12-21 (revision 26023b5) gave sigmas of 0.89 to 1.02 mV, so the check of `tests/test_sizing.py` against them, within a factor of 1.5, is a listed miss. A ramp of 10 mV/us in place of 50 mV/us lowered three samples at tt by 1.25 to 1.34 mV alike (runs not in CI), so the ramp's rate adds a mean and not this spread. The source of the spread is not found yet.
+`auctile/sizing.py` also predicts the offset sigma of `input_comparator` at its input: the second stage's offset sigma (its pair and its PMOS mirror, 6.53 mV) over the gain from VIN to O1. That gain is the first stage's gain from the tables (36.7) times the coupling ratio (0.437), divided by the Miller factor of the 4.5 fF from O1 onto X, 5.18 in all, which gives 1.26 mV. The 40 samples of each offset row in the sign-off run at revision 62fb125 on 2026-12-22 gave sigmas of 1.39 to 1.59 mV, at tt, ss_hot, ff_cold and ff at 125 C, all at 1.62 V. `tests/test_sizing.py` holds each of them within a factor of 1.5 of the hand figure, from the sigmas recorded in `tests/cases/sizing/offset_sigma.csv`.
 
 ## 3 Reset pulse
 
