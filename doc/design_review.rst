@@ -539,7 +539,7 @@ it. Findings 15 and 16 belong to the loop and the top cell.
 
 A review of the comparators outside the three signed-off corners, made on
 revision 2231b0d with ``signoff sim`` on the extracted cells, raised cases 1
-to 6 of the following table. Cases 7 to 16 were found while mending them.
+to 6 of the following table. Cases 7 to 17 were found while mending them.
 The figures marked as outside CI come from ``signoff sim`` runs or from
 ngspice runs of the decks that signoff wrote, on 2026-12-22.
 
@@ -686,3 +686,13 @@ ngspice runs of the decks that signoff wrote, on 2026-12-22.
      - plan:case:comparator_area names the new figure. The packing of
        composites comes before the top cell.
      - The area row, pending until the top cell is drawn.
+   * - 17
+     - The layout checker's ring_strapped asks that every label of a
+       floating well's rail reach the ring, but not that no other port
+       does, so a ring of sweep_well_boost joined to VDD as well as to TOP
+       passes it. LVS compares against a netlist that keeps TOP and VDD
+       apart, so it should see the short, but that edit was not run
+       through LVS.
+     - Not mended. The case stands as a listed miss.
+     - tests/test_check.py, the xfail case of a floating ring also
+       strapped to a drain.

@@ -1228,6 +1228,29 @@ def test_floating_ring_strapped_to_a_drain_fails(well_edit, capsys):
     assert view.net("tap", check.interior(loop), "metal") == view.net("met3", vdd, "metal")
 
 
+# Listed miss: ring_strapped asks that every label of the rail reach the
+# ring, not that no other port does, so the checker passes a ring joined
+# to VDD as well. This edit was not run through LVS.
+@pytest.mark.xfail(strict=True, reason="listed miss: a floating ring also joined to VDD passes ring_strapped")
+def test_floating_ring_also_strapped_to_a_drain_fails(well_edit, capsys):
+    layout = well_edit("sweep_well_boost")
+    vias = ring_vias(layout)
+    assert len(vias) == 2
+    track = spine_track(layout, "VDD")
+    y = track.center().y
+    layout.add("met2", vias[0].left - 0.1, track.bottom, track.left, track.top)
+    layout.add("via", vias[0].left, y - 0.075, vias[0].right, y + 0.075)
+
+    code, out = layout.check(capsys)
+
+    # the edit does join the ring to VDD
+    view = check.View(layout.folder / "sweep_well_boost.gds", "sweep_well_boost")
+    loop = check.ring_closed(view)
+    vdd = db.DPoint(*rail_label(layout, "VDD")).to_itype(layout.dbu)
+    assert view.net("tap", check.interior(loop), "metal") == view.net("met3", vdd, "metal")
+    assert code != 0
+
+
 @pytest.mark.parametrize("kept", [0, 1], ids=["gate track", "drain track"])
 def test_well_on_a_drain_is_held_by_either_track(well_edit, capsys, kept):
     layout = well_edit("sweep_well_l10")
