@@ -235,3 +235,20 @@ repaired -40 C  +1.2 mV  +1.2 mV  +1.2 mV  -4.8 mV
 ======== ====== ======== ======== ======== ==================
 
 In the repaired cell REF's move is nearly the same at both temperatures, so its leakage accounts for about 0.5 mV of it, and the offset moves by 0.4 mV from the low end to the high end at 125 C. By hand, 4 fingers of the hold switch at 4 pA each over 1.65 us move REF's 158 fF by 0.17 mV, and REF's error reaches VIN divided by the gain from VIN to O1 (section 4).
+
+7 Verification
+--------------
+
+The figures of sections 1 to 5 come from one run of ``signoff run signoff/ramp_adc.toml`` at revision 62fb125 on 2026-12-22, which took 8.6 minutes on eight cores (39 CPU-minutes). Its verdict was SIGNOFF OPEN. drc, lvs and pex passed on all 99 cells, 19 of the 24 spec rows passed, and the five rows that failed and the fault ``half_width_input`` are open items of ``signoff/pending``. The next commit set ``offset_mid_nominal`` from 6 to 5.7 mV, which the figure of 0.62 mV meets.
+
+A clean-clone CI (``taskset -c 0,1 bash .ci/run`` with an empty HOME) at revision b2bd09d on 2026-12-22 took 27.4 minutes on two cores, against 60 minutes allowed, and ended in SIGNOFF OPEN with the same open items and exit code 0. The tests took 78 s. The times that signoff printed for its checks are listed in the following table. They add up to 31 minutes, more than the whole job, so some of them overlap.
+
+======= ======== ===============================================
+Check   Time     Runs
+======= ======== ===============================================
+drc     35 s     99 cells
+lvs     124 s    99 cells
+pex     142 s    99 cells
+spec    1,390 s  201 offset, 5 delay, 3 reset and 1 current run
+faults  168 s    21 faults, one nominal offset run among them
+======= ======== ===============================================
