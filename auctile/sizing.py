@@ -162,8 +162,8 @@ def lookup(device, l, gm_id, folder=TABLES):
                      between(first.cgg_per_w, second.cgg_per_w, fraction))
 
 
-def gm_id_at(device, l, id_per_w, folder=TABLES):
-    """gm/ID at a current density in A/um, the inverse of lookup."""
+def _at_density(device, l, id_per_w, folder):
+    """Rows of a length's curve around a current density, and the fraction between them."""
     source = table(device, folder)
     points = source.curve(l)
     place = None
@@ -172,20 +172,19 @@ def gm_id_at(device, l, id_per_w, folder=TABLES):
     if place is None:
         raise outside("ID/W", id_per_w, (points[0].id_per_w, points[-1].id_per_w), "A/um", source, l)
     index, fraction = place
-    return between(points[index].gm_id, points[index + 1].gm_id, fraction)
+    return points[index], points[index + 1], fraction
+
+
+def gm_id_at(device, l, id_per_w, folder=TABLES):
+    """gm/ID at a current density in A/um, the inverse of lookup."""
+    first, second, fraction = _at_density(device, l, id_per_w, folder)
+    return between(first.gm_id, second.gm_id, fraction)
 
 
 def vgs_at(device, l, id_per_w, folder=TABLES):
     """|VGS| in V at a current density in A/um, log-linear in ID/W."""
-    source = table(device, folder)
-    points = source.curve(l)
-    place = None
-    if id_per_w > 0 and math.isfinite(id_per_w):
-        place = bracket([math.log(point.id_per_w) for point in points], math.log(id_per_w))
-    if place is None:
-        raise outside("ID/W", id_per_w, (points[0].id_per_w, points[-1].id_per_w), "A/um", source, l)
-    index, fraction = place
-    return between(points[index].vgs, points[index + 1].vgs, fraction)
+    first, second, fraction = _at_density(device, l, id_per_w, folder)
+    return between(first.vgs, second.vgs, fraction)
 
 
 def density_at(device, l, vgs, folder=TABLES):
