@@ -148,54 +148,45 @@ def outside(what, value, ends, unit, source, l):
                        f"for L = {l:g} um in {source.path}")
 
 
-def lookup(device, l, gm_id, folder=TABLES):
-    """ID/W, gds/ID and Cgg/W at a gm/ID, log-linear in ID/W and linear in the others."""
+def _around(device, l, folder, what, unit, field, value, log=False):
+    """Rows of a length's curve around a value of one field, and the fraction between them."""
     source = table(device, folder)
     points = source.curve(l)
-    place = bracket([point.gm_id for point in points], gm_id)
+    place = None
+    if not log:
+        place = bracket([getattr(point, field) for point in points], value)
+    elif value > 0 and math.isfinite(value):
+        place = bracket([math.log(getattr(point, field)) for point in points], math.log(value))
     if place is None:
-        raise outside("gm/ID", gm_id, (points[0].gm_id, points[-1].gm_id), "/V", source, l)
+        raise outside(what, value, (getattr(points[0], field), getattr(points[-1], field)), unit, source, l)
     index, fraction = place
-    first, second = points[index], points[index + 1]
+    return points[index], points[index + 1], fraction
+
+
+def lookup(device, l, gm_id, folder=TABLES):
+    """ID/W, gds/ID and Cgg/W at a gm/ID, log-linear in ID/W and linear in the others."""
+    first, second, fraction = _around(device, l, folder, "gm/ID", "/V", "gm_id", gm_id)
     return Operating(math.exp(between(math.log(first.id_per_w), math.log(second.id_per_w), fraction)),
                      between(first.gds_id, second.gds_id, fraction),
                      between(first.cgg_per_w, second.cgg_per_w, fraction))
 
 
-def _at_density(device, l, id_per_w, folder):
-    """Rows of a length's curve around a current density, and the fraction between them."""
-    source = table(device, folder)
-    points = source.curve(l)
-    place = None
-    if id_per_w > 0 and math.isfinite(id_per_w):
-        place = bracket([math.log(point.id_per_w) for point in points], math.log(id_per_w))
-    if place is None:
-        raise outside("ID/W", id_per_w, (points[0].id_per_w, points[-1].id_per_w), "A/um", source, l)
-    index, fraction = place
-    return points[index], points[index + 1], fraction
-
-
 def gm_id_at(device, l, id_per_w, folder=TABLES):
     """gm/ID at a current density in A/um, the inverse of lookup."""
-    first, second, fraction = _at_density(device, l, id_per_w, folder)
+    first, second, fraction = _around(device, l, folder, "ID/W", "A/um", "id_per_w", id_per_w, log=True)
     return between(first.gm_id, second.gm_id, fraction)
 
 
 def vgs_at(device, l, id_per_w, folder=TABLES):
     """|VGS| in V at a current density in A/um, log-linear in ID/W."""
-    first, second, fraction = _at_density(device, l, id_per_w, folder)
+    first, second, fraction = _around(device, l, folder, "ID/W", "A/um", "id_per_w", id_per_w, log=True)
     return between(first.vgs, second.vgs, fraction)
 
 
 def density_at(device, l, vgs, folder=TABLES):
     """Current density in A/um at |VGS| in V, the inverse of vgs_at."""
-    source = table(device, folder)
-    points = source.curve(l)
-    place = bracket([point.vgs for point in points], vgs)
-    if place is None:
-        raise outside("|VGS|", vgs, (points[0].vgs, points[-1].vgs), "V", source, l)
-    index, fraction = place
-    return math.exp(between(math.log(points[index].id_per_w), math.log(points[index + 1].id_per_w), fraction))
+    first, second, fraction = _around(device, l, folder, "|VGS|", "V", "vgs", vgs)
+    return math.exp(between(math.log(first.id_per_w), math.log(second.id_per_w), fraction))
 
 
 # bias_mirror's unit: two fingers of 1.5/1 um pfet_01v8 at 1 uA
