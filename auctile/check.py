@@ -628,14 +628,29 @@ def composite_wiring_only(view, spec, known):
         raise first(misses)
 
 
-def check_cell(spec, path, netlist=None, known=()):
+def composite_tree(view, spec, known, specs, path):
+    """The wiring rule on a composite and on every composite below it."""
+    composite_wiring_only(view, spec, known)
+    for name in sorted({instance.cell for instance in spec.instances.values()}):
+        sub = specs.get(name)
+        if sub is None:
+            raise Unable(f"cannot follow {spec.name} into {name}, whose description did not load")
+        if sub.primitive != "composite":
+            continue
+        try:
+            composite_tree(View(path, name), sub, known, specs, path)
+        except Miss as miss:
+            raise Miss(miss.rule, f"in {name}, {miss.what}", miss.place)
+
+
+def check_cell(spec, path, netlist=None, known=(), specs=None):
     """Run every rule on one cell; raises Miss or Unable."""
     path = Path(path)
     if not path.is_file():
         raise Unable(f"no layout {path}")
     view = View(path, spec.name)
     if spec.primitive == "composite":
-        composite_wiring_only(view, spec, known)
+        composite_tree(view, spec, known, specs if specs is not None else {}, path)
         return
     loop = ring_closed(view, spec.primitive)
     ring_implant(view, spec, loop)
@@ -698,9 +713,18 @@ def run(cells_folders, gds_folder, names, netlist_folder="netlist"):
     failed = len(problems)
     known = described_names(cells_folders)
 
+    # Every description, so that a composite's check can follow its
+    # hierarchy, else what loaded
+    folders = [cells_folders] if isinstance(cells_folders, (str, Path)) else cells_folders
+    try:
+        library = loader.load_all(*map(Path, folders))
+    except loader.LoadError:
+        library = specs
+
     for name, spec in specs.items():
         try:
-            check_cell(spec, Path(gds_folder) / f"{name}.gds", Path(netlist_folder) / f"{name}.spice", known)
+            check_cell(spec, Path(gds_folder) / f"{name}.gds", Path(netlist_folder) / f"{name}.spice", known,
+                       library)
             result = "pass"
         except Miss as miss:
             result = str(miss)

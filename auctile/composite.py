@@ -4,8 +4,11 @@
 # Rows are stacked bottom-up with a routing channel below, between and
 # above them. Each pin escapes on its own layer straight up or down into
 # a channel, changes down to met2 in a landing band next to the row, and
-# meets its net's met3 track. A net in more than one channel also gets a
-# met2 trunk left of every row. The composite draws no device and no ring.
+# meets its net's met3 track. Nets whose spans don't overlap share a
+# track. A net in more than one channel, and every port, gets a met2
+# trunk left of the rows, and each port's trunk ends in a met3 pin on
+# the top edge, where a composite that holds this one lands on it. The
+# composite draws no device and no ring.
 
 from dataclasses import dataclass, field
 
@@ -32,12 +35,40 @@ INSTANCE_KEYS     = ("cell", "nets")
 
 WIRE          = 0.4     # stubs, met2 verticals and met3 tracks
 PITCH         = 0.8     # tracks, trunks and the closest pins of one row
-INSTANCE_GAP  = 2.0     # bounding boxes in a row, n-wells keep their 1.27 um
-ROW_GAP       = 2.0     # rows across an empty channel
 EDGE_CLEAR    = 0.5     # row bounding box to the nearest landing pad
 VIA_STEP      = 0.6     # via3 to via2 of a met4 stub's landing
 TRUNK_CLEAR   = 1.0     # leftmost instance to the first trunk
 MIN_TRACK     = 1.0     # met3 area of a track that one pin uses
+PAD_LENGTH    = 0.8     # met3 of a port's pin on the top edge
+
+# Neighbours in a row, and rows across an empty channel, keep the least
+# spacing that the rules ask between the nearest shapes of each pair of
+# layers. A layer of neither list keeps WIDEST_RULE from every other.
+NEIGHBOUR_RULES = (
+    ("nwell",   "nwell",   1.27),   # nwell.2a, wells on any nets
+    ("difftap", "difftap", 0.27),   # difftap.3
+    ("difftap", "nwell",   0.34),   # difftap.9, for taps too
+    ("poly",    "poly",    0.21),
+    ("npc",     "npc",     0.27),
+    ("nsdm",    "nsdm",    0.38),
+    ("psdm",    "psdm",    0.38),
+    ("li",      "li",      0.17),
+    ("met1",    "met1",    0.28),   # m1.3ab, ring straps may be wide
+    ("met2",    "met2",    0.28),
+    ("met3",    "met3",    0.4),    # m3.3cd, stubs included
+    ("met4",    "met4",    0.4),
+    ("capm",    "capm",    0.84),
+    ("capm",    "met3",    0.5),    # capm.11
+    ("plate",   "met3",    1.34),   # capm.2b_a, at Magic's value
+    ("rpm",     "rpm",     0.84),   # rpm.2
+    ("pin",     "pin",     0.8),    # landings of one side, centre to centre
+)
+LAYER_CLASSES = {"nwell": "nwell", "diff": "difftap", "tap": "difftap", "poly": "poly", "npc": "npc",
+                 "nsdm": "nsdm", "psdm": "psdm", "li": "li", "met1": "met1", "met2": "met2",
+                 "met3": "met3", "met4": "met4", "capm": "capm"}
+RPM_LAYERS    = ((86, 20), (66, 13))
+CUT_LAYERS    = ("licon", "mcon", "via", "via2", "via3")
+WIDEST_RULE   = 1.34
 
 # Stubs are cleared by the wide-metal spacing (m3.3cd, m4.5ab), because
 # they run beside MIM sheets and straps wider than 3 um.
@@ -73,6 +104,7 @@ class CompositeSpec:
     ring: str = ""
     rail: str = ""
     path: str = ""
+    substrate: str = ""            # net of the p-tap rings below, once linked
 
     def pins(self):
         """Every (instance, port, net) in row order."""
@@ -172,6 +204,46 @@ def load(check, data, common):
                          device=common["device"], ports=ports, instances=instances, rows=rows)
 
 
+def substrate_port(sub):
+    """The port of a cell that its p-tap rings tap, or None."""
+    if sub.primitive == "composite":
+        return sub.substrate or None
+    return sub.rail if sub.ring == "ptap" else None
+
+
+def link_order(cells):
+    """Composites, each after the composites that it holds, else in name order.
+
+    A cycle is returned as the path that closes it, so that the loader can
+    refuse it against the file of its first cell."""
+    order = []
+    state = {}
+
+    def visit(name, path):
+        if state.get(name) == "done":
+            return None
+        if state.get(name) == "open":
+            return path[path.index(name):] + [name]
+        state[name] = "open"
+        spec = cells[name]
+        for instance in spec.instances.values():
+            sub = cells.get(instance.cell)
+            if sub is not None and sub.primitive == spec.primitive:
+                cycle = visit(instance.cell, path + [name])
+                if cycle:
+                    return cycle
+        state[name] = "done"
+        order.append(name)
+        return None
+
+    for name in sorted(cells):
+        if cells[name].primitive == "composite":
+            cycle = visit(name, [])
+            if cycle:
+                return order, cycle
+    return order, None
+
+
 def link(check, spec, cells):
     """Checks against the sub-cells, once every cell file is read."""
     substrate = None
@@ -180,9 +252,9 @@ def link(check, spec, cells):
         if instance.cell not in cells:
             check.fail(f"{where}.cell", f"{instance.cell!r} is not a described cell")
         sub = cells[instance.cell]
-        if sub.primitive == spec.primitive:
-            check.fail(f"{where}.cell", f"{instance.cell!r} is a composite, and a composite "
-                                        f"holds primitive cells only")
+        if sub.primitive == spec.primitive and any(item.spec is None for item in sub.instances.values()):
+            check.fail(f"{where}.cell", f"{instance.cell!r} is a composite that is not linked yet, "
+                                        f"load the cells with load_all")
         for port in instance.nets:
             if port not in sub.ports:
                 check.fail(f"{where}.nets.{port}", f"{port!r} is not a port of {sub.name} "
@@ -192,16 +264,24 @@ def link(check, spec, cells):
                 check.fail(f"{where}.nets", f"port {port!r} of {sub.name} is not mapped")
 
         # Every p-tap ring sits on the one substrate, so their rails are one net.
-        if sub.ring == "ptap":
-            net = instance.nets[sub.rail]
+        rail = substrate_port(sub)
+        if rail is not None:
+            net = instance.nets[rail]
             if substrate is None:
                 substrate = (instance.name, net)
             elif net != substrate[1]:
-                check.fail(f"{where}.nets.{sub.rail}",
-                           f"{net!r} is not {substrate[1]!r}, the rail of the p-tap ring of "
-                           f"{substrate[0]}, and both rings tap the one substrate")
+                check.fail(f"{where}.nets.{rail}",
+                           f"{net!r} is not {substrate[1]!r}, the rail of the p-tap rings of "
+                           f"{substrate[0]}, and both tap the one substrate")
         instance.nets = {port: instance.nets[port] for port in sub.ports}
         instance.spec = sub
+    spec.substrate = substrate[1] if substrate else ""
+
+    # Magic names an unlabelled substrate net node 0, which its resistance
+    # extraction cannot write, so the rail must be labelled as a port.
+    if spec.substrate and spec.substrate not in spec.ports:
+        check.fail("ports", f"{spec.substrate!r}, the rail of the p-tap rings of {substrate[0]}, must be a port, "
+                            f"because the substrate is extracted as that net only where it is labelled")
 
     # A blocked pin or a cycle of tracks is refused here, not when drawn.
     from .loader import form
@@ -264,6 +344,10 @@ def on_grid(value):
     return int(round(value / GRID)) * GRID
 
 
+def grid_up(value):
+    return -(-value // GRID) * GRID
+
+
 @dataclass
 class Pin:
     layer: str
@@ -309,6 +393,72 @@ def label_layers(lib, sub, port):
 
 
 # ----------------------------------------------------------------------
+# Spacing of neighbours
+# ----------------------------------------------------------------------
+
+def layer_classes(lib):
+    """Spacing class of each drawn layer index of the library."""
+    names = {r.LAYERS[name]: name for name in r.LAYERS}
+    classes = {}
+    for index in lib.layout.layer_indexes():
+        info = lib.layout.get_info(index)
+        pair = (info.layer, info.datatype)
+        name = names.get(pair)
+        if name is not None and (name.endswith("_label") or name in CUT_LAYERS):
+            continue
+        if name in LAYER_CLASSES:
+            classes[index] = LAYER_CLASSES[name]
+        elif pair in RPM_LAYERS:
+            classes[index] = "rpm"
+        else:
+            classes[index] = f"{pair[0]}/{pair[1]}"
+    return classes
+
+
+def margins_of(lib, sub, pins):
+    """Distance from each side of a sub-cell's box to its nearest shape of each class."""
+    cell = lib.layout.cell(sub.name)
+    box = cell.bbox()
+    sides = {side: {} for side in ("left", "right", "bottom", "top")}
+
+    def note(kind, bbox):
+        for side, value in (("left", bbox.left - box.left), ("right", box.right - bbox.right),
+                            ("bottom", bbox.bottom - box.bottom), ("top", box.top - bbox.top)):
+            sides[side][kind] = min(sides[side].get(kind, value), value)
+
+    regions = {}
+    for index, kind in layer_classes(lib).items():
+        region = db.Region(cell.begin_shapes_rec(index))
+        if not region.is_empty():
+            note(kind, region.bbox())
+            regions[kind] = region
+    if "met3" in regions and "capm" in regions:
+        plates = regions["met3"].interacting(regions["capm"])
+        if not plates.is_empty():
+            note("plate", plates.bbox())
+
+    # Stubs run on their pin's layer past the box, so they count as metal.
+    half = dbu(WIRE) // 2
+    for choices in pins.values():
+        for pin in choices:
+            note(pin.layer, db.Box(pin.x - half, pin.y, pin.x + half, pin.y))
+            note("pin", db.Box(pin.x, pin.y, pin.x, pin.y))
+    return sides
+
+
+def rule_gap(near, far):
+    """Least gap between two boxes from the margins of their facing sides, on the grid."""
+    rules = list(NEIGHBOUR_RULES) + [(kind, kind, WIDEST_RULE) for kind in set(near) | set(far)
+                                     if kind not in {item for rule in NEIGHBOUR_RULES for item in rule[:2]}]
+    need = 0
+    for first, second, space in rules:
+        for one, other in ((first, second), (second, first)):
+            if one in near and other in far:
+                need = max(need, dbu(space) - near[one] - far[other])
+    return grid_up(need)
+
+
+# ----------------------------------------------------------------------
 # Plan
 # ----------------------------------------------------------------------
 
@@ -327,9 +477,10 @@ class Stub:
 @dataclass
 class Channel:
     number: int
-    tracks: list = field(default_factory=list)    # nets, lowest first
+    tracks: list = field(default_factory=list)    # nets of each track, lowest track first
     levels: dict = field(default_factory=dict)     # via3_rise, via2_rise, via2_fall, via3_fall
     track_y: dict = field(default_factory=dict)
+    spans: dict = field(default_factory=dict)      # net -> (left, right) of its met3
 
 
 @dataclass
@@ -338,6 +489,9 @@ class Plan:
     stubs: list
     channels: list
     trunks: dict                   # net -> x in dbu
+    pad_y: int = 0                 # via2 of the ports' pins on the top edge
+    pad_low_y: int = 0             # and on the bottom edge
+    pins_at: dict = field(default_factory=dict)    # port -> (edge, x), x None on a trunk
 
 
 class PlanError(DrawError):
@@ -379,15 +533,37 @@ def _escape(spec, instance, port, pins, row, used):
     return side, pin
 
 
-def order_tracks(spec, channel, rising, falling, rows=1):
-    """Track order of a channel from its vertical constraint graph, lowest first.
+def net_spans(rising, falling, trunks=None):
+    """Left and right end of each net's met3 track, with the met3 that one pin needs."""
+    half = dbu(WIRE) // 2
+    trunks = trunks or {}
+    spans = {}
+    for net, x in rising + falling:
+        low, high = spans.get(net, (x, x))
+        spans[net] = (min(low, x), max(high, x))
+    for net, (low, high) in spans.items():
+        if net in trunks:
+            low, high = min(low, trunks[net]), max(high, trunks[net])
+        low, high = low - half, high + half
+        short = dbu(MIN_TRACK) - (high - low)
+        if short > 0:
+            low -= on_grid(short // 2 + GRID)
+            high += on_grid(short // 2 + GRID)
+        spans[net] = (low, high)
+    return spans
+
+
+def order_tracks(spec, channel, rising, falling, rows=1, trunks=None):
+    """Tracks of a channel, lowest first, each a list of nets.
 
     rising and falling hold (net, x) of the met2 verticals that enter from
     the row below and from the row above. A rising and a falling vertical
     of two nets closer than a wire and a space need the rising net's track
-    lower, because their verticals would otherwise overlap."""
-    nets = sorted({net for net, _ in rising} | {net for net, _ in falling},
-                  key=lambda net: (min([x for other, x in rising + falling if other == net]), net))
+    lower, because their verticals would otherwise overlap. Within that
+    order, nets whose met3 spans keep a space apart share a track, filled
+    from the left edge."""
+    spans = net_spans(rising, falling, trunks)
+    nets = sorted(spans, key=lambda net: (spans[net][0], net))
     reach = dbu(WIRE + MET2_SPACE)
     below = {net: set() for net in nets}
     where = {}
@@ -396,10 +572,12 @@ def order_tracks(spec, channel, rising, falling, rows=1):
             if low != high and abs(x_low - x_high) < reach:
                 below[high].add(low)
                 where.setdefault((low, high), min(x_low, x_high))
-    order = []
+    space = dbu(SPACE["met3"])
+    tracks = []
+    placed = set()
     waiting = list(nets)
     while waiting:
-        ready = [net for net in waiting if below[net] <= set(order)]
+        ready = [net for net in waiting if below[net] <= placed]
         if not ready:
             cycle = find_cycle(below, waiting)
             places = ", ".join(f"{um(where[(low, high)]):.3f}"
@@ -409,9 +587,14 @@ def order_tracks(spec, channel, rising, falling, rows=1):
                             f"{channel_name(channel, rows)}: the tracks of nets {names} cannot be ordered, "
                             f"each must lie above the next one's where their verticals meet "
                             f"(x = {places} um), and the router draws no doglegs")
-        order.append(ready[0])
-        waiting.remove(ready[0])
-    return order
+        track = []
+        for net in ready:
+            if not track or spans[net][0] - spans[track[-1]][1] >= space:
+                track.append(net)
+        tracks.append(track)
+        placed.update(track)
+        waiting = [net for net in waiting if net not in placed]
+    return tracks
 
 
 def find_cycle(below, nets):
@@ -428,19 +611,23 @@ def plan(lib, spec):
     rows = list(reversed(spec.rows))
     pins = {}
     boxes = {}
+    margins = {}
     for instance in spec.instances.values():
         if instance.cell not in pins:
             pins[instance.cell], boxes[instance.cell] = pins_of(lib, instance.spec)
+            margins[instance.cell] = margins_of(lib, instance.spec, pins[instance.cell])
 
     # Places along x, each row from x = 0
-    gap = dbu(INSTANCE_GAP)
     offsets_x = {}
     for row in rows:
         x = 0
-        for name in row:
-            box = boxes[spec.instances[name].cell]
-            offsets_x[name] = x - box.left
-            x += box.width() + gap
+        for left, right in zip([None] + row, row):
+            if left is not None:
+                x += rule_gap(margins[spec.instances[left].cell]["right"],
+                              margins[spec.instances[right].cell]["left"])
+            box = boxes[spec.instances[right].cell]
+            offsets_x[right] = x - box.left
+            x += box.width()
 
     # Escapes, bottom row first
     used = {}
@@ -477,55 +664,108 @@ def plan(lib, spec):
                                     f"({right.net}) lie {um(right.x - left.x):.3f} um apart at "
                                     f"x = {um(left.x):.3f} um, less than {um(reach):.3f} um")
 
+    # Port pins. A port in the channel above the top row or below the
+    # bottom row leaves at the x of one of its own landings, which other
+    # nets' landings keep a wire and a space from, so its vertical meets
+    # no other. Any other port goes up its trunk.
+    pins_at = {}
+    for net in spec.ports:
+        top = sorted(stub.x for stub in stubs if stub.channel == len(rows) and stub.net == net)
+        bottom = sorted(stub.x for stub in stubs if stub.channel == 0 and stub.net == net)
+        pins_at[net] = ("top", top[0]) if top else ("bottom", bottom[0]) if bottom else ("trunk", None)
+
+    # Trunks, the first next to the rows: nets of several channels and ports
+    spread = [net for net in sorted(used, key=lambda net: (min(used[net]), net))
+              if len(used[net]) > 1 or pins_at.get(net, ("",))[0] == "trunk"]
+    trunks = {net: -(dbu(TRUNK_CLEAR) + dbu(WIRE) // 2 + index * dbu(PITCH))
+              for index, net in enumerate(spread)}
+
     # Tracks
     channels = []
     for channel in range(len(rows) + 1):
         rising = [(stub.net, stub.x) for stub in stubs if stub.channel == channel and stub.rising]
         falling = [(stub.net, stub.x) for stub in stubs if stub.channel == channel and not stub.rising]
-        channels.append(Channel(channel, order_tracks(spec, channel, rising, falling, len(rows))))
-
-    # Trunks, the first next to the rows
-    spread = [net for net in sorted(used, key=lambda net: (min(used[net]), net)) if len(used[net]) > 1]
-    trunks = {net: -(dbu(TRUNK_CLEAR) + dbu(WIRE) // 2 + index * dbu(PITCH))
-              for index, net in enumerate(spread)}
+        nets = {net for net, _ in rising + falling}
+        here = {net: x for net, x in trunks.items() if net in nets}
+        item = Channel(channel, order_tracks(spec, channel, rising, falling, len(rows), here))
+        item.spans = net_spans(rising, falling, here)
+        channels.append(item)
 
     # Heights, bottom channel first
     wire, step, pitch = dbu(WIRE), dbu(VIA_STEP), dbu(PITCH)
     band = dbu(EDGE_CLEAR) + wire // 2
     places = {}
     y = 0
+    below_row = None
     for number, channel in enumerate(channels):
         entering = [stub for stub in stubs if stub.channel == number]
+        above_row = rows[number] if number < len(rows) else None
+        apart = 0
+        if below_row is not None and above_row is not None:
+            apart = row_gap(spec, below_row, above_row, boxes, margins)
         if not channel.tracks:
-            y += 0 if number in (0, len(rows)) else dbu(ROW_GAP)
+            y += apart
         else:
             level = y
-            if any(stub.rising for stub in entering):
-                channel.levels["via3_rise"] = level + band
-                channel.levels["via2_rise"] = level + band + step
+            rising = [stub for stub in entering if stub.rising]
+            falling = [stub for stub in entering if not stub.rising]
+            if rising:
+                if any(stub.layer == "met4" for stub in rising):
+                    channel.levels["via3_rise"] = level + band
+                    channel.levels["via2_rise"] = level + band + step
+                else:
+                    channel.levels["via2_rise"] = level + band
                 level = channel.levels["via2_rise"]
             else:
                 level -= pitch - band
-            for index, net in enumerate(channel.tracks):
-                channel.track_y[net] = level + (index + 1) * pitch
+            for index, nets in enumerate(channel.tracks):
+                for net in nets:
+                    channel.track_y[net] = level + (index + 1) * pitch
             level += len(channel.tracks) * pitch
-            if any(not stub.rising for stub in entering):
+            if falling:
                 channel.levels["via2_fall"] = level + pitch
-                channel.levels["via3_fall"] = level + pitch + step
-                level = channel.levels["via3_fall"] + band
+                level = channel.levels["via2_fall"]
+                if any(stub.layer == "met4" for stub in falling):
+                    channel.levels["via3_fall"] = level + step
+                    level = channel.levels["via3_fall"]
+                level += band
             else:
                 level += wire // 2 + band
-            y = max(level, y + dbu(ROW_GAP))
-        if number < len(rows):
-            row = rows[number]
-            for name in row:
+            y = max(level, y + apart)
+        if above_row is not None:
+            for name in above_row:
                 box = boxes[spec.instances[name].cell]
                 places[name] = (offsets_x[name], y - box.bottom)
-            y += max(boxes[spec.instances[name].cell].height() for name in row)
+            y += max(boxes[spec.instances[name].cell].height() for name in above_row)
+            below_row = above_row
 
     for stub in stubs:
         stub.y += places[stub.instance][1]
-    return Plan(places=places, stubs=stubs, channels=channels, trunks=trunks)
+
+    # Pins of the ports above every track, and below the bottom channel's
+    tops = [channel.track_y[net] for channel in channels for net in channel.track_y]
+    pad_y = y - dbu(PAD_LENGTH) + wire // 2
+    if tops:
+        pad_y = max(pad_y, max(tops) + pitch)
+    lows = list(channels[0].track_y.values())
+    pad_low_y = min(lows) - pitch if lows else 0
+    return Plan(places=places, stubs=stubs, channels=channels, trunks=trunks, pad_y=pad_y,
+                pad_low_y=pad_low_y, pins_at=pins_at)
+
+
+def row_gap(spec, lower, upper, boxes, margins):
+    """Least gap between two rows across an empty channel."""
+    height = max(boxes[spec.instances[name].cell].height() for name in lower)
+    need = 0
+    for low in lower:
+        cell = spec.instances[low].cell
+        slack = height - boxes[cell].height()
+        near = {kind: value + slack for kind, value in margins[cell]["top"].items() if kind != "pin"}
+        for high in upper:
+            far = {kind: value for kind, value in margins[spec.instances[high].cell]["bottom"].items()
+                   if kind != "pin"}
+            need = max(need, rule_gap(near, far))
+    return need
 
 
 # ----------------------------------------------------------------------
@@ -572,14 +812,15 @@ def draw(lib, spec):
         channel = layout.channels[stub.channel]
         side = "rise" if stub.rising else "fall"
         land2 = channel.levels[f"via2_{side}"]
-        land3 = channel.levels[f"via3_{side}"]
         track = channel.track_y[stub.net]
-        end = land3 if stub.layer == "met4" else land2
         toward = half if stub.rising else -half
-        box(lib, cell, stub.layer, stub.x - half, stub.y, stub.x + half, end + toward)
         if stub.layer == "met4":
+            land3 = channel.levels[f"via3_{side}"]
+            box(lib, cell, "met4", stub.x - half, stub.y, stub.x + half, land3 + toward)
             lib.place(cell, via3, um(stub.x), um(land3))
             box(lib, cell, "met3", stub.x - half, land3 - toward, stub.x + half, land2 + toward)
+        else:
+            box(lib, cell, "met3", stub.x - half, stub.y, stub.x + half, land2 + toward)
         lib.place(cell, via2, um(stub.x), um(land2))
         box(lib, cell, "met2", stub.x - half, land2 - toward, stub.x + half, track + toward)
         reach.setdefault((stub.channel, stub.net), []).append(stub.x)
@@ -600,25 +841,54 @@ def draw(lib, spec):
                 placed = x
             previous = x
 
-    # Tracks, trunks and port labels
-    labelled = set()
+    # Tracks and trunks
     for channel in layout.channels:
-        for net in channel.tracks:
-            xs = reach[(channel.number, net)]
-            if net in layout.trunks:
-                xs = xs + [layout.trunks[net]]
-                lib.place(cell, via2, um(layout.trunks[net]), um(channel.track_y[net]))
-            low, high = min(xs) - half, max(xs) + half
-            short = dbu(MIN_TRACK) - (high - low)
-            if short > 0:
-                low -= on_grid(short // 2 + GRID)
-                high += on_grid(short // 2 + GRID)
+        for net, (low, high) in channel.spans.items():
             y = channel.track_y[net]
+            if net in layout.trunks:
+                lib.place(cell, via2, um(layout.trunks[net]), um(y))
             box(lib, cell, "met3", low, y - half, high, y + half)
-            if net in spec.ports and net not in labelled:
-                lib.label(cell, "met3", net, um(on_grid((low + high) // 2)), um(y))
-                labelled.add(net)
     for net, x in layout.trunks.items():
         levels = [channel.track_y[net] for channel in layout.channels if net in channel.track_y]
+        if layout.pins_at.get(net, ("",))[0] == "trunk":
+            levels.append(layout.pad_y)
         box(lib, cell, "met2", x - half, min(levels) - half, x + half, max(levels) + half)
+
+    # Port pins on the top and bottom edges
+    for net in spec.ports:
+        edge, x = layout.pins_at[net]
+        if edge == "bottom":
+            y, track = layout.pad_low_y, layout.channels[0].track_y[net]
+            outward = -1
+        else:
+            y = layout.pad_y
+            track = layout.channels[-1].track_y[net] if edge == "top" else None
+            outward = 1
+        if x is None:
+            x = layout.trunks[net]
+        else:
+            box(lib, cell, "met2", x - half, track, x + half, y)
+        lib.place(cell, via2, um(x), um(y))
+        box(lib, cell, "met3", x - half, y - outward * half, x + half, y - outward * half + outward * dbu(PAD_LENGTH))
+        lib.label(cell, "met3", net, um(x), um(y))
     return cell
+
+
+def extent(lib, spec, layout):
+    """Box of the composite as draw() will draw it, in dbu."""
+    half = dbu(WIRE) // 2
+    found = db.Box()
+    for name, (x, y) in layout.places.items():
+        found += lib.layout.cell(spec.instances[name].cell).bbox().moved(x, y)
+    for channel in layout.channels:
+        for net, (low, high) in channel.spans.items():
+            found += db.Box(low, channel.track_y[net] - half, high, channel.track_y[net] + half)
+        for level in channel.levels.values():
+            found += db.Box(found.left, level - half, found.left, level + half)
+    for net, (edge, x) in layout.pins_at.items():
+        x = layout.trunks[net] if x is None else x
+        if edge == "bottom":
+            found += db.Box(x - half, layout.pad_low_y + half - dbu(PAD_LENGTH), x + half, layout.pad_low_y)
+        else:
+            found += db.Box(x - half, layout.pad_y, x + half, layout.pad_y - half + dbu(PAD_LENGTH))
+    return found

@@ -446,10 +446,17 @@ def load_all(*folders):
             cells[spec.name] = spec
             origin[spec.name] = path
 
-    # Checks across files
-    for spec in cells.values():
-        if spec.primitive in MOS_PRIMITIVES:
-            continue
+    # Checks across files, each composite after the composites it holds
+    from . import composite
+    nested, cycle = composite.link_order(cells)
+    if cycle:
+        first = cells[cycle[0]]
+        held = next(name for name, instance in first.instances.items() if instance.cell == cycle[1])
+        _Checker(first.path).fail(f"instances.{held}.cell",
+                                  f"{cycle[1]!r} holds {cycle[0]!r} in turn ({' -> '.join(cycle)})")
+    rest = [name for name in cells if name not in nested and cells[name].primitive not in MOS_PRIMITIVES]
+    for name in rest + nested:
+        spec = cells[name]
         link = getattr(form(spec.primitive), "link", None)
         if link is not None:
             link(_Checker(spec.path), spec, cells)

@@ -1166,6 +1166,59 @@ def test_garbled_merged_composite_fails(tmp_path, capsys):
     assert out.startswith(f"auctile check: {COMPOSITE}: cannot read {tmp_path / f'{COMPOSITE}.gds'}")
 
 
+NESTED = "sweep_nest_deep"
+
+
+@pytest.fixture(scope="session")
+def nested_built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("nested")
+    layouts.drawn(out, SWEEP, lambda name, spec: name == NESTED)
+    return out / "gds"
+
+
+def check_nested(layout, folder, capsys):
+    folder.mkdir(parents=True, exist_ok=True)
+    layout.write(str(folder / f"{NESTED}.gds"))
+    code = check.run([CELLS, SWEEP], folder, [NESTED])
+    return code, capsys.readouterr().out.strip()
+
+
+def test_nested_composite_passes(nested_built, tmp_path, capsys):
+    layout = db.Layout()
+    layout.read(str(nested_built / f"{NESTED}.gds"))
+    assert check_nested(layout, tmp_path, capsys) == (0, f"auctile check: {NESTED}: pass")
+
+
+def test_missing_instance_two_levels_down_fails(nested_built, tmp_path, capsys):
+    layout = db.Layout()
+    layout.read(str(nested_built / f"{NESTED}.gds"))
+    inner = layout.cell(COMPOSITE)
+    for instance in list(inner.each_inst()):
+        if layout.cell(instance.cell_index).name == "sweep_w042":
+            instance.delete()
+    code, out = check_nested(layout, tmp_path, capsys)
+    assert code == 1
+    assert (f"{NESTED}: composite_wiring_only: in sweep_nest_two, in {COMPOSITE}, "
+            f"layout holds 0 instances of sweep_w042, the description 1") in out
+
+
+def test_stray_poly_in_a_sub_composite_fails(nested_built, tmp_path, capsys):
+    layout = db.Layout()
+    layout.read(str(nested_built / f"{NESTED}.gds"))
+    inner = layout.cell("sweep_nest_two")
+    inner.shapes(layout.layer(*GDS_LAYERS["poly"])).insert(db.DBox(-5.0, -5.0, -4.0, -4.0).to_itype(layout.dbu))
+    code, out = check_nested(layout, tmp_path, capsys)
+    assert code == 1
+    assert f"{NESTED}: composite_wiring_only: in sweep_nest_two, poly (66/20) among the composite's own shapes" in out
+
+
+def test_a_sub_composite_without_its_description_cannot_be_checked(nested_built):
+    specs = loader.load_all(SWEEP)
+    known = {path.stem for path in SWEEP.glob("*.yaml")}
+    with pytest.raises(check.Unable, match=f"cannot follow {NESTED} into sweep_nest_two"):
+        check.check_cell(specs[NESTED], nested_built / f"{NESTED}.gds", known=known, specs={})
+
+
 # ----------------------------------------------------------------------
 # Floating wells
 # ----------------------------------------------------------------------

@@ -67,7 +67,7 @@ REFUSED = {
 # Refused once every cell file is read
 LINKED = {
     "unknown_cell":           "instances.upper.cell",
-    "composite_in_composite": "instances.inner.cell",
+    "nest_substrate_split":   "instances.inner.nets.VSS",
     "missing_port":           "instances.upper.nets",
     "unknown_port":           "instances.upper.nets.BULK",
     "substrate_split":        "instances.second.nets.VSS",
@@ -77,7 +77,8 @@ LINKED = {
 # blocked_pin holds sweep_cap_pair, whose signal sheet had no way out of
 # its VSS frame before the strip through the frame's top side.
 ACCEPTED = ["two_rows", "one_row", "rows_at_most", "row_at_most", "pins_at_most", "net_name_at_most",
-            "single_pin_port", "nets_reordered", "shorted_ports", "blocked_pin", "wells_apart"]
+            "single_pin_port", "nets_reordered", "shorted_ports", "blocked_pin", "wells_apart",
+            "composite_in_composite"]
 
 
 def load_with_cells(stem):
@@ -132,11 +133,11 @@ def test_refusals_name_what_is_wrong():
     assert "at most 128" in loader_cases.reason(CASES, "many_pins")
     assert "itself" in loader_cases.reason(CASES, "holds_itself")
     assert "'pair_q' is not a described cell" in linked_reason("unknown_cell")
-    assert "is a composite" in linked_reason("composite_in_composite")
+    assert "'VSSX' is not 'VSS'" in linked_reason("nest_substrate_split")
     assert "port 'VDD' of pair_p" in linked_reason("missing_port")
     assert "'BULK' is not a port of pair_p" in linked_reason("unknown_port")
     assert "substrate" in linked_reason("substrate_split")
-    assert "nets X and Y" in linked_reason("crossed_nets")
+    assert any(names in linked_reason("crossed_nets") for names in ("nets X and Y", "nets Y and X"))
 
 
 def test_instances_follow_the_rows_top_first():
@@ -177,7 +178,11 @@ def test_a_composite_loaded_alone_has_no_netlist():
         composite.netlist_lines(spec)
 
 
-@pytest.mark.parametrize("name", sorted(path.stem for path in SWEEP.glob("sweep_comp_*.yaml")))
+SWEEP_COMPOSITES = sorted(path.stem for path in SWEEP.glob("sweep_*.yaml")
+                          if yaml.safe_load(path.read_text())["primitive"] == "composite")
+
+
+@pytest.mark.parametrize("name", SWEEP_COMPOSITES)
 def test_committed_sweep_netlists_are_current(name):
     spec = loader.load_all(SWEEP)[name]
     assert (ROOT / "netlist" / f"{name}.spice").read_text() == netlist.subckt(spec)
@@ -194,9 +199,8 @@ def test_sweep_composites_reach_each_limit():
 
 def test_every_sweep_composite_is_signed_off():
     listed = tomllib.loads(CONFIG.read_text())["library"]["cells"]
-    sweep = sorted(path.stem for path in SWEEP.glob("sweep_comp_*.yaml"))
-    assert len(sweep) >= 7
-    assert set(sweep) <= set(listed)
+    assert len(SWEEP_COMPOSITES) >= 14
+    assert set(SWEEP_COMPOSITES) <= set(listed)
 
 
 # ----------------------------------------------------------------------
@@ -321,24 +325,73 @@ SPEC = type("Spec", (), {"name": "cell"})()
 
 
 def test_track_order_follows_the_constraint_graph():
-    # Without constraints the tracks go by the leftmost vertical of each net.
-    assert composite.order_tracks(SPEC, 1, [("A", 0), ("B", 5000)], []) == ["A", "B"]
+    # Overlapping spans without constraints go by their left ends.
+    assert composite.order_tracks(SPEC, 1, [("A", 0), ("B", 500), ("A", 3000), ("B", 4000)], []) \
+        == [["A"], ["B"]]
     # B rises under A's falling vertical, so B takes the lower track.
-    assert composite.order_tracks(SPEC, 1, [("B", 0)], [("A", 100)]) == ["B", "A"]
+    assert composite.order_tracks(SPEC, 1, [("B", 0)], [("A", 100)]) == [["B"], ["A"]]
     # A chain of three: C under B under A
     rising = [("C", 0), ("B", 2000)]
     falling = [("B", 300), ("A", 2200)]
-    assert composite.order_tracks(SPEC, 1, rising, falling) == ["C", "B", "A"]
+    assert composite.order_tracks(SPEC, 1, rising, falling) == [["C"], ["B"], ["A"]]
 
 
 def test_verticals_a_wire_and_a_space_apart_need_no_order():
     apart = composite.dbu(composite.WIRE + composite.MET2_SPACE)
-    assert composite.order_tracks(SPEC, 1, [("B", apart)], [("A", 0)]) == ["A", "B"]
-    assert composite.order_tracks(SPEC, 1, [("B", apart - 5)], [("A", 0)]) == ["B", "A"]
+    long = composite.dbu(5)
+    far = long + composite.dbu(2)
+    assert composite.order_tracks(SPEC, 1, [("B", apart), ("B", far)], [("A", 0), ("A", long)]) \
+        == [["A"], ["B"]]
+    assert composite.order_tracks(SPEC, 1, [("B", apart - 5), ("B", far)], [("A", 0), ("A", long)]) \
+        == [["B"], ["A"]]
 
 
 def test_one_net_from_both_sides_needs_no_order():
-    assert composite.order_tracks(SPEC, 1, [("A", 0)], [("A", 0)]) == ["A"]
+    assert composite.order_tracks(SPEC, 1, [("A", 0)], [("A", 0)]) == [["A"]]
+
+
+def spans_apart(gap):
+    """Two nets of two pins each whose met3 spans lie gap dbu apart."""
+    half = composite.dbu(composite.WIRE) // 2
+    first = [("A", 0), ("A", 2000)]
+    start = 2000 + half + gap + half
+    return first + [("B", start), ("B", start + 2000)]
+
+
+def test_nets_a_space_apart_share_a_track():
+    space = composite.dbu(composite.SPACE["met3"])
+    assert composite.order_tracks(SPEC, 1, spans_apart(space), []) == [["A", "B"]]
+    assert composite.order_tracks(SPEC, 1, spans_apart(space - 5), []) == [["A"], ["B"]]
+
+
+def test_a_track_is_shared_in_either_order_of_the_nets():
+    space = composite.dbu(composite.SPACE["met3"])
+    pins = spans_apart(space)
+    swapped = [({"A": "B", "B": "A"}[net], x) for net, x in pins]
+    assert composite.order_tracks(SPEC, 1, swapped, []) == [["B", "A"]]
+    assert composite.order_tracks(SPEC, 1, list(reversed(pins)), []) == [["A", "B"]]
+
+
+def test_a_short_net_keeps_the_met3_of_one_pin():
+    # One pin's track is MIN_TRACK long, so a pin 0.8 um away overlaps it.
+    assert composite.order_tracks(SPEC, 1, [("A", 0), ("B", composite.dbu(0.8))], []) == [["A"], ["B"]]
+    assert composite.order_tracks(SPEC, 1, [("A", 0), ("B", composite.dbu(1.4))], []) == [["A"], ["B"]]
+    assert composite.order_tracks(SPEC, 1, [("A", 0), ("B", composite.dbu(1.42))], []) == [["A", "B"]]
+
+
+def test_a_constraint_keeps_nets_off_one_track():
+    # B's falling vertical meets A's rising one, so A lies lower even where
+    # C could share A's track.
+    rising = [("A", 0), ("C", composite.dbu(4))]
+    falling = [("B", 100), ("B", composite.dbu(2))]
+    assert composite.order_tracks(SPEC, 1, rising, falling) == [["A", "C"], ["B"]]
+
+
+def test_a_trunk_widens_the_span_of_its_net():
+    trunks = {"A": -composite.dbu(3)}
+    assert composite.order_tracks(SPEC, 1, [("A", composite.dbu(10)), ("B", 0)], [], trunks=trunks) \
+        == [["A"], ["B"]]
+    assert composite.order_tracks(SPEC, 1, [("A", composite.dbu(10)), ("B", 0)], []) == [["B", "A"]]
 
 
 def test_a_cycle_of_two_nets_is_refused():
@@ -360,7 +413,64 @@ def test_only_p_tap_rails_must_agree():
     rails = {instance.nets[instance.spec.rail] for instance in spec.instances.values()}
     assert {instance.spec.ring for instance in spec.instances.values()} == {"nwell"}
     assert rails == {"VDD", "BOOT"}
+    assert spec.substrate == ""
     assert "substrate" in linked_reason("substrate_split")
+
+
+# ----------------------------------------------------------------------
+# Nesting
+# ----------------------------------------------------------------------
+
+def test_a_composite_reports_its_p_tap_rail():
+    specs = loader.load_all(SWEEP)
+    assert specs["sweep_comp_two_rows"].substrate == "VSS"
+    assert specs["sweep_nest_deep"].substrate == "VSS"
+    assert composite.substrate_port(specs["sweep_nest_two"]) == "VSS"
+    assert composite.substrate_port(specs["sweep_w042"]) == "VSS"
+    assert composite.substrate_port(specs["sweep_w131"]) is None
+
+
+def test_a_parent_that_sorts_first_links_after_its_sub_composite():
+    assert "sweep_a_nest" < "sweep_comp_row"
+    specs = loader.load_all(SWEEP)
+    order, cycle = composite.link_order(specs)
+    assert cycle is None
+    assert order.index("sweep_a_nest") > order.index("sweep_comp_row")
+    assert order.index("sweep_nest_deep") > order.index("sweep_nest_two") > order.index("sweep_comp_two_rows")
+    assert specs["sweep_a_nest"].instances["pairs"].spec is specs["sweep_comp_row"]
+    draw = tiler.draw_order(specs)
+    assert draw.index("sweep_a_nest") > draw.index("sweep_comp_row")
+
+
+def test_a_cycle_of_composites_is_refused():
+    folder = CASES / "cycle"
+    with pytest.raises(LoadError) as caught:
+        loader.load_all(CELLS, folder)
+    assert (caught.value.path, caught.value.field) == (str(folder / "cycle_first.yaml"), "instances.second.cell")
+    assert "cycle_first -> cycle_second -> cycle_first" in caught.value.reason
+
+
+def test_a_substrate_net_that_is_no_port_is_refused():
+    folder = CASES / "inner_substrate"
+    with pytest.raises(LoadError) as caught:
+        loader.load_all(CELLS, folder)
+    assert (caught.value.path, caught.value.field) == (str(folder / "inner_inner.yaml"), "ports")
+    assert "'GND', the rail of the p-tap rings of left, must be a port" in caught.value.reason
+
+
+def test_a_sub_composite_lands_on_its_edge_pins(sweep_lib):
+    lib, specs = sweep_lib
+    spec = specs["sweep_nest_two"]
+    pins, box = composite.pins_of(lib, specs["sweep_comp_two_rows"])
+    assert sorted(pins) == sorted(specs["sweep_comp_two_rows"].ports)
+    for port, found in pins.items():
+        assert len(found) == 1, port
+        pin = found[0]
+        assert pin.layer == "met3"
+        assert (pin.up and box.top - pin.y < composite.dbu(composite.PAD_LENGTH)) or \
+               (pin.down and pin.y - box.bottom < composite.dbu(composite.PAD_LENGTH)), port
+    layout = composite.plan(lib, spec)
+    assert {stub.instance for stub in layout.stubs} == {"amplifier", "chain"}
 
 
 # ----------------------------------------------------------------------
@@ -407,8 +517,40 @@ def test_rows_are_bottom_aligned_with_the_gap(built):
                     if lib.layout.cell(instance.cell_index).name in specs), key=lambda box: box.left)
     assert len(boxes) == 8
     assert len({box.bottom for box in boxes}) == 1
-    assert min(right.left - left.right for left, right in zip(boxes, boxes[1:])) \
-        == composite.dbu(composite.INSTANCE_GAP)
+
+    # Each gap is the rules' least for its pair of neighbours.
+    spec = specs["sweep_comp_wide8"]
+    cells = [spec.instances[name].cell for name in spec.rows[0]]
+    margins = {cell: composite.margins_of(lib, specs[cell], composite.pins_of(lib, specs[cell])[0])
+               for cell in cells}
+    gaps = [right.left - left.right for left, right in zip(boxes, boxes[1:])]
+    assert gaps == [composite.rule_gap(margins[left]["right"], margins[right]["left"])
+                    for left, right in zip(cells, cells[1:])]
+    # A ring's tap lies 0.125 um inside its implant, so a p-tap ring keeps
+    # the 0.34 um of a tap from the next n-well, and two p-tap rings the
+    # 0.38 um between their implants.
+    assert set(gaps) == {composite.dbu(0.34) - composite.dbu(rules.IMPLANT_ENCLOSE), composite.dbu(0.38)}
+
+
+def test_the_gap_follows_the_nearest_shapes_of_each_layer():
+    nwell = {"nwell": 0}
+    assert composite.rule_gap(nwell, nwell) == composite.dbu(1.27)
+    assert composite.rule_gap({"nwell": 500}, {"nwell": 770}) == 0
+    assert composite.rule_gap({"nwell": 500}, {"nwell": 765}) == 5
+    # A tap against a well asks 0.34 um, in either order.
+    assert composite.rule_gap({"difftap": 125}, nwell) == composite.dbu(0.34) - 125
+    assert composite.rule_gap(nwell, {"difftap": 125}) == composite.dbu(0.34) - 125
+    # A MIM bottom plate keeps 1.34 um from other met3 on either side.
+    assert composite.rule_gap({"plate": 1000, "met3": 1000}, {"met3": 0}) == composite.dbu(0.34)
+    assert composite.rule_gap({"met3": 0}, {"plate": 1000, "met3": 1000}) == composite.dbu(0.34)
+    # A layer of no rule keeps the widest spacing from itself.
+    assert composite.rule_gap({"81/4": 0}, {"81/4": 0}) == composite.dbu(composite.WIDEST_RULE)
+    assert composite.rule_gap({}, {}) == 0
+
+
+def test_a_gap_is_rounded_up_to_the_grid():
+    assert composite.rule_gap({"li": 1}, {"li": 0}) == composite.dbu(0.17)
+    assert composite.rule_gap({"li": 0}, {"li": 2}) == composite.dbu(0.17)
 
 
 def test_the_composite_draws_no_device(built):
@@ -431,21 +573,49 @@ def test_wells_on_different_nets_keep_their_spacing(built):
     assert rails == {"boost": "TOP", "ppair": "VDD"}
     wells = region(lib, lib.layout.cell("sweep_comp_well"), "nwell")
     assert wells.count() == 2
-    assert composite.INSTANCE_GAP >= 1.27
-    assert wells.space_check(composite.dbu(composite.INSTANCE_GAP)).is_empty()
-    assert not wells.space_check(composite.dbu(composite.INSTANCE_GAP) + 1).is_empty()
+    assert wells.space_check(composite.dbu(1.27)).is_empty()
+    assert not wells.space_check(composite.dbu(1.27) + 1).is_empty()
 
 
-def test_every_port_is_labelled_on_a_met3_track(built):
+def test_every_port_is_labelled_once_on_a_pin_at_an_edge(built):
     _, lib, specs, names = built
     for name in names:
         top = lib.layout.cell(name)
-        labels = {shape.text.string: shape.text for shape in top.shapes(lib.layers["met3_label"]).each()}
+        texts = [shape.text for shape in top.shapes(lib.layers["met3_label"]).each()]
+        labels = {text.string: text for text in texts}
+        assert len(texts) == len(labels), name
         assert sorted(labels) == sorted(specs[name].ports), name
         met3 = region(lib, top, "met3", recursive=False)
+        box = top.bbox()
+        reach = composite.dbu(composite.PAD_LENGTH)
         for text in labels.values():
             point = db.Region(db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1))
             assert not met3.interacting(point).is_empty(), (name, text.string)
+            assert box.top - text.y < reach or text.y - box.bottom < reach, (name, text.string)
+
+
+def test_a_channel_without_met4_has_no_via3_step(built):
+    _, lib, specs, _ = built
+    for name, expected in (("sweep_comp_cap", {"via3_rise", "via3_fall"}), ("sweep_comp_two_rows", set())):
+        layout = composite.plan(lib, specs[name])
+        steps = {level for channel in layout.channels for level in channel.levels if level.startswith("via3")}
+        assert steps == expected, name
+    layout = composite.plan(lib, specs["sweep_comp_two_rows"])
+    channel = layout.channels[1]
+    band = composite.dbu(composite.EDGE_CLEAR + composite.WIRE / 2)
+    row_top = min(y for name, (_, y) in layout.places.items() if name == "load") + \
+        lib.layout.cell("sweep_w131").bbox().bottom
+    assert channel.levels["via2_fall"] + band <= row_top
+
+
+def test_nested_layouts_merge_whole_and_hold_every_level(built):
+    folder, lib, specs, names = built
+    assert {"sweep_nest_two", "sweep_nest_deep", "sweep_a_nest", "sweep_nest_cap"} <= set(names)
+    merged = db.Layout()
+    merged.read(str(folder / "gds" / "sweep_nest_deep.gds"))
+    held = {cell.name for cell in merged.each_cell()}
+    assert {"sweep_nest_deep", "sweep_nest_two", "sweep_comp_two_rows", "sweep_comp_chain",
+            "sweep_w042", "sweep_w131", "sweep_chain_bare"} <= held
 
 
 def test_a_net_in_two_channels_gets_a_trunk(built):
@@ -454,7 +624,7 @@ def test_a_net_in_two_channels_gets_a_trunk(built):
     layout = composite.plan(lib, spec)
     used = sorted(channel.number for channel in layout.channels if "VSS" in channel.track_y)
     assert used == [1, 3]
-    assert list(layout.trunks) == ["VSS"]
+    assert "VSS" in layout.trunks
     x = layout.trunks["VSS"]
     assert x < 0
 

@@ -53,7 +53,7 @@ A `ladder` places equal res_high_po units upright in one row per chain, joined i
 | `unit.w` | 0.35, 0.69, 1.41, 2.85 or 5.73 um |
 | `unit.l` | 0.51 to 20 um, on the 5 nm grid |
 | `chains` | 1 to 4, each of 1 to 64 units, with up to 8 taps at distinct positions |
-| `switch` | one a cell, w 0.42 to 10 um a finger, l 0.5 to 2 um, 2 to 8 fingers |
+| `switch` | one a cell, w 0.42 to 10 um a finger, l 0.5 to 2 um, an even count of 2 to 8 fingers |
 | `dummies` | 1 or 2 at each end of a row |
 | `ring`, `rail` | `ptap` with VSS, or `nwell` with VDD |
 
