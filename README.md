@@ -148,3 +148,28 @@ Further targets are listed in the following table.
 | `make clean` | removes `build/` |
 
 Built files go to `build/`. The netlists in `netlist/` are generated and committed, and sign-off holds them equal to the ones just built.
+
+### 4.1 Random composites
+
+A held-out sample of composites is drawn, built and signed off outside CI by `auctile.draw`, for example:
+
+```
+python -m auctile.draw --seed 2214 --count 10 --out build/draw/2214
+```
+
+Each sample is drawn from `random.Random(seed)` alone, so a seed always gives the same cells. A cell `draw_SEED_INDEX` holds 2 to 8 instances of the primitive cells of `cells/` and `tests/cases/sweep` in 1 to 4 rows. The sweep cells over 1,900 um2 or 90 um on a side are left out. All p-tap rails are on VSS, each n-well rail is on VDD or another net, a net of one pin is a port, and the ports of one instance are on distinct nets. With `--nested`, ten more cells hold drawn composites: one holds two, one is three levels deep, one holds a composite whose name sorts after its own, and one has a composite beside a `cap_array` in a row. A held composite has VSS among its ports. Signoff runs on `--jobs` cores, 4 at most.
+
+Each drawn file is loaded on its own, with any drawn composites it holds. A refused file is moved to `refused/` with its message, and the rest are built with the design and sweep cells. If the build fails, each cell is built alone to find the one that fails. The folder is laid out as in the following table.
+
+| Path | Contents |
+|---|---|
+| `cells/` | drawn descriptions that load |
+| `refused/` | descriptions that the loader refused |
+| `unbuilt/` | descriptions that load but do not build |
+| `build/` | netlists and layouts of the library and the sample |
+| `signoff.toml` | `kind`, `kit` and a `[library]` of the built cells |
+| `signoff/` | report and logs of `signoff run --only drc,lvs,pex` |
+| `check.log` | `python -m auctile check` on the built cells |
+| `summary.json` | drawn, refused, clean and missed cells |
+
+A composite's netlist holds its own instance lines only, and its sub-cells are not listed in the sample's configuration, so each cell's `schematic` names the netlists of every cell under it. signoff is run from the project root, where the configuration's paths start. Paths outside the project are written in full, and a configuration under `/tmp` is accepted. A cell that the loader accepts but that fails drc, lvs, pex or the layout checker, or whose build fails, is a miss, and the command then exits 1.
