@@ -122,7 +122,7 @@ class Nets:
         self.pins.setdefault(net, []).append((instance, port))
 
 
-def assign(rng, members, nested):
+def assign(rng, members):
     """Nets of every pin and the ports, for instances given as (name, part)."""
     nets = Nets(rng)
     mapped = {name: {} for name, _ in members}
@@ -172,7 +172,7 @@ def assign(rng, members, nested):
         if net in ports:
             continue
         chance = SUPPLY_PORT if net in (SUBSTRATE, SUPPLY) else PORT
-        if rng.random() < chance or net == SUBSTRATE and nested:
+        if rng.random() < chance or net == SUBSTRATE:
             ports.append(net)
     if not ports:
         ports.append(rng.choice(list(nets.pins)))
@@ -226,7 +226,7 @@ def draft(rng, name, seed, pool, held=(), nested=False, together=None):
     rng.shuffle(chosen)
 
     members = [(f"u{index}", part) for index, (part, _) in enumerate(chosen)]
-    mapped, ports = assign(rng, members, nested)
+    mapped, ports = assign(rng, members)
     group = ()
     if together is not None:
         group = [member for (member, _), (_, forced) in zip(members, chosen) if forced]

@@ -157,7 +157,7 @@ A held-out sample of composites is drawn, built and signed off outside CI by `au
 python -m auctile.draw --seed 2214 --count 10 --out build/draw/2214
 ```
 
-Each sample is drawn from `random.Random(seed)` alone, so a seed always gives the same cells. A cell `draw_SEED_INDEX` holds 2 to 8 instances of the primitive cells of `cells/` and `tests/cases/sweep` in 1 to 4 rows. The sweep cells over 1,900 um2 or 90 um on a side are left out. All p-tap rails are on VSS, each n-well rail is on VDD or another net, a net of one pin is a port, and the ports of one instance are on distinct nets. With `--nested`, ten more cells hold drawn composites: one holds two, one is three levels deep, one holds a composite whose name sorts after its own, and one has a composite beside a `cap_array` in a row. A held composite has VSS among its ports. Signoff runs on `--jobs` cores, 4 at most.
+Each sample is drawn from `random.Random(seed)` alone, so a seed always gives the same cells. A cell `draw_SEED_INDEX` holds 2 to 8 instances of the primitive cells of `cells/` and `tests/cases/sweep` in 1 to 4 rows. The sweep cells over 1,900 um2 or 90 um on a side are left out. All p-tap rails are on VSS, each n-well rail is on VDD or another net, a net of one pin is a port, and the ports of one instance are on distinct nets. With `--nested`, ten more cells hold drawn composites: one holds two, one is three levels deep, one holds a composite whose name sorts after its own, and one has a composite beside a `cap_array` in a row. VSS is a port of every composite that holds a p-tap ring, as the loader asks. Signoff runs on `--jobs` cores, 4 at most.
 
 Each drawn file is loaded on its own, with any drawn composites it holds. A refused file is moved to `refused/` with its message, and the rest are built with the design and sweep cells. If the build fails, each cell is built alone to find the one that fails. The folder is laid out as in the following table.
 
