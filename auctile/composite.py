@@ -26,7 +26,8 @@ MAX_ROW_INSTANCES = 8
 MAX_PINS          = 128     # sub-cell ports, so that the cell file stays under 50 KB
 MAX_NET_NAME      = 32      # characters, each port is a label in the cell file
 
-TOP_KEYS          = ("cell", "about", "primitive", "ports", "instances", "rows")
+TOP_KEYS          = ("cell", "about", "primitive", "ports", "instances", "rows", "apart")
+OPTIONAL_KEYS     = ("apart",)
 INSTANCE_KEYS     = ("cell", "nets")
 
 # ----------------------------------------------------------------------
@@ -100,6 +101,7 @@ class CompositeSpec:
     ports: list
     instances: dict
     rows: list                     # instance names, top row first
+    apart: tuple = ((), ())        # nets that share no channel with the other group
     # A composite has no ring of its own, every instance keeps its own.
     ring: str = ""
     rail: str = ""
@@ -197,11 +199,33 @@ def load(check, data, common):
             check.fail(f"instances.{instance}.nets.{port}",
                        f"{net!r} joins no other pin and is not a port, so it would dangle")
 
+    apart = _apart(check, data.get("apart"), joined) if "apart" in data else ((), ())
+
     # Instances in row order, top row first as written
     order = [item for row in rows for item in row]
     instances = {item: instances[item] for item in order}
     return CompositeSpec(name=common["name"], about=common["about"], primitive=common["primitive"],
-                         device=common["device"], ports=ports, instances=instances, rows=rows)
+                         device=common["device"], ports=ports, instances=instances, rows=rows, apart=apart)
+
+
+def _apart(check, value, joined):
+    """Two groups of nets, none of one in a channel with any of the other."""
+    if not isinstance(value, list) or len(value) != 2:
+        check.fail("apart", "must be a list of two lists of nets")
+    groups = []
+    for number, group in enumerate(value, 1):
+        where = f"apart.{number}"
+        if not isinstance(group, list) or not group:
+            check.fail(where, "must be a non-empty list of nets")
+        for net in group:
+            check.text(net, where)
+            if net not in joined:
+                check.fail(where, f"{net!r} is not a net of the cell")
+        groups.append(tuple(group))
+    both = sorted(set(groups[0]) & set(groups[1]))
+    if both:
+        check.fail("apart.2", f"{both[0]!r} is in both groups")
+    return tuple(groups)
 
 
 def substrate_port(sub):
@@ -690,6 +714,15 @@ def plan(lib, spec):
         item = Channel(channel, order_tracks(spec, channel, rising, falling, len(rows), here))
         item.spans = net_spans(rising, falling, here)
         channels.append(item)
+
+    # Nets kept apart
+    for channel in channels:
+        nets = {net for track in channel.tracks for net in track}
+        near = [sorted(nets & set(group)) for group in spec.apart]
+        if near[0] and near[1]:
+            raise PlanError(spec.name, "rows",
+                            f"{channel_name(channel.number, len(rows))} carries {near[0][0]} and {near[1][0]}, "
+                            f"which apart keeps out of one channel")
 
     # Heights, bottom channel first
     wire, step, pitch = dbu(WIRE), dbu(VIA_STEP), dbu(PITCH)

@@ -62,6 +62,11 @@ REFUSED = {
     "in_two_rows":          "rows.2",
     "twice_in_row":         "rows.1",
     "in_no_row":            "rows",
+    "apart_one_group":      "apart",
+    "apart_text":           "apart",
+    "apart_empty_group":    "apart.2",
+    "apart_unknown_net":    "apart.2",
+    "apart_both":           "apart.2",
 }
 
 # Refused once every cell file is read
@@ -72,13 +77,14 @@ LINKED = {
     "unknown_port":           "instances.upper.nets.BULK",
     "substrate_split":        "instances.second.nets.VSS",
     "crossed_nets":           "rows",
+    "apart_shared":           "rows",
 }
 
 # blocked_pin holds sweep_cap_pair, whose signal sheet had no way out of
 # its VSS frame before the strip through the frame's top side.
 ACCEPTED = ["two_rows", "one_row", "rows_at_most", "row_at_most", "pins_at_most", "net_name_at_most",
             "single_pin_port", "nets_reordered", "shorted_ports", "blocked_pin", "wells_apart",
-            "composite_in_composite"]
+            "composite_in_composite", "apart_kept"]
 
 
 def load_with_cells(stem):
@@ -406,6 +412,22 @@ def test_a_cycle_of_three_nets_is_refused():
     falling = [("Z", 0), ("X", 2000), ("Y", 4000)]
     with pytest.raises(composite.PlanError, match=r"the channel below rows.3: the tracks of nets X, Y and Z cannot be ordered"):
         composite.order_tracks(SPEC, 0, rising, falling, 3)
+
+
+def test_nets_kept_apart_lie_in_different_channels():
+    spec = load_with_cells("apart_kept")
+    assert spec.apart == (("TAILN",), ("TAILP",))
+    layout = composite.plan(composite.scratch(loader.load_all(CELLS)), spec)
+    channels = {net: number for number, channel in enumerate(layout.channels) for net in channel.track_y}
+    assert channels["TAILN"] != channels["TAILP"]
+    assert "carries DN and DP, which apart keeps out of one channel" in linked_reason("apart_shared")
+    assert load_with_cells("two_rows").apart == ((), ())
+
+
+def test_the_input_comparator_keeps_its_floating_nodes_apart():
+    spec = loader.load_all(CELLS)["input_comparator"]
+    assert set(spec.apart[0]) == {"X", "REF"}
+    assert {"O1", "O2", "CMP", "P2", "N1", "N3"} <= set(spec.apart[1])
 
 
 def test_only_p_tap_rails_must_agree():

@@ -16,7 +16,8 @@ The cells built so far are listed in the following table.
 | `threshold_ladder` | ladder | 36 res_high_po units of 3.33 kOhm with taps VL (4 units), VH (20), VR (22) and VAZ (24), R_B of 12 units, end dummies, PMOS power-down switch, n-well ring |
 | `comparator_p` | composite | PMOS-input comparator for V_SAW_L, `pair_p` into the res_high_po loads `cmp_p_load` over the NMOS diode of `cmp_p_bias`, a second stage of `cmp_p_pair2`, `cmp_p_mirror` and `cmp_p_bias`, and `cmp_low_buffer` |
 | `comparator_n` | composite | NMOS-input comparator for V_SAW_H and V_SAW_R, `pair_n` into the res_high_po loads `cmp_n_load` under the switched common resistor `cmp_n_common`, a second stage of `cmp_n_pair2`, `cmp_n_mirror` and `cmp_n_bias`, and `cmp_low_buffer` |
-| `input_comparator` | composite | auto-zeroed input comparator, the `in_*` cells, among them the coupling capacitor `in_coupling`, the hold capacitor `in_reference` and the clock boosts of the input switches (`in_boost_*`, `in_gate_*`, `in_top_*`), with `cmp_buffer` |
+| `in_boost` | composite | clock boosts of the input switches (`in_boost_*`, `in_gate_*`, `in_top_*`) with the input mux `in_mux`, so that the lifted gates and top plates stay inside it |
+| `input_comparator` | composite | auto-zeroed input comparator, the `in_*` cells, among them the coupling capacitor `in_coupling`, the hold capacitor `in_reference` and `in_boost`, with `cmp_buffer` |
 
 The comparators are described in the ramp_adc datasheet, section 1 (Comparators). The bias is planned as a `composite` cell of these. The parts of the design that are not built yet are listed under `plan:` in `signoff/pending`.
 
@@ -67,19 +68,39 @@ An `inverter_chain` draws its NMOS pull-downs in one row and its PMOS pull-ups i
 | `switch` | w 0.42 to 10 um, l 0.15 to 1 um, 2 or 4 fingers |
 | `ring`, `rail`, `supply` | `ptap`, the ring's net and the well tap's net |
 
-A `composite` places instances of other described cells in rows and routes their nets in channels. The rows are written top row first and stacked bottom-up, with a channel below, between and above them. The instances of a row are placed left to right, 2 um apart and bottom-aligned, and each keeps its own guard ring, so the composite draws no device and no ring. A pin is the met3 or met4 label of a sub-cell port. It escapes on its own layer straight up or down into a channel, up unless its net already uses the channel below, changes down to met2 in a landing band beside the row, and meets its net's met3 track. Tracks are ordered so that a met2 vertical from the row below never overlaps one from the row above, and a net in more than one channel also gets a met2 trunk left of every row. Every port is labelled on its met3 track. The netlist holds one instance line per instance, and the sub-cells' subcircuits come from their own netlists. The loader accepts the ranges in the following table.
+A `composite` places instances of other described cells in rows and routes their nets in channels. The rows are written top row first and stacked bottom-up, with a channel below, between and above them. The instances of a row are placed left to right and bottom-aligned, and each keeps its own guard ring, so the composite draws no device and no ring. A pin is the met3 or met4 label of a sub-cell port. It escapes on its own layer straight up or down into a channel, up unless its net already uses the channel below, changes down to met2 in a landing band beside the row, and meets its net's met3 track. A met4 pin steps down to met3 through a via3 first, and a channel side with no met4 pin has no via3 step. Tracks are ordered so that a met2 vertical from the row below never overlaps one from the row above, and within that order nets whose met3 spans keep 0.4 um apart share a track, filled from the left. Each channel is as tall as its tracks. A net in more than one channel gets a met2 trunk left of the rows. The netlist holds one instance line per instance, and the sub-cells' subcircuits come from their own netlists.
+
+Neighbours in a row keep the least gap that the rules ask between their nearest shapes, taken layer by layer from each sub-cell's sides, and rows across an empty channel do the same. The rules used are listed in the following table. A layer outside the table keeps 1.34 um from itself.
+
+| Layers | Spacing | Rule |
+|---|---|---|
+| nwell to nwell | 1.27 um | nwell.2a, wells on any nets |
+| diff or tap to diff or tap | 0.27 um | difftap.3 |
+| diff or tap to nwell | 0.34 um | difftap.9, taps included |
+| nsdm to nsdm, psdm to psdm | 0.38 um | nsdm.1, psdm.1 |
+| poly, npc, li | 0.21, 0.27, 0.17 um | poly.2, npc.2, li.3 |
+| met1, met2 | 0.28 um | m1.3ab, m2.3ab |
+| met3, met4, stubs included | 0.4 um | m3.3cd, m4.5ab |
+| capm to capm, capm to met3 | 0.84, 0.5 um | capm.2a, capm.11 |
+| MIM bottom plate to met3 | 1.34 um | capm.2b_a, at Magic's value |
+| rpm to rpm | 0.84 um | rpm.2 |
+| pin to pin | 0.8 um | landings of one side |
+
+A composite may hold composites, so a block is a hierarchy of rows. Every port of a composite is brought to a met3 pin on an edge and labelled there, once. A port with a track in the channel above the top row leaves at the x of one of its own landings up to the top edge, one in the channel below the bottom row leaves down to the bottom edge, and any other port runs up its trunk to the top edge. A holder lands on these pins as on any other. Cells are linked and drawn in dependency order, whatever their names. A composite reports the net of the p-tap rings below it, so that its holder's substrate rule sees through it, and that net must be one of its ports, because Magic extracts an unlabelled substrate as node 0 and its resistance extraction then fails. The loader accepts the ranges in the following table.
 
 | Field | Range |
 |---|---|
-| `instances` | cells of any primitive but `composite`, every port of the sub-cell mapped once, 128 sub-cell ports in all at most |
+| `instances` | cells of any primitive, composites included, every port of the sub-cell mapped once, 128 sub-cell ports in all at most, no composite holding itself through others |
 | `rows` | 1 to 8, each of 1 to 8 instances, every instance in exactly one row |
 | nets | upper-case names of up to 32 characters, each joining two pins or more unless it is a port |
-| p-tap rails | one net for every instance in a p-tap ring, because they share the substrate |
-| n-well rails | any net, because instances 2 um apart keep their wells apart by more than the 1.27 um of nwell.2a |
+| p-tap rails | one net for every p-tap ring below the composite, because they share the substrate, and that net a port |
+| n-well rails | any net, because the gap keeps wells 1.27 um apart |
 
 The checks against the sub-cells run once every cell file is read. They also refuse a pin with no clear way up or down, such as the signal bottom sheet of a `cap_array` inside its VSS frame, and two nets whose tracks would each have to lie below the other, because the router draws no doglegs.
 
-The sweep cells in `tests/cases/sweep` span these ranges and are signed off with the design's cells.
+The sweep cells in `tests/cases/sweep` span these ranges and are signed off with the design's cells. Among them `sweep_nest_two` holds two composites, `sweep_nest_deep` is three levels deep, `sweep_a_nest` holds a composite whose name sorts after its own, and `sweep_nest_cap` has a composite beside a `cap_array` in one row. The layout checker's composite rule follows the hierarchy into every composite below the one checked.
+
+`python -m auctile.floorplan CELL --steps N --seed S` searches the row order of a described composite by annealing from its own rows, a fixed count of steps from a fixed seed, and prints the best rows with their box. The rows of `comparator_p`, `input_comparator` and `in_boost` are the best it found (seed 1 and 3,000 steps for `comparator_p` and `in_boost`, seed 2 and 4,000 steps for `input_comparator`), and for `comparator_n` it found none better than the rows it has.
 
 ## 2 Hand checks
 
