@@ -36,9 +36,7 @@ INSTANCE_KEYS     = ("cell", "nets")
 
 WIRE          = 0.4     # stubs, met2 verticals and met3 tracks
 PITCH         = 0.8     # tracks, trunks and the closest pins of one row
-EDGE_CLEAR    = 0.5     # row bounding box to the nearest landing pad
 VIA_STEP      = 0.6     # via3 to via2 of a met4 stub's landing
-TRUNK_CLEAR   = 1.0     # leftmost instance to the first trunk
 MIN_TRACK     = 1.0     # met3 area of a track that one pin uses
 PAD_LENGTH    = 0.8     # met3 of a port's pin on the top edge
 
@@ -701,7 +699,9 @@ def plan(lib, spec):
     # Trunks, the first next to the rows: nets of several channels and ports
     spread = [net for net in sorted(used, key=lambda net: (min(used[net]), net))
               if len(used[net]) > 1 or pins_at.get(net, ("",))[0] == "trunk"]
-    trunks = {net: -(dbu(TRUNK_CLEAR) + dbu(WIRE) // 2 + index * dbu(PITCH))
+    first = [spec.instances[row[0]].cell for row in rows]
+    clear = max(rule_gap(side_of(margins[cell], "left"), {"met2": 0, "met3": 0}) for cell in first)
+    trunks = {net: -(clear + dbu(WIRE) // 2 + index * dbu(PITCH))
               for index, net in enumerate(spread)}
 
     # Tracks
@@ -726,7 +726,6 @@ def plan(lib, spec):
 
     # Heights, bottom channel first
     wire, step, pitch = dbu(WIRE), dbu(VIA_STEP), dbu(PITCH)
-    band = dbu(EDGE_CLEAR) + wire // 2
     places = {}
     y = 0
     below_row = None
@@ -742,6 +741,7 @@ def plan(lib, spec):
             level = y
             rising = [stub for stub in entering if stub.rising]
             falling = [stub for stub in entering if not stub.rising]
+            band = wire // 2 + edge_clear(spec, below_row, boxes, margins, "top", pad_layers(rising))
             if rising:
                 if any(stub.layer == "met4" for stub in rising):
                     channel.levels["via3_rise"] = level + band
@@ -755,6 +755,7 @@ def plan(lib, spec):
                 for net in nets:
                     channel.track_y[net] = level + (index + 1) * pitch
             level += len(channel.tracks) * pitch
+            band = wire // 2 + edge_clear(spec, above_row, boxes, margins, "bottom", pad_layers(falling))
             if falling:
                 channel.levels["via2_fall"] = level + pitch
                 level = channel.levels["via2_fall"]
@@ -784,6 +785,34 @@ def plan(lib, spec):
     pad_low_y = min(lows) - pitch if lows else 0
     return Plan(places=places, stubs=stubs, channels=channels, trunks=trunks, pad_y=pad_y,
                 pad_low_y=pad_low_y, pins_at=pins_at)
+
+
+def side_of(margins, side):
+    return {kind: value for kind, value in margins[side].items() if kind != "pin"}
+
+
+def pad_layers(stubs):
+    """Metals of the landings of one side of a channel, or of its nearest track."""
+    if not stubs:
+        return {"met3": 0}
+    layers = {"met2": 0, "met3": 0}
+    if any(stub.layer == "met4" for stub in stubs):
+        layers["met4"] = 0
+    return layers
+
+
+def edge_clear(spec, row, boxes, margins, side, layers):
+    """Least distance from a row's edge to the landings or tracks beside it."""
+    if row is None:
+        return 0
+    height = max(boxes[spec.instances[name].cell].height() for name in row)
+    need = 0
+    for name in row:
+        cell = spec.instances[name].cell
+        slack = height - boxes[cell].height() if side == "top" else 0
+        near = {kind: value + slack for kind, value in side_of(margins[cell], side).items()}
+        need = max(need, rule_gap(near, layers))
+    return need
 
 
 def row_gap(spec, lower, upper, boxes, margins):

@@ -624,10 +624,26 @@ def test_a_channel_without_met4_has_no_via3_step(built):
         assert steps == expected, name
     layout = composite.plan(lib, specs["sweep_comp_two_rows"])
     channel = layout.channels[1]
-    band = composite.dbu(composite.EDGE_CLEAR + composite.WIRE / 2)
-    row_top = min(y for name, (_, y) in layout.places.items() if name == "load") + \
-        lib.layout.cell("sweep_w131").bbox().bottom
-    assert channel.levels["via2_fall"] + band <= row_top
+    half = composite.dbu(composite.WIRE) // 2
+    row_bottom = layout.places["load"][1] + lib.layout.cell("sweep_w131").bbox().bottom
+    assert channel.levels["via2_fall"] + half <= row_bottom
+
+
+def test_landings_keep_the_rules_from_the_row():
+    cell = type("Cell", (), {"cell": "short"})()
+    tall = type("Cell", (), {"cell": "tall"})()
+    spec = type("Spec", (), {"instances": {"short": cell, "tall": tall}})()
+    boxes = {"short": db.Box(0, 0, 1000, 1000), "tall": db.Box(0, 0, 1000, 3000)}
+    margins = {"short": {"top": {"met3": 100, "met2": 0}, "bottom": {"met3": 100}},
+               "tall": {"top": {"met2": 200}, "bottom": {"met2": 200}}}
+    pads = {"met2": 0, "met3": 0}
+    # The short cell's metal lies 2 um below the row's top, so the tall
+    # one's met2 sets the clearance.
+    assert composite.edge_clear(spec, ["short", "tall"], boxes, margins, "top", pads) == composite.dbu(0.28) - 200
+    assert composite.edge_clear(spec, ["tall", "short"], boxes, margins, "top", pads) == composite.dbu(0.28) - 200
+    # Rows are bottom-aligned, so the short cell's met3 sets it below.
+    assert composite.edge_clear(spec, ["short", "tall"], boxes, margins, "bottom", pads) == composite.dbu(0.4) - 100
+    assert composite.edge_clear(spec, None, boxes, margins, "bottom", pads) == 0
 
 
 def test_nested_layouts_merge_whole_and_hold_every_level(built):
