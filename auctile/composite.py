@@ -26,8 +26,8 @@ MAX_ROW_INSTANCES = 8
 MAX_PINS          = 128     # sub-cell ports, so that the cell file stays under 50 KB
 MAX_NET_NAME      = 32      # characters, each port is a label in the cell file
 
-TOP_KEYS          = ("cell", "about", "primitive", "ports", "instances", "rows", "apart")
-OPTIONAL_KEYS     = ("apart",)
+TOP_KEYS          = ("cell", "about", "primitive", "ports", "instances", "rows", "apart", "spaced")
+OPTIONAL_KEYS     = ("apart", "spaced")
 INSTANCE_KEYS     = ("cell", "nets")
 
 # ----------------------------------------------------------------------
@@ -99,7 +99,8 @@ class CompositeSpec:
     ports: list
     instances: dict
     rows: list                     # instance names, top row first
-    apart: tuple = ((), ())        # nets that share no channel with the other group
+    apart: tuple = ()              # pairs of net groups that share no channel
+    spaced: tuple = ()             # pairs of net groups on no neighbouring tracks
     # A composite has no ring of its own, every instance keeps its own.
     ring: str = ""
     rail: str = ""
@@ -197,33 +198,40 @@ def load(check, data, common):
             check.fail(f"instances.{instance}.nets.{port}",
                        f"{net!r} joins no other pin and is not a port, so it would dangle")
 
-    apart = _apart(check, data.get("apart"), joined) if "apart" in data else ((), ())
+    apart = _pairs(check, data["apart"], "apart", joined) if "apart" in data else ()
+    spaced = _pairs(check, data["spaced"], "spaced", joined) if "spaced" in data else ()
 
     # Instances in row order, top row first as written
     order = [item for row in rows for item in row]
     instances = {item: instances[item] for item in order}
     return CompositeSpec(name=common["name"], about=common["about"], primitive=common["primitive"],
-                         device=common["device"], ports=ports, instances=instances, rows=rows, apart=apart)
+                         device=common["device"], ports=ports, instances=instances, rows=rows, apart=apart,
+                         spaced=spaced)
 
 
-def _apart(check, value, joined):
-    """Two groups of nets, none of one in a channel with any of the other."""
-    if not isinstance(value, list) or len(value) != 2:
-        check.fail("apart", "must be a list of two lists of nets")
-    groups = []
-    for number, group in enumerate(value, 1):
-        where = f"apart.{number}"
-        if not isinstance(group, list) or not group:
-            check.fail(where, "must be a non-empty list of nets")
-        for net in group:
-            check.text(net, where)
-            if net not in joined:
-                check.fail(where, f"{net!r} is not a net of the cell")
-        groups.append(tuple(group))
-    both = sorted(set(groups[0]) & set(groups[1]))
-    if both:
-        check.fail("apart.2", f"{both[0]!r} is in both groups")
-    return tuple(groups)
+def _pairs(check, value, key, joined):
+    """Pairs of net groups, each a list of two non-empty lists of the cell's nets."""
+    if not isinstance(value, list) or not value:
+        check.fail(key, "must be a list of pairs of net lists")
+    pairs = []
+    for number, pair in enumerate(value, 1):
+        where = f"{key}.{number}"
+        if not isinstance(pair, list) or len(pair) != 2:
+            check.fail(where, "must be a pair of net lists")
+        groups = []
+        for side, group in enumerate(pair, 1):
+            if not isinstance(group, list) or not group:
+                check.fail(f"{where}.{side}", "must be a non-empty list of nets")
+            for net in group:
+                check.text(net, f"{where}.{side}")
+                if net not in joined:
+                    check.fail(f"{where}.{side}", f"{net!r} is not a net of the cell")
+            groups.append(tuple(group))
+        both = sorted(set(groups[0]) & set(groups[1]))
+        if both:
+            check.fail(f"{where}.2", f"{both[0]!r} is in both groups")
+        pairs.append(tuple(groups))
+    return tuple(pairs)
 
 
 def substrate_port(sub):
@@ -575,7 +583,7 @@ def net_spans(rising, falling, trunks=None):
     return spans
 
 
-def order_tracks(spec, channel, rising, falling, rows=1, trunks=None):
+def order_tracks(spec, channel, rising, falling, rows=1, trunks=None, spaced=()):
     """Tracks of a channel, lowest first, each a list of nets.
 
     rising and falling hold (net, x) of the met2 verticals that enter from
@@ -583,7 +591,9 @@ def order_tracks(spec, channel, rising, falling, rows=1, trunks=None):
     of two nets closer than a wire and a space need the rising net's track
     lower, because their verticals would otherwise overlap. Within that
     order, nets whose met3 spans keep a space apart share a track, filled
-    from the left edge."""
+    from the left edge. A net of a spaced pair of groups waits for a later
+    track where it would run beside a net of the other group, and a track
+    left empty that way stays as a spacer."""
     spans = net_spans(rising, falling, trunks)
     nets = sorted(spans, key=lambda net: (spans[net][0], net))
     reach = dbu(WIRE + MET2_SPACE)
@@ -610,13 +620,41 @@ def order_tracks(spec, channel, rising, falling, rows=1, trunks=None):
                             f"each must lie above the next one's where their verticals meet "
                             f"(x = {places} um), and the router draws no doglegs")
         track = []
+        below_track = tracks[-1] if tracks else []
         for net in ready:
+            if any(beside(net, other, spans, spaced) for other in below_track):
+                continue
             if not track or spans[net][0] - spans[track[-1]][1] >= space:
                 track.append(net)
         tracks.append(track)
         placed.update(track)
         waiting = [net for net in waiting if net not in placed]
     return tracks
+
+
+def trunk_order(nets, pairs):
+    """Trunks from the rows outward, a slot left empty between two nets of a pair."""
+    def paired(net, other):
+        return any((net in first and other in second) or (net in second and other in first)
+                   for first, second in pairs)
+
+    slots = []
+    waiting = list(nets)
+    while waiting:
+        previous = slots[-1] if slots else None
+        pick = next((net for net in waiting if previous is None or not paired(net, previous)), None)
+        slots.append(pick)
+        if pick is not None:
+            waiting.remove(pick)
+    return slots
+
+
+def beside(net, other, spans, spaced):
+    """Two nets of a spaced pair whose spans overlap along the channel."""
+    if spans[net][0] >= spans[other][1] or spans[other][0] >= spans[net][1]:
+        return False
+    return any((net in first and other in second) or (net in second and other in first)
+               for first, second in spaced)
 
 
 def find_cycle(below, nets):
@@ -702,7 +740,7 @@ def plan(lib, spec):
     first = [spec.instances[row[0]].cell for row in rows]
     clear = max(rule_gap(side_of(margins[cell], "left"), {"met2": 0, "met3": 0}) for cell in first)
     trunks = {net: -(clear + dbu(WIRE) // 2 + index * dbu(PITCH))
-              for index, net in enumerate(spread)}
+              for index, net in enumerate(trunk_order(spread, spec.apart + spec.spaced)) if net}
 
     # Tracks
     channels = []
@@ -711,18 +749,19 @@ def plan(lib, spec):
         falling = [(stub.net, stub.x) for stub in stubs if stub.channel == channel and not stub.rising]
         nets = {net for net, _ in rising + falling}
         here = {net: x for net, x in trunks.items() if net in nets}
-        item = Channel(channel, order_tracks(spec, channel, rising, falling, len(rows), here))
+        item = Channel(channel, order_tracks(spec, channel, rising, falling, len(rows), here, spec.spaced))
         item.spans = net_spans(rising, falling, here)
         channels.append(item)
 
     # Nets kept apart
     for channel in channels:
         nets = {net for track in channel.tracks for net in track}
-        near = [sorted(nets & set(group)) for group in spec.apart]
-        if near[0] and near[1]:
-            raise PlanError(spec.name, "rows",
-                            f"{channel_name(channel.number, len(rows))} carries {near[0][0]} and {near[1][0]}, "
-                            f"which apart keeps out of one channel")
+        for pair in spec.apart:
+            near = [sorted(nets & set(group)) for group in pair]
+            if near[0] and near[1]:
+                raise PlanError(spec.name, "rows",
+                                f"{channel_name(channel.number, len(rows))} carries {near[0][0]} and "
+                                f"{near[1][0]}, which apart keeps out of one channel")
 
     # Heights, bottom channel first
     wire, step, pitch = dbu(WIRE), dbu(VIA_STEP), dbu(PITCH)

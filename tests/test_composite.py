@@ -62,11 +62,13 @@ REFUSED = {
     "in_two_rows":          "rows.2",
     "twice_in_row":         "rows.1",
     "in_no_row":            "rows",
-    "apart_one_group":      "apart",
+    "apart_one_group":      "apart.1",
     "apart_text":           "apart",
-    "apart_empty_group":    "apart.2",
-    "apart_unknown_net":    "apart.2",
-    "apart_both":           "apart.2",
+    "apart_empty":          "apart",
+    "apart_empty_group":    "apart.1.2",
+    "apart_unknown_net":    "apart.1.2",
+    "apart_both":           "apart.1.2",
+    "spaced_text":          "spaced",
 }
 
 # Refused once every cell file is read
@@ -84,7 +86,7 @@ LINKED = {
 # its VSS frame before the strip through the frame's top side.
 ACCEPTED = ["two_rows", "one_row", "rows_at_most", "row_at_most", "pins_at_most", "net_name_at_most",
             "single_pin_port", "nets_reordered", "shorted_ports", "blocked_pin", "wells_apart",
-            "composite_in_composite", "apart_kept"]
+            "composite_in_composite", "apart_kept", "spaced_kept"]
 
 
 def load_with_cells(stem):
@@ -416,18 +418,57 @@ def test_a_cycle_of_three_nets_is_refused():
 
 def test_nets_kept_apart_lie_in_different_channels():
     spec = load_with_cells("apart_kept")
-    assert spec.apart == (("TAILN",), ("TAILP",))
+    assert spec.apart == ((("TAILN",), ("TAILP",)),)
     layout = composite.plan(composite.scratch(loader.load_all(CELLS)), spec)
     channels = {net: number for number, channel in enumerate(layout.channels) for net in channel.track_y}
     assert channels["TAILN"] != channels["TAILP"]
     assert "carries DN and DP, which apart keeps out of one channel" in linked_reason("apart_shared")
-    assert load_with_cells("two_rows").apart == ((), ())
+    assert load_with_cells("two_rows").apart == ()
+
+
+def test_spaced_nets_run_on_no_neighbouring_tracks():
+    spec = load_with_cells("spaced_kept")
+    layout = composite.plan(composite.scratch(loader.load_all(CELLS)), spec)
+    channel = next(item for item in layout.channels if "DN" in item.track_y)
+    gap = abs(channel.track_y["DN"] - channel.track_y["DP"])
+    assert gap >= 2 * composite.dbu(composite.PITCH)
+
+
+SPACED = ((("A",), ("B",)),)
+
+
+def test_a_spaced_net_waits_for_a_later_track():
+    pins = [("A", 0), ("A", 3000), ("C", 1000), ("C", 4000), ("B", 500), ("B", 2500)]
+    assert composite.order_tracks(SPEC, 1, pins, []) == [["A"], ["B"], ["C"]]
+    assert composite.order_tracks(SPEC, 1, pins, [], spaced=SPACED) == [["A"], ["C"], ["B"]]
+
+
+def test_a_track_is_left_empty_between_spaced_nets():
+    pins = [("A", 0), ("A", 3000), ("B", 500), ("B", 2500)]
+    assert composite.order_tracks(SPEC, 1, pins, [], spaced=SPACED) == [["A"], [], ["B"]]
+    swapped = [({"A": "B", "B": "A"}[net], x) for net, x in pins]
+    assert composite.order_tracks(SPEC, 1, swapped, [], spaced=SPACED) == [["B"], [], ["A"]]
+
+
+def test_spaced_nets_that_do_not_overlap_may_be_neighbours():
+    pins = [("A", 0), ("A", 1000), ("C", 500), ("C", 6000), ("B", 4000), ("B", 5000)]
+    assert composite.order_tracks(SPEC, 1, pins, [], spaced=SPACED) == [["A", "B"], ["C"]]
+
+
+def test_trunks_of_a_pair_keep_a_slot_between_them():
+    assert composite.trunk_order(["A", "B", "C"], SPACED) == ["A", "C", "B"]
+    assert composite.trunk_order(["B", "A", "C"], SPACED) == ["B", "C", "A"]
+    assert composite.trunk_order(["A", "B"], SPACED) == ["A", None, "B"]
+    assert composite.trunk_order(["A", "B"], ()) == ["A", "B"]
 
 
 def test_the_input_comparator_keeps_its_floating_nodes_apart():
     spec = loader.load_all(CELLS)["input_comparator"]
-    assert set(spec.apart[0]) == {"X", "REF"}
-    assert {"O1", "O2", "CMP", "P2", "N1", "N3"} <= set(spec.apart[1])
+    floating, swinging = spec.apart[0]
+    assert set(floating) == {"X", "REF"}
+    assert {"O1", "O2", "CMP", "P2", "N1", "N3"} <= set(swinging)
+    kicked, clocks = spec.spaced[0]
+    assert {"O1", "O2", "VAZ"} <= set(kicked) and {"P2", "N1", "N3", "PHI2"} <= set(clocks)
 
 
 def test_only_p_tap_rails_must_agree():

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# apart_one_group.yaml: one group of nets kept apart
+# apart_one_group.yaml: a pair of one group of nets kept apart
 # ----------------------------------------------------------------------
 
 cell: apart_one_group
@@ -10,7 +10,7 @@ instances:
   upper: {cell: pair_p, nets: {INP: INP, INN: INN, OUTN: DN, OUTP: DP, TAIL: TAILP, VDD: VDD}}
   lower: {cell: pair_n, nets: {INP: INP, INN: INN, OUTN: DN, OUTP: DP, TAIL: TAILN, VSS: VSS}}
 apart:
-  - [DN, DP]
+  - [[DN, DP]]
 rows:
   - [upper]
   - [lower]

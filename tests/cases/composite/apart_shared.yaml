@@ -10,8 +10,7 @@ instances:
   upper: {cell: pair_p, nets: {INP: INP, INN: INN, OUTN: DN, OUTP: DP, TAIL: TAILP, VDD: VDD}}
   lower: {cell: pair_n, nets: {INP: INP, INN: INN, OUTN: DN, OUTP: DP, TAIL: TAILN, VSS: VSS}}
 apart:
-  - [DN]
-  - [DP]
+  - [[DN], [DP]]
 rows:
   - [upper]
   - [lower]
