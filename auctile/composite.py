@@ -26,8 +26,8 @@ MAX_ROW_INSTANCES = 8
 MAX_PINS          = 128     # sub-cell ports, so that the cell file stays under 50 KB
 MAX_NET_NAME      = 32      # characters, each port is a label in the cell file
 
-TOP_KEYS          = ("cell", "about", "primitive", "ports", "instances", "rows", "apart", "spaced")
-OPTIONAL_KEYS     = ("apart", "spaced")
+TOP_KEYS          = ("cell", "about", "primitive", "ports", "instances", "rows", "apart", "spaced", "local")
+OPTIONAL_KEYS     = ("apart", "spaced", "local")
 INSTANCE_KEYS     = ("cell", "nets")
 
 # ----------------------------------------------------------------------
@@ -101,6 +101,7 @@ class CompositeSpec:
     rows: list                     # instance names, top row first
     apart: tuple = ()              # pairs of net groups that share no channel
     spaced: tuple = ()             # pairs of net groups on no neighbouring tracks
+    local: tuple = ()              # nets that stay in one channel, with no trunk
     # A composite has no ring of its own, every instance keeps its own.
     ring: str = ""
     rail: str = ""
@@ -200,13 +201,25 @@ def load(check, data, common):
 
     apart = _pairs(check, data["apart"], "apart", joined) if "apart" in data else ()
     spaced = _pairs(check, data["spaced"], "spaced", joined) if "spaced" in data else ()
+    local = _nets(check, data["local"], "local", joined) if "local" in data else ()
 
     # Instances in row order, top row first as written
     order = [item for row in rows for item in row]
     instances = {item: instances[item] for item in order}
     return CompositeSpec(name=common["name"], about=common["about"], primitive=common["primitive"],
                          device=common["device"], ports=ports, instances=instances, rows=rows, apart=apart,
-                         spaced=spaced)
+                         spaced=spaced, local=local)
+
+
+def _nets(check, value, key, joined):
+    """A non-empty list of the cell's nets."""
+    if not isinstance(value, list) or not value:
+        check.fail(key, "must be a non-empty list of nets")
+    for net in value:
+        check.text(net, key)
+        if net not in joined:
+            check.fail(key, f"{net!r} is not a net of the cell")
+    return tuple(value)
 
 
 def _pairs(check, value, key, joined):
@@ -733,6 +746,15 @@ def plan(lib, spec):
         top = sorted(stub.x for stub in stubs if stub.channel == len(rows) and stub.net == net)
         bottom = sorted(stub.x for stub in stubs if stub.channel == 0 and stub.net == net)
         pins_at[net] = ("top", top[0]) if top else ("bottom", bottom[0]) if bottom else ("trunk", None)
+
+    # Local nets, a port among them in the channel of its edge pin
+    for net in spec.local:
+        names = " and ".join(channel_name(channel, len(rows)) for channel in sorted(used[net]))
+        if len(used[net]) > 1:
+            raise PlanError(spec.name, "rows", f"{net} runs in {names}, and local keeps it in one channel")
+        if pins_at.get(net, ("",))[0] == "trunk":
+            raise PlanError(spec.name, "rows", f"{net} runs in {names}, so its port needs a trunk, "
+                                               f"which local rules out")
 
     # Trunks, the first next to the rows: nets of several channels and ports
     spread = [net for net in sorted(used, key=lambda net: (min(used[net]), net))

@@ -69,6 +69,8 @@ REFUSED = {
     "apart_unknown_net":    "apart.1.2",
     "apart_both":           "apart.1.2",
     "spaced_text":          "spaced",
+    "local_text":           "local",
+    "local_unknown_net":    "local",
 }
 
 # Refused once every cell file is read
@@ -80,13 +82,15 @@ LINKED = {
     "substrate_split":        "instances.second.nets.VSS",
     "crossed_nets":           "rows",
     "apart_shared":           "rows",
+    "local_split":            "rows",
+    "local_trunk":            "rows",
 }
 
 # blocked_pin holds sweep_cap_pair, whose signal sheet had no way out of
 # its VSS frame before the strip through the frame's top side.
 ACCEPTED = ["two_rows", "one_row", "rows_at_most", "row_at_most", "pins_at_most", "net_name_at_most",
             "single_pin_port", "nets_reordered", "shorted_ports", "blocked_pin", "wells_apart",
-            "composite_in_composite", "apart_kept", "spaced_kept"]
+            "composite_in_composite", "apart_kept", "spaced_kept", "local_kept"]
 
 
 def load_with_cells(stem):
@@ -426,6 +430,17 @@ def test_nets_kept_apart_lie_in_different_channels():
     assert load_with_cells("two_rows").apart == ()
 
 
+def test_a_local_net_stays_in_one_channel_without_a_trunk():
+    spec = load_with_cells("local_kept")
+    assert spec.local == ("MIR",)
+    layout = composite.plan(composite.scratch(loader.load_all(CELLS, SWEEP)), spec)
+    assert sum("MIR" in channel.track_y for channel in layout.channels) == 1
+    assert "MIR" not in layout.trunks
+    assert "VSS runs in the channel between rows.2 and rows.3 and the channel above rows.1, and local " \
+           "keeps it in one channel" in linked_reason("local_split")
+    assert "so its port needs a trunk, which local rules out" in linked_reason("local_trunk")
+
+
 def test_spaced_nets_run_on_no_neighbouring_tracks():
     spec = load_with_cells("spaced_kept")
     layout = composite.plan(composite.scratch(loader.load_all(CELLS)), spec)
@@ -468,7 +483,8 @@ def test_the_input_comparator_keeps_its_floating_nodes_apart():
     assert set(floating) == {"X", "REF"}
     assert {"O1", "O2", "CMP", "P2", "N1", "N3"} <= set(swinging)
     kicked, clocks = spec.spaced[0]
-    assert {"O1", "O2", "VAZ"} <= set(kicked) and {"P2", "N1", "N3", "PHI2"} <= set(clocks)
+    assert {"O1", "O2", "VAZ", "IREF"} <= set(kicked) and {"P2", "N1", "N3", "PHI2", "CMP"} <= set(clocks)
+    assert set(spec.local) == {"O1", "O2"}
 
 
 def test_only_p_tap_rails_must_agree():

@@ -96,8 +96,9 @@ A composite may hold composites, so a block is a hierarchy of rows. Every port o
 | p-tap rails | one net for every p-tap ring below the composite, because they share the substrate, and that net a port |
 | n-well rails | any net, because the gap keeps wells 1.27 um apart |
 | `apart`, `spaced` | optional, each a list of pairs of non-empty lists of the cell's nets, no net in both lists of a pair |
+| `local` | optional, a non-empty list of the cell's nets |
 
-A composite may keep nets apart, for nodes that float or sit at a high impedance beside nets that swing. Each entry of `apart` is a pair of net groups, and no channel carries a net of both. Each entry of `spaced` is a pair of net groups whose nets never run on neighbouring tracks where their spans overlap, and whose trunks keep an empty slot between them. A net that would run beside one of the other group waits for a later track, and a track left empty that way stays as a spacer. `input_comparator` keeps X and REF out of every channel of the nets that swing or switch while they hold, and O1, O2 and VAZ off the clocks' tracks and trunks.
+A composite may keep nets apart, for nodes that float or sit at a high impedance beside nets that swing. Each entry of `apart` is a pair of net groups, and no channel carries a net of both. Each entry of `spaced` is a pair of net groups whose nets never run on neighbouring tracks where their spans overlap, and whose trunks keep an empty slot between them. A net that would run beside one of the other group waits for a later track, and a track left empty that way stays as a spacer. The nets listed under `local` stay in one channel with no trunk, and a port among them must have its pin in the channel of its edge. `input_comparator` keeps X and REF out of every channel of the nets that swing or switch while they hold, O1, O2, VAZ and IREF off the clocks' tracks and trunks, and O1 and O2, which set its delay, local.
 
 The checks against the sub-cells run once every cell file is read. They also refuse a pin with no clear way up or down, such as the signal bottom sheet of a `cap_array` inside its VSS frame, and two nets whose tracks would each have to lie below the other, because the router draws no doglegs.
 
