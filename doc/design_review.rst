@@ -696,3 +696,125 @@ ngspice runs of the decks that signoff wrote, on 2026-12-22.
      - Not mended. The case stands as a listed miss.
      - tests/test_check.py, the xfail case of a floating ring also
        strapped to a drain.
+
+8 Cases of the composite repair
+-------------------------------
+
+A study of the comparators' composites on revision 2231b0d (a clone, not
+committed) raised cases 1 to 7 of the following table. Cases 8 to 13 were
+found while mending them. The areas are signoff's figures of the sign-off
+run named in the readme's composite section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 30 26
+
+   * - No.
+     - Case
+     - Action
+     - Covered by
+   * - 1
+     - A composite could not hold a composite, so ``saw_loop`` and
+       ``ramp_adc`` could not be drawn.
+     - Composites nest. Each port of a composite is brought to a met3 pin
+       on its top or bottom edge and labelled there once, cells are linked
+       and drawn in dependency order, and a composite reports the net of
+       the p-tap rings below it. The layout checker's composite rule
+       follows the hierarchy.
+     - The sweep cells sweep_nest_two, sweep_nest_deep, sweep_a_nest and
+       sweep_nest_cap (drc, lvs, pex, ``auctile check``), the nesting
+       tests of tests/test_composite.py and the nested cases of
+       tests/test_check.py. ``input_comparator`` holds ``in_boost``.
+   * - 2
+     - One net a track: the middle channel of comparator_n carried 13
+       tracks.
+     - Nets whose met3 spans keep 0.4 um apart share a track, filled from
+       the left edge inside the order that the verticals ask. Each channel
+       is as tall as its tracks.
+     - tests/test_composite.py, the track cases just inside and just past
+       the spacing, in both orders of the nets.
+   * - 3
+     - Every channel side had a 0.6 um via3 step.
+     - A side without a met4 pin lands in met2 directly.
+     - tests/test_composite.py, sweep_comp_cap against
+       sweep_comp_two_rows.
+   * - 4
+     - Row orders had been chosen by hand.
+     - ``python -m auctile.floorplan`` searches them by annealing, a fixed
+       count of steps from a fixed seed. comparator_p and
+       input_comparator take its rows, and for comparator_n it found none
+       better.
+     - tests/test_floorplan.py.
+   * - 5
+     - cmp_p_bias, cmp_n_bias and in_bias are single rows up to 40 um
+       wide.
+     - Not folded. Each has a group of odd count (3, 5 and 3 units), which
+       no two-row map holds common-centroid. Three-row mirrors of the same
+       devices, built outside CI from revision 43c1261, came out 22 to 43%
+       narrower but 157 to 236% larger, because of the mirror's dummy rows
+       and tap strips.
+     - None, a design run.
+   * - 6
+     - The gap between instances was 2.0 um.
+     - Each pair of neighbours keeps the least gap that the rules ask
+       between their nearest shapes, layer by layer, and so do rows across
+       an empty channel, the landing bands and the trunks.
+     - tests/test_composite.py (the gaps of sweep_comp_wide8, the rule
+       cases in both orders) and drc of every composite.
+   * - 7
+     - The readme allowed 2 to 8 switch fingers in a ladder, and the
+       loader refused an odd count.
+     - The readme says an even count of 2 to 8.
+     - tests/cases/ladder/switch_fingers_odd.yaml.
+   * - 8
+     - A random draw of composites (seeds 2214 and 2215, ten each) gave
+       six cells that the loader accepted and whose resistance extraction
+       failed in pex, each holding a p-tap ring on a VSS that was no port.
+       Magic names that net node 0.
+     - The loader refuses a composite whose p-tap rail is no port, naming
+       the field ports.
+     - tests/test_composite.py with tests/cases/composite/inner_substrate.
+   * - 9
+     - The first searched rows of input_comparator put O2 on tracks beside
+       X and REF (3.2 and 6.2 fF in the extraction). In the sign-off run of
+       revision 3267846 the offsets reached 42 to 135 mV and CMP did not
+       trip at the high level.
+     - ``apart`` keeps X and REF out of every channel of the nets that
+       swing or switch while they hold, and the rows were searched under
+       it.
+     - The apart cases of tests/test_composite.py and the offset rows.
+   * - 10
+     - With X and REF apart, the sign-off run of revision 233088e still
+       failed the offset rows on 30 of 201 samples, where CMP rose at the
+       release. O1 and O2 lay beside the clocks N3, P2, PHI1 and PHI1B
+       (1.5 to 5.4 fF each), and the sample tt, 1.62 V, seed 3 met the
+       rows once those six capacitors were taken out of its extracted
+       netlist (outside CI). Keeping them off neighbouring tracks alone
+       left O2 beside N3 and P2 on neighbouring trunks (5.9 and 5.0 fF)
+       and VAZ beside PHI2 (8.7 fF), and four of twelve samples still
+       failed.
+     - ``spaced`` keeps O1, O2 and VAZ off the tracks and trunks beside
+       the clocks and CMP, and VAZ off those beside O1 and O2.
+     - The spaced cases of tests/test_composite.py and the offset rows.
+   * - 11
+     - The nominal offset of input_comparator rose from 0.60 to about
+       3.2 mV at tt, 1.62 V in the routing that meets cases 9 and 10 (the
+       same deck outside CI on both extractions). Removing single
+       couplings from the new extraction (CIN to N3, O1 to TAIL2, X to
+       REF, IREF to O2 and VAZ, D1 to PHI1) moved it by at most 0.6 mV.
+     - Not traced further. The offset rows carry it.
+     - The offset rows and offset_mid_nominal.
+   * - 12
+     - comparator_p as a composite of its pair, mirror and buffer with a
+       sub-composite of its second pair over its bias came to 3,158 um2,
+       more than the flat rows.
+     - Not kept.
+     - None, a design run.
+   * - 13
+     - The comparators are larger than the targets of the composite
+       repair (comparator_p 1,700 um2, comparator_n 3,000 um2,
+       input_comparator 6,000 um2). comparator_p's instances alone take
+       1,562 um2, and input_comparator's 4,535 um2, which leaves 9% and
+       32% for channels and gaps.
+     - Listed under ``plan:case:comparator_area`` with the figures.
+     - The area table of the readme.
