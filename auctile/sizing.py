@@ -384,7 +384,8 @@ def current_for_delay(device, l, gm_id, load, swing, overdrive, delay):
 # (11.25 mV at 1.62 V). The bench steps from 1 LSB below to 1 LSB above,
 # and the output must cross its balance, the stage's gain times 1 LSB
 # away. The output node carries 33 fF of wiring in Magic's extraction of
-# 2026-12-22, and the second pair's gate and the drains on it. The
+# the cell at revision 62fb125, and the second pair's gate and the drains
+# on it. The
 # threshold comparators' first stages are resistor loaded and are not
 # sized here for delay.
 DELAY        = 20.6e-9
@@ -479,7 +480,7 @@ THRESHOLDS = {
 # gate-drain overlap.
 COUPLING_SIDE  = 4.0         # um, unit of in_coupling
 COUPLING_UNITS = 1
-X_WIRING       = 19.31e-15   # F, wiring on X to every net but O1, Magic's extraction of 2026-12-22
+X_WIRING       = 19.31e-15   # F, wiring on X to every net but O1, Magic's extraction at 62fb125
 O1_WIRING      = 2.53e-15    # F, wiring from O1 to X in the same extraction
 OVERLAP        = 0.246e-15   # F/um, gate-drain overlap of nfet_01v8 at L = 0.5 um, ngspice op at tt
 

@@ -11,9 +11,9 @@ Three comparator cells mark the crossings of the ramp. They are listed in the fo
 ==================== ================================== ================ ================= =========
 Cell                 Input pair                         Use              Current at 1.8 V  Area
 ==================== ================================== ================ ================= =========
-``comparator_p``     PMOS, 24/1 um a side, 7.3 uA tail  WIN_L at V_SAW_L 11.5 uA           3,261 um2
-``comparator_n``     NMOS, 16/1 um a side, 4 uA tail    WIN_H, the reset 10.6 uA           3,532 um2
-``input_comparator`` NMOS, 8/0.5 um a side, auto-zeroed CMP at VIN       23.1 uA           15,693 um2
+``comparator_p``     PMOS, 24/1 um a side, 7.3 uA tail  WIN_L at V_SAW_L 11.5 uA           2,805 um2
+``comparator_n``     NMOS, 16/1 um a side, 4 uA tail    WIN_H, the reset 10.7 uA           2,991 um2
+``input_comparator`` NMOS, 8/0.5 um a side, auto-zeroed CMP at VIN       23.2 uA           11,062 um2
 ==================== ================================== ================ ================= =========
 
 Each current is the cell's supply current with the current that it takes from bias_mirror, averaged over one period of ``benches/current.sp`` at tt and 1.8 V (section 5). The areas are signoff's figures. Both come from the sign-off run of section 7. Every output is buffered by two inverters, so the load on an output does not reach the gain stages.
@@ -90,31 +90,31 @@ The bench ``benches/delay.sp`` rests each input 1 LSB below its threshold and st
 =================== ========= ============ ============ ============ ============
 Corner              Overdrive WIN_L        WIN_H        Reset        CMP
 =================== ========= ============ ============ ============ ============
-tt                  1 LSB     14.3 ns      12.3 ns      12.4 ns      12.8 ns
-tt                  8 LSB     7.3 ns       5.0 ns       5.0 ns       5.2 ns
-ss_hot              1 LSB     17.2 ns      16.1 ns      16.2 ns      16.7 ns
-ss_hot              8 LSB     8.3 ns       6.4 ns       6.4 ns       6.9 ns
-ff_cold             1 LSB     11.9 ns      9.0 ns       9.3 ns       10.2 ns
-ff_cold             8 LSB     6.3 ns       3.7 ns       3.9 ns       4.2 ns
-ss, -40 C, 1.62 V   1 LSB     15.9 ns      17.4 ns      17.3 ns      16.7 ns
-ff, 125 C, 1.62 V   1 LSB     15.2 ns      14.4 ns      14.4 ns      13.7 ns
+tt                  1 LSB     15.7 ns      12.3 ns      12.3 ns      12.5 ns
+tt                  8 LSB     7.7 ns       4.8 ns       4.8 ns       5.2 ns
+ss_hot              1 LSB     18.8 ns      15.8 ns      15.9 ns      15.8 ns
+ss_hot              8 LSB     8.6 ns       6.4 ns       6.4 ns       6.4 ns
+ff_cold             1 LSB     13.3 ns      9.1 ns       9.3 ns       9.7 ns
+ff_cold             8 LSB     6.8 ns       3.4 ns       3.5 ns       4.2 ns
+ss, -40 C, 1.62 V   1 LSB     17.5 ns      17.2 ns      17.1 ns      16.3 ns
+ff, 125 C, 1.62 V   1 LSB     16.6 ns      14.3 ns      14.4 ns      12.9 ns
 =================== ========= ============ ============ ============ ============
 
-The input comparator's delay at 1 LSB changes by at most 0.16 ns across its three input levels (ss, -40 C, 1.62 V), under 0.01 LSB, so its delay adds no INL. The threshold comparators' first stages have gains gm R of 6.1 and 6.9 (section 4), which let their second pairs steer most of the tail at 1 LSB.
+The input comparator's delay at 1 LSB changes by at most 0.09 ns across its three input levels (ss, -40 C, 1.62 V), under 0.01 LSB, so its delay adds no INL. WIN_L, the slowest, takes 18.8 ns at ss_hot against 17.2 ns in the cell before the composite repair. The threshold comparators' first stages have gains gm R of 6.1 and 6.9 (section 4), which let their second pairs steer most of the tail at 1 LSB.
 
-The crossings of the transistor corners with the kit's resistor and capacitor corners were run with the same deck outside CI (ngspice on the deck that ``signoff sim`` wrote, with the kit's res_high and cap_high or res_low and cap_low sections in place of the typical ones, on 2026-12-22). The slowest comparator's delay at 1 LSB at each crossing, all at 1.62 V, is listed in the following table. None reached the row's 20.6 ns, so no row was added for them.
+The crossings of the transistor corners with the kit's resistor and capacitor corners were run with the same deck outside CI (ngspice on the decks of the sign-off run of section 7, with the kit's high or low resistor and capacitor parameters and sections in place of the typical ones, on 2026-12-22). The slowest comparator's delay at 1 LSB at each crossing, all at 1.62 V, is listed in the following table. None reached the row's 20.6 ns, so no row was added for them.
 
 =========== ======= ================ ==================
 Transistors Temp    Passives         Slowest at 1 LSB
 =========== ======= ================ ==================
-ss          -40 C   high R, high C   18.4 ns (WIN_H)
-ss          -40 C   low R, low C     17.3 ns (CMP)
-ss          125 C   high R, high C   17.9 ns (Reset)
-ss          125 C   low R, low C     18.1 ns (WIN_L)
-ff          -40 C   high R, high C   16.5 ns (WIN_H)
-ff          -40 C   low R, low C     14.3 ns (WIN_L)
-ff          125 C   high R, high C   16.3 ns (Reset)
-ff          125 C   low R, low C     15.9 ns (WIN_L)
+ss          -40 C   high R, high C   18.0 ns (WIN_H)
+ss          -40 C   low R, low C     18.1 ns (WIN_L)
+ss          125 C   high R, high C   18.4 ns (WIN_L)
+ss          125 C   low R, low C     19.8 ns (WIN_L)
+ff          -40 C   high R, high C   16.3 ns (WIN_H)
+ff          -40 C   low R, low C     15.9 ns (WIN_L)
+ff          125 C   high R, high C   16.0 ns (WIN_L)
+ff          125 C   low R, low C     17.0 ns (WIN_L)
 =========== ======= ================ ==================
 
 3 Comparator offset
@@ -127,52 +127,52 @@ The input comparator's rows hold the mean's magnitude plus three sigma of 40 sam
 ============== ====== ====== ====== ============
 Corner         Level  Mean   Sigma  Mean+3sigma
 ============== ====== ====== ====== ============
-tt             low    0.94   1.42   5.20
-tt             mid    0.92   1.42   5.17
-tt             high   0.85   1.46   5.22
-ss_hot         low    0.06   1.39   4.22
-ss_hot         mid    0.07   1.42   4.34
-ss_hot         high   0.03   1.42   4.28
-ff_cold        low    1.55   1.53   6.15
-ff_cold        mid    1.47   1.52   6.03
-ff_cold        high   1.36   1.53   5.96
-ff, 125 C      low    -0.65  1.59   5.42
-ff, 125 C      mid    -0.75  1.56   5.41
-ff, 125 C      high   -0.97  1.59   5.74
-tt, 1.4 V      low    1.98   1.49   6.45
-tt, 1.4 V      mid    1.97   1.50   6.48
-tt, 1.4 V      high   1.98   1.49   6.45
+tt             low    0.32   1.18   3.86
+tt             mid    0.30   1.17   3.79
+tt             high   0.40   1.20   3.99
+ss_hot         low    -0.75  1.16   4.22
+ss_hot         mid    -0.78  1.15   4.23
+ss_hot         high   -0.66  1.15   4.11
+ff_cold        low    1.04   1.26   4.80
+ff_cold        mid    0.93   1.23   4.62
+ff_cold        high   0.94   1.24   4.65
+ff, 125 C      low    -1.53  1.32   5.48
+ff, 125 C      mid    -1.64  1.32   5.60
+ff, 125 C      high   -1.79  1.37   5.90
+tt, 1.4 V      low    1.59   1.19   5.16
+tt, 1.4 V      mid    1.60   1.22   5.25
+tt, 1.4 V      high   1.72   1.20   5.32
 ============== ====== ====== ====== ============
 
-Every sample tripped at every level, at 1.4 V too. ``make mc`` runs the same bench with 500 seeds at each corner outside CI and writes the report "Input comparator offset over many seeds", which names its run. In its runs at revision 823e6d2 the worst figure of 500 seeds was 4.58 mV at tt, 4.03 mV at ss_hot and 5.38 mV at ff_cold. The input comparator has not changed since.
+Every sample tripped at every level, at 1.4 V too. ``make mc`` runs the same bench with 500 seeds at each corner outside CI and writes the report "Input comparator offset over many seeds", which names its run. In its runs at revision 823e6d2 the worst figure of 500 seeds was 4.58 mV at tt, 4.03 mV at ss_hot and 5.38 mV at ff_cold. The input comparator has been re-routed since, in the composite repair, and those runs were not repeated.
 
-A systematic offset shows without mismatch, so the row ``offset_mid_nominal`` holds the nominal offset in the middle at tt and 1.62 V to 5.7 mV, which one run decides. That is the 10 mV of the offset row less three sigma of tt's 40 samples in the middle (1.42 mV above). The sign-off run gave 0.62 mV. The planted fault ``half_width_input`` is judged on this row.
+A systematic offset shows without mismatch, so the row ``offset_mid_nominal`` holds the nominal offset in the middle at tt and 1.62 V to 5.7 mV, which one run decides. That is the 10 mV of the offset row less three sigma of tt's 40 samples in the middle in the sign-off run at revision 62fb125 (1.42 mV). The sign-off run of section 7 gave 0.21 mV. The planted fault ``half_width_input`` is judged on this row.
 
 The limit of the threshold comparators' rows comes from the gain error row. The delay row takes one LSB (1.6%) of its 5%, and the two window comparators share the remaining 3.4% of the 0.444 VDD window, about 12.4 mV each at 1.62 V. The reset comparator moves only the period, 12 mV of 0.99 V being 1.2%, and gets the same 12 mV. The rows ``window_low_offset``, ``window_high_offset`` and ``reset_offset`` hold the mean's magnitude plus three sigma of 40 samples to at most 12 mV at tt, ss_hot and ff_cold, all at 1.62 V, and the rows ending in ``_ff_hot`` do the same at ff, 125 C, 1.62 V. The figures of the same run are listed in the following table, in mV.
 
 ============== ========== ====== ====== ============
 Corner         Comparator Mean   Sigma  Mean+3sigma
 ============== ========== ====== ====== ============
-tt             WIN_L      2.47   1.95   8.31
-tt             WIN_H      1.82   1.17   5.32
-tt             Reset      1.42   1.48   5.86
-ss_hot         WIN_L      2.15   2.09   8.41
-ss_hot         WIN_H      0.96   1.26   4.73
-ss_hot         Reset      0.65   1.60   5.45
-ff_cold        WIN_L      2.53   1.90   8.22
-ff_cold        WIN_H      2.31   1.16   5.79
-ff_cold        Reset      1.92   1.43   6.21
-ff, 125 C      WIN_L      1.64   2.09   7.92
-ff, 125 C      WIN_H      0.37   1.22   4.04
-ff, 125 C      Reset      0.08   1.53   4.68
-tt, 1.4 V      WIN_L      4.96   1.89   10.64
-tt, 1.4 V      WIN_H      3.14   1.23   6.83
-tt, 1.4 V      Reset      2.69   1.52   7.24
+tt             WIN_L      1.15   1.72   6.30
+tt             WIN_H      1.03   1.74   6.26
+tt             Reset      1.05   1.41   5.28
+ss_hot         WIN_L      0.67   1.91   6.41
+ss_hot         WIN_H      0.26   1.90   5.95
+ss_hot         Reset      0.32   1.51   4.85
+ff_cold        WIN_L      1.39   1.59   6.16
+ff_cold        WIN_H      1.50   1.72   6.65
+ff_cold        Reset      1.49   1.37   5.62
+ff, 125 C      WIN_L      0.17   1.92   5.94
+ff, 125 C      WIN_H      0.06   1.88   5.71
+ff, 125 C      Reset      0.10   1.42   4.36
+tt, 1.4 V      WIN_L      3.60   1.75   8.84
+tt, 1.4 V      WIN_H      2.30   1.84   7.81
+tt, 1.4 V      Reset      2.28   1.45   6.62
 ============== ========== ====== ====== ============
 
-A delay of 15 ns at the creep's 40 mV/us adds 0.6 mV to each mean. At 1.4 V, outside the specified range and under no row, WIN_L's figure is past 10 mV.
+A delay of 15 ns at the creep's 40 mV/us adds 0.6 mV to each mean. At 1.4 V, outside the specified range and under no row, WIN_L's figure is 8.84 mV.
 
-The nominal offsets at the crossings of section 2 (one run each, the same deck outside CI) lay between -1.8 and +1.6 mV for the input comparator and between -0.8 and +3.1 mV for the threshold comparators.
+The nominal offsets at the crossings of section 2 (one run each, the same deck outside CI) lay between -2.2 and +1.4 mV for the input comparator and between -0.5 and +2.7 mV for the threshold comparators.
 
 4 Hand sizing
 -------------
@@ -188,18 +188,18 @@ Pair                               W/L a side ID a side gm/ID gm      sigma
 ``comparator_n``                   16/1 um    2 uA      22.3  44.6 uS 1.30 mV
 ================================== ========== ========= ===== ======= =======
 
-The sigma is the threshold term of the pair alone. For ``input_comparator`` the offset after auto-zero is the second stage's (its pair and its PMOS mirror, 6.53 mV) over the gain from VIN to O1. That gain is the first stage's gain (36.7) times the coupling ratio k (0.437), divided by the Miller factor 1 + A C_M / C_X, where C_M (4.5 fF) is the wiring from O1 to X and the X side's gate-drain overlap and C_X is X's whole capacitance. The gain is 5.18, and the offset sigma at VIN 1.26 mV, against 1.39 to 1.59 mV in the samples of section 3. ``tests/test_sizing.py`` checks every offset row's sample sigma against it within a factor of 1.5.
+The sigma is the threshold term of the pair alone. For ``input_comparator`` the offset after auto-zero is the second stage's (its pair and its PMOS mirror, 6.53 mV) over the gain from VIN to O1. That gain is the first stage's gain (36.7) times the coupling ratio k (0.437), divided by the Miller factor 1 + A C_M / C_X, where C_M (4.5 fF) is the wiring from O1 to X and the X side's gate-drain overlap and C_X is X's whole capacitance. The gain is 5.18, and the offset sigma at VIN 1.26 mV, against 1.15 to 1.37 mV in the samples of section 3. The wiring figures come from the extraction of the cell at revision 62fb125. In the re-routed cell X carries 21.9 fF to nets other than O1 (19.3 fF before), O1 32.6 fF (33.2 fF) and O1 to X 2.54 fF (2.53 fF), from ``signoff extract`` at revision d763046. ``tests/test_sizing.py`` checks every offset row's sample sigma against it within a factor of 1.5.
 
 For the threshold comparators, the input offset sigma adds three parts: the input pair, the loads' mismatch (the kit's 2.06% over the square root of a unit's area, for the chain of a side) times the pair's current over its gm, and the second stage's offset over the first stage's gain gm R. The second stage's offset is its pair's and its mirror's, the latter scaled by the mirror's gm over the pair's. The currents follow from the bias units, and for ``comparator_p`` from the current of its own unit on VBP (2/1 um, two fingers) from the tables at the gate voltage of bias_mirror's unit. The parts are listed in the following table, in mV, with the sample sigmas of section 3 at 1.62 V.
 
 ================ ========== ===== ============ ======== ================
 Cell             First pair Loads Second stage By hand  Samples
 ================ ========== ===== ============ ======== ================
-``comparator_p`` 1.69       0.31  1.07         2.02     1.90 to 2.09
-``comparator_n`` 1.30       0.18  0.85         1.57     1.16 to 1.60
+``comparator_p`` 1.69       0.31  1.07         2.02     1.59 to 1.92
+``comparator_n`` 1.30       0.18  0.85         1.57     1.37 to 1.90
 ================ ========== ===== ============ ======== ================
 
-The hand figure lies within a factor of 1.35 of every sample sigma, which ``tests/test_sizing.py`` checks against the recorded samples in ``tests/cases/sizing/threshold_sigma.csv`` within 1.5. The second stages' offsets at their own inputs are 6.56 mV (``comparator_p``) and 5.87 mV (``comparator_n``), divided by gains gm R of 6.14 and 6.92.
+The hand figure lies within a factor of 1.28 of every sample sigma, which ``tests/test_sizing.py`` checks against the recorded samples in ``tests/cases/sizing/threshold_sigma.csv`` within 1.5. The second stages' offsets at their own inputs are 6.56 mV (``comparator_p``) and 5.87 mV (``comparator_n``), divided by gains gm R of 6.14 and 6.92.
 
 The least current a side of the input comparator's first stage for the delay row, from the capacitance of its output node in the extraction and the stage's gain, is 2.48 uA, against 6 uA drawn. That estimate covers the first stage alone.
 
@@ -214,10 +214,10 @@ The bench ``benches/current.sp`` runs the four comparators over one 2 us period 
 Comparator Cell                 Current
 ========== ==================== ==========
 WIN_L      ``comparator_p``     11.5 uA
-WIN_H      ``comparator_n``     10.6 uA
-Reset      ``comparator_n``     10.6 uA
-CMP        ``input_comparator`` 23.1 uA
-All four                        55.9 uA
+WIN_H      ``comparator_n``     10.7 uA
+Reset      ``comparator_n``     10.7 uA
+CMP        ``input_comparator`` 23.2 uA
+All four                        56.1 uA
 ========== ==================== ==========
 
 6 Leakage of the stored auto-zero
@@ -234,12 +234,12 @@ repaired 125 C  -0.8 mV  -1.0 mV  -1.2 mV  -5.3 mV
 repaired -40 C  +1.2 mV  +1.2 mV  +1.2 mV  -4.8 mV
 ======== ====== ======== ======== ======== ==================
 
-In the repaired cell REF's move is nearly the same at both temperatures, so its leakage accounts for about 0.5 mV of it, and the offset moves by 0.4 mV from the low end to the high end at 125 C. By hand, 4 fingers of the hold switch at 4 pA each over 1.65 us move REF's 158 fF by 0.17 mV, and REF's error reaches VIN divided by the gain from VIN to O1 (section 4).
+The repaired rows were measured on the cell at revision 62fb125, before the composite repair re-routed it, and were not repeated. In the repaired cell REF's move is nearly the same at both temperatures, so its leakage accounts for about 0.5 mV of it, and the offset moves by 0.4 mV from the low end to the high end at 125 C. By hand, 4 fingers of the hold switch at 4 pA each over 1.65 us move REF's 158 fF by 0.17 mV, and REF's error reaches VIN divided by the gain from VIN to O1 (section 4).
 
 7 Verification
 --------------
 
-The figures of sections 1 to 5 come from one run of ``signoff run signoff/ramp_adc.toml`` at revision 62fb125 on 2026-12-22, which took 8.6 minutes on eight cores (39 CPU-minutes). Its verdict was SIGNOFF OPEN. drc, lvs and pex passed on all 99 cells, 19 of the 24 spec rows passed, and the five rows that failed and the fault ``half_width_input`` are open items of ``signoff/pending``. The next commit set ``offset_mid_nominal`` from 6 to 5.7 mV, which the figure of 0.62 mV meets.
+The figures of sections 1 to 5 come from one run of ``signoff run signoff/ramp_adc.toml`` at revision d6f982d on 2026-12-22, which took 13.6 minutes on eight cores that other runs shared. Its verdict was SIGNOFF OPEN. drc, lvs and pex passed on all 104 cells, 19 of the 24 spec rows passed, and the five rows that failed and the fault ``half_width_input`` (0.21 mV became -0.17 mV) are open items of ``signoff/pending``. The fault checks caught 20 of 21 faults in 204 s.
 
 A clean-clone CI (``taskset -c 0,1 bash .ci/run`` with an empty HOME) at revision b2bd09d on 2026-12-22 took 27.4 minutes on two cores, against 60 minutes allowed, and ended in SIGNOFF OPEN with the same open items and exit code 0. The tests took 78 s. The times that signoff printed for its checks are listed in the following table. They add up to 31 minutes, more than the whole job, so some of them overlap.
 

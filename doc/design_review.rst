@@ -797,13 +797,17 @@ run named in the readme's composite section.
        the clocks and CMP, and VAZ off those beside O1 and O2.
      - The spaced cases of tests/test_composite.py and the offset rows.
    * - 11
-     - The nominal offset of input_comparator rose from 0.60 to about
-       3.2 mV at tt, 1.62 V in the routing that meets cases 9 and 10 (the
-       same deck outside CI on both extractions). Removing single
-       couplings from the new extraction (CIN to N3, O1 to TAIL2, X to
-       REF, IREF to O2 and VAZ, D1 to PHI1) moved it by at most 0.6 mV.
-     - Not traced further. The offset rows carry it.
-     - The offset rows and offset_mid_nominal.
+     - With X and REF apart and the clocks spaced, the sign-off run of
+       revision 8896f43 met the offset rows but failed delay_1lsb: CMP
+       took 22.6 ns at 1 LSB at ss_hot and 24.1 ns at ss, -40 C, 1.62 V.
+       O2 ran in two channels with a trunk (35 fF of wiring against 19 fF
+       before the repair), and CMP's port ran up a trunk beside those of
+       IREF and N3 (9.8 and 7.5 fF).
+     - ``local`` keeps O1 and O2 in one channel with no trunk, IREF joins
+       the nets spaced from the clocks and CMP, and the rows were searched
+       under these rules. The buffer sits in the top row, so CMP leaves
+       from the top channel.
+     - The local cases of tests/test_composite.py and the delay rows.
    * - 12
      - comparator_p as a composite of its pair, mirror and buffer with a
        sub-composite of its second pair over its bias came to 3,158 um2,

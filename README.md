@@ -106,6 +106,19 @@ The sweep cells in `tests/cases/sweep` span these ranges and are signed off with
 
 `python -m auctile.floorplan CELL --steps N --seed S` searches the row order of a described composite by annealing from its own rows, a fixed count of steps from a fixed seed, and prints the best rows with their box. The rows of `comparator_p`, `input_comparator` and `in_boost` are the best it found (seed 1 and 3,000 steps for `comparator_p` and `in_boost`, seed 2 and 4,000 steps for `input_comparator`), and for `comparator_n` it found none better than the rows it has.
 
+### 1.1 Area of the composites
+
+The comparators' boxes before and after the composite repair are listed in the following table, in um2. Each box is signoff's area figure. The earlier figures come from the sign-off run at revision 62fb125 and the later ones from the sign-off run at revision d6f982d on 2026-12-22. The ratio is the box over the sum of the boxes of the cell's own instances, and for `input_comparator`, which holds `in_boost`, the sum of its primitive cells' boxes is given too. The targets are those of the composite repair.
+
+| Cell | Before | Box | Instances | Ratio | Primitive cells | Target |
+|---|---|---|---|---|---|---|
+| `comparator_p` | 3,261 | 2,805 | 1,562 | 1.80 | 1,562 | 1,700 |
+| `comparator_n` | 3,532 | 2,991 | 1,870 | 1.60 | 1,870 | 3,000 |
+| `in_boost` | | 3,557 | 1,985 | 1.79 | 1,985 | |
+| `input_comparator` | 15,693 | 11,062 | 6,107 | 1.81 | 4,535 | 6,000 |
+
+`comparator_n` meets its target. `comparator_p` and `input_comparator` do not, and they are listed in `signoff/pending`. The instances of `comparator_p` alone take 92% of its target, and the primitive cells of `input_comparator` 76% of its own. The best rows of `input_comparator` found without the rules that keep X, REF, O1, O2, VAZ and IREF away from the nets that swing came to 9,367 um2 at revision 3267846, and failed the offset rows (ramp_adc design review, section 8).
+
 ## 2 Hand checks
 
 The ladder and C_SAW are simulated in ngspice at tt from the netlists in `netlist/` and compared with hand figures from the PDK's typical parameters in `tests/test_handcheck.py`, within 2%. A unit of res_high_po is taken as the body's sheet resistance (325 ohm/sq) over its effective width and length plus the head resistance (345.8 ohm um over the effective width plus 0.156 um). A cap_mim_m3_1 unit is taken as 2 fF/um2 of plate area plus 0.15 fF/um of perimeter. The figures in the following table come from one run of these decks on 2026-12-21, in ngspice 45 with the PDK's combined model library, and the VAZ tap's from a run on 2026-12-22.
