@@ -1100,11 +1100,16 @@ SWEEP = ROOT / "tests" / "cases" / "sweep"
 COMPOSITE = "sweep_comp_two_rows"
 
 
+def built_alone(tmp_path_factory, cell):
+    """Merged layouts of one sweep cell and every cell below it."""
+    out = tmp_path_factory.mktemp(cell)
+    layouts.drawn(out, SWEEP, lambda name, spec: name == cell)
+    return out / "gds"
+
+
 @pytest.fixture(scope="session")
 def composite_built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("composite")
-    layouts.drawn(out, SWEEP, lambda name, spec: name == COMPOSITE)
-    return out / "gds"
+    return built_alone(tmp_path_factory, COMPOSITE)
 
 
 def composite_layout(source):
@@ -1113,10 +1118,10 @@ def composite_layout(source):
     return layout, layout.cell(COMPOSITE)
 
 
-def check_composite(layout, folder, capsys):
+def check_composite(layout, folder, capsys, cell=COMPOSITE):
     folder.mkdir(parents=True, exist_ok=True)
-    layout.write(str(folder / f"{COMPOSITE}.gds"))
-    code = check.run([CELLS, SWEEP], folder, [COMPOSITE])
+    layout.write(str(folder / f"{cell}.gds"))
+    code = check.run([CELLS, SWEEP], folder, [cell])
     return code, capsys.readouterr().out.strip()
 
 
@@ -1171,16 +1176,11 @@ NESTED = "sweep_nest_deep"
 
 @pytest.fixture(scope="session")
 def nested_built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("nested")
-    layouts.drawn(out, SWEEP, lambda name, spec: name == NESTED)
-    return out / "gds"
+    return built_alone(tmp_path_factory, NESTED)
 
 
 def check_nested(layout, folder, capsys):
-    folder.mkdir(parents=True, exist_ok=True)
-    layout.write(str(folder / f"{NESTED}.gds"))
-    code = check.run([CELLS, SWEEP], folder, [NESTED])
-    return code, capsys.readouterr().out.strip()
+    return check_composite(layout, folder, capsys, NESTED)
 
 
 def test_nested_composite_passes(nested_built, tmp_path, capsys):

@@ -521,20 +521,23 @@ def test_a_parent_that_sorts_first_links_after_its_sub_composite():
     assert draw.index("sweep_a_nest") > draw.index("sweep_comp_row")
 
 
-def test_a_cycle_of_composites_is_refused():
-    folder = CASES / "cycle"
+def folder_refusal(folder):
+    """The file, field and reason of the refusal of a case folder loaded with the design's cells."""
     with pytest.raises(LoadError) as caught:
-        loader.load_all(CELLS, folder)
-    assert (caught.value.path, caught.value.field) == (str(folder / "cycle_first.yaml"), "instances.second.cell")
-    assert "cycle_first -> cycle_second -> cycle_first" in caught.value.reason
+        loader.load_all(CELLS, CASES / folder)
+    return caught.value.path, caught.value.field, caught.value.reason
+
+
+def test_a_cycle_of_composites_is_refused():
+    path, field, reason = folder_refusal("cycle")
+    assert (path, field) == (str(CASES / "cycle" / "cycle_first.yaml"), "instances.second.cell")
+    assert "cycle_first -> cycle_second -> cycle_first" in reason
 
 
 def test_a_substrate_net_that_is_no_port_is_refused():
-    folder = CASES / "inner_substrate"
-    with pytest.raises(LoadError) as caught:
-        loader.load_all(CELLS, folder)
-    assert (caught.value.path, caught.value.field) == (str(folder / "inner_inner.yaml"), "ports")
-    assert "'GND', the rail of the p-tap rings of left, must be a port" in caught.value.reason
+    path, field, reason = folder_refusal("inner_substrate")
+    assert (path, field) == (str(CASES / "inner_substrate" / "inner_inner.yaml"), "ports")
+    assert "'GND', the rail of the p-tap rings of left, must be a port" in reason
 
 
 def test_a_sub_composite_lands_on_its_edge_pins(sweep_lib):
