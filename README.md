@@ -117,7 +117,7 @@ The comparators' boxes before and after the composite repair are listed in the f
 | `in_boost` | | 3,557 | 1,985 | 1.79 | 1,985 | |
 | `input_comparator` | 15,693 | 11,062 | 6,107 | 1.81 | 4,535 | 6,000 |
 
-`comparator_n` meets its target. `comparator_p` and `input_comparator` do not, and they are listed in `signoff/pending`. The instances of `comparator_p` alone take 92% of its target, and the primitive cells of `input_comparator` 76% of its own. The best rows of `input_comparator` found without the rules that keep X, REF, O1, O2, VAZ and IREF away from the nets that swing came to 9,367 um2 at revision 3267846, and failed the offset rows (ramp_adc design review, section 8).
+`comparator_n` meets its target. `comparator_p` and `input_comparator` do not, and `input_comparator`'s box is 1.81 times its instances' boxes against 1.8, so they are listed in `signoff/pending`. The instances of `comparator_p` alone take 92% of its target, and the primitive cells of `input_comparator` 76% of its own. The best rows of `input_comparator` found without the rules that keep X, REF, O1, O2, VAZ and IREF away from the nets that swing came to 9,367 um2 at revision 3267846, and failed the offset rows (ramp_adc design review, section 8).
 
 ## 2 Hand checks
 
