@@ -21,7 +21,7 @@ The cells built so far are listed in the following table.
 
 The comparators are described in the ramp_adc datasheet, section 1 (Comparators). The bias is planned as a `composite` cell of these. The parts of the design that are not built yet are listed under `plan:` in `signoff/pending`.
 
-A primitive's `pattern` is either an explicit map of rows or a named pattern. `ABBA` builds one common-centroid row from the groups' unit counts, and `interdigitated` (mirror arrays only) spreads each group evenly along one row. One group may have an odd count, and it takes the centre. Arrays of more than one row get a tap strip between rows, so that every diffusion stays within latch-up reach of a tap contact.
+A primitive's `pattern` is either an explicit map of rows or a named pattern. `ABBA` builds one common-centroid row from the groups' unit counts, and `interdigitated` (mirror arrays only) spreads each group evenly along one row. One group may have an odd count, and it takes the centre. In an explicit map every group's centroid must lie at the array's centre in both directions, so a map of an even number of rows holds no group of odd count. Arrays of more than one row get a tap strip between rows, so that every diffusion stays within latch-up reach of a tap contact.
 
 An NMOS array sits on VSS in a p-tap ring and a PMOS array in an n-well ring on VDD. A PMOS diffpair may instead have its well on any of its port nets, for devices whose diffusions rise above VDD, such as those on the top plate of a bootstrapped switch's capacitor. The rail is then the body of every device, the net of the ring and the gate net of the end dummies, and it may also be the common source or a drain. A unit gated by the rail is refused in every array, because it would never turn on and the layout checker could not tell its gates from the dummies'.
 
