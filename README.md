@@ -104,7 +104,7 @@ The checks against the sub-cells run once every cell file is read. They also ref
 
 The sweep cells in `tests/cases/sweep` span these ranges and are signed off with the design's cells. Among them `sweep_nest_two` holds two composites, `sweep_nest_deep` is three levels deep, `sweep_a_nest` holds a composite whose name sorts after its own, and `sweep_nest_cap` has a composite beside a `cap_array` in one row. The layout checker's composite rule follows the hierarchy into every composite below the one checked.
 
-`python -m auctile.floorplan CELL --steps N --seed S` searches the row order of a described composite by annealing from its own rows, a fixed count of steps from a fixed seed, and prints the best rows with their box. The rows of `comparator_p`, `input_comparator` and `in_boost` are the best it found (seed 1 and 3,000 steps for `comparator_p` and `in_boost`, seed 2 and 4,000 steps for `input_comparator`), and for `comparator_n` it found none better than the rows it has.
+`python -m auctile.floorplan CELL --steps N --seed S` searches the row order of a described composite by annealing from its own rows, a fixed count of steps from a fixed seed, and prints the best rows with their box. The rows of `comparator_p`, `in_boost` and `input_comparator` are the best it found (seed 1 and 3,000 steps for `comparator_p`, the same at revision 3267846 for `in_boost`, and seed 5 and 3,000 steps for `input_comparator` under its `apart`, `spaced` and `local` rules), and for `comparator_n` it found none better than the rows it has.
 
 ### 1.1 Area of the composites
 
