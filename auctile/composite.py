@@ -5,10 +5,10 @@
 # above them. Each pin escapes on its own layer straight up or down into
 # a channel, changes down to met2 in a landing band next to the row, and
 # meets its net's met3 track. Nets whose spans don't overlap share a
-# track. A net in more than one channel, and every port, gets a met2
-# trunk left of the rows, and each port's trunk ends in a met3 pin on
-# the top edge, where a composite that holds this one lands on it. The
-# composite draws no device and no ring.
+# track. A net in more than one channel gets a met2 trunk left of the
+# rows. Every port ends in one met3 pin on the top or bottom edge, where
+# a composite that holds this one lands on it. The composite draws no
+# device and no ring.
 
 from dataclasses import dataclass, field
 
@@ -38,7 +38,7 @@ WIRE          = 0.4     # stubs, met2 verticals and met3 tracks
 PITCH         = 0.8     # tracks, trunks and the closest pins of one row
 VIA_STEP      = 0.6     # via3 to via2 of a met4 stub's landing
 MIN_TRACK     = 1.0     # met3 area of a track that one pin uses
-PAD_LENGTH    = 0.8     # met3 of a port's pin on the top edge
+PAD_LENGTH    = 0.8     # met3 of a port's pin on an edge
 
 # Neighbours in a row, and rows across an empty channel, keep the least
 # spacing that the rules ask between the nearest shapes of each pair of
@@ -883,11 +883,9 @@ def row_gap(spec, lower, upper, boxes, margins):
     for low in lower:
         cell = spec.instances[low].cell
         slack = height - boxes[cell].height()
-        near = {kind: value + slack for kind, value in margins[cell]["top"].items() if kind != "pin"}
+        near = {kind: value + slack for kind, value in side_of(margins[cell], "top").items()}
         for high in upper:
-            far = {kind: value for kind, value in margins[spec.instances[high].cell]["bottom"].items()
-                   if kind != "pin"}
-            need = max(need, rule_gap(near, far))
+            need = max(need, rule_gap(near, side_of(margins[spec.instances[high].cell], "bottom")))
     return need
 
 

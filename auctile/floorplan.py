@@ -8,7 +8,7 @@ import math
 import random
 import sys
 
-from . import composite, loader
+from . import composite, loader, rules
 
 # ----------------------------------------------------------------------
 # Cost
@@ -27,7 +27,7 @@ def box_of(lib, spec, rows):
 
 def area_of(lib, spec, rows):
     box = box_of(lib, spec, rows)
-    return None if box is None else box.width() * box.height() * composite.r.DBU ** 2
+    return None if box is None else box.width() * box.height() * rules.DBU ** 2
 
 
 def instance_area(lib, spec):
