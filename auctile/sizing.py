@@ -493,11 +493,34 @@ def saw_loads():
     """Capacitance on vsaw other than C_SAW's units, by source, in F."""
     coupling = coupling_capacitance()
     return {
-        "saw_cap wiring": SAW_WIRING,
-        "comparator_p input": PAIRS["comparator_p"].cgg,
+        "saw_loop wiring": SAW_WIRING,
         "comparator_n inputs, two": 2 * PAIRS["comparator_n"].cgg,
+        "comparator_p input": PAIRS["comparator_p"].cgg,
         "input_comparator coupling": coupling * (1 - coupling_ratio()),
     }
+
+
+def loop_loads():
+    """The loads of saw_loads that saw_loop itself holds, in F."""
+    return {"saw_loop wiring": SAW_WIRING, "reset comparator input": PAIRS["comparator_n"].cgg}
+
+
+def saw_units(loads):
+    """C_SAW in units of saw_cap's MIM unit, to the nearest unit."""
+    unit = handcheck.mim_capacitance(SAW_UNIT, SAW_UNIT)
+    return round(c_saw(I_SAW, PERIOD, SWING, sum(loads.values())) / unit)
+
+
+def loop_hand(units, loads):
+    """Period in s and slope in V/s of saw_loop's ramp at 1.8 V and 27 C."""
+    if units < 1:
+        raise SizingError(f"units {units!r} must be 1 or more")
+    unit = handcheck.unit_resistance(LADDER_UNIT_W, LADDER_UNIT_L)
+    i_ref = VDD * TAP_L / LADDER_UNITS / (RB_UNITS * unit)
+    i_saw = i_ref * SAW_SHARE
+    total = units * handcheck.mim_capacitance(SAW_UNIT, SAW_UNIT) + sum(loads.values())
+    slope = i_saw / total
+    return VDD * TAP_R / LADDER_UNITS / slope + T_RESET, slope
 
 
 def x_capacitance():
@@ -565,7 +588,18 @@ I_SAW          = 2e-6
 PERIOD         = 1.78e-6
 SWING          = 1.08
 SAW_LOAD       = 0.1e-12
-SAW_WIRING     = 200e-15    # F, saw_cap's wiring on SAW in Magic's extraction of 2026-12-21
+SAW_WIRING     = 240e-15    # F, wiring on vsaw in Magic's C extraction of saw_loop, 2026-12-22
+SAW_UNIT       = 10.0       # um, side of saw_cap's MIM unit
+
+VDD            = 1.8
+LADDER_UNITS   = 36
+TAP_L          = 4
+TAP_R          = 22
+RB_UNITS       = 12
+LADDER_UNIT_W  = 0.35       # um
+LADDER_UNIT_L  = 2.375      # um
+SAW_SHARE      = 2 / 5      # saw_mirror's units over bias_mirror's reference units
+T_RESET        = 60e-9      # reset pulse and comparator delay, the least the plan allows
 
 
 def example():
@@ -597,7 +631,11 @@ def example():
     ]
     loads = saw_loads()
     ramp += [(name, f"{value * 1e15:.3g}", "fF") for name, value in loads.items()]
-    ramp += [("C_SAW with these loads", f"{c_saw(I_SAW, PERIOD, SWING, sum(loads.values())) * 1e12:.4g}", "pF")]
+    ramp += [("C_SAW with these loads", f"{c_saw(I_SAW, PERIOD, SWING, sum(loads.values())) * 1e12:.4g}", "pF"),
+             ("C_SAW units of 10 x 10 um", f"{saw_units(loads)}", "")]
+    period, slope = loop_hand(saw_units(loads), loop_loads())
+    ramp += [("saw_loop period", f"{period * 1e6:.3g}", "us, its own loads only"),
+             ("saw_loop slope", f"{slope * 1e-6:.3g}", "V/us")]
     pairs = []
     for name, side in PAIRS.items():
         pairs.append((name, f"{side.width:g}/{side.length:g}",

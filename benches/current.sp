@@ -27,8 +27,8 @@ vdr VDD VDD_R 0
 vdi VDD VDD_I 0
 vss VSS 0 0
 iref VBP VSS 5u
-xbias VBP ISAW ITR ITL ITH ITI ITO VDD bias_mirror
-vsaw_source ISAW VSS 0
+xbias VBP ICB ITR ITL ITH ITI ITO VDD bias_mirror
+vcascode_bias ICB VSS 0
 vspare ITO VSS 0
 vmtr ITR ITR_C 0
 vmtl ITL ITL_C 0

@@ -9,8 +9,8 @@ delay: comparator delay against overdrive
 vdd VDD 0 {vdd}
 vss VSS 0 0
 iref VBP VSS 5u
-xbias VBP ISAW ITR ITL ITH ITI ITO VDD bias_mirror
-vsaw ISAW VSS 0
+xbias VBP ICB ITR ITL ITH ITI ITO VDD bias_mirror
+vcascode_bias ICB VSS 0
 vito ITO VSS 0
 viti ITI VSS 0
 

@@ -158,9 +158,9 @@ def saw_capacitance(netlist):
 def test_saw_cap_against_hand():
     spec, measured = saw_capacitance(NETLISTS / "saw_cap.spice")
     units = spec.groups["A"].units
-    assert units == 16
+    assert units == 13
     hand = handcheck.mim_capacitance(spec.unit.w, spec.unit.l, units)
-    assert hand == pytest.approx(3.296e-12, rel=1e-6)
+    assert hand == pytest.approx(2.678e-12, rel=1e-6)
     assert handcheck.within(measured, hand), (measured, hand)
 
 

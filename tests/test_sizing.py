@@ -14,6 +14,8 @@ from auctile import gmid, handcheck, loader, sizing
 from auctile.handcheck import HandCheckError
 from auctile.sizing import SizingError
 
+ROOT = Path(__file__).resolve().parent.parent
+
 CELLS  = Path(__file__).resolve().parent.parent / "cells"
 CASES  = Path(__file__).resolve().parent / "cases" / "sizing"
 HEADER = ",".join(sizing.COLUMNS)
@@ -367,9 +369,37 @@ def test_pair_for_refuses_an_unreachable_or_garbled_sigma(target):
 
 def test_saw_loads_add_up_below_the_drawn_c_saw():
     loads = sizing.saw_loads()
-    assert set(loads) == {"saw_cap wiring", "comparator_p input", "comparator_n inputs, two",
+    assert set(loads) == {"saw_loop wiring", "comparator_p input", "comparator_n inputs, two",
                           "input_comparator coupling"}
-    assert 0 < sum(loads.values()) < 0.5e-12
+    assert 0 < sum(loads.values()) < 0.6e-12
+
+
+def test_saw_cap_draws_the_sized_unit_count():
+    drawn = loader.load(ROOT / "cells" / "saw_cap.yaml").groups["A"].units
+    assert drawn == sizing.saw_units(sizing.saw_loads()) == 13
+
+
+@pytest.mark.parametrize("load, units", [(0.0, 16), (0.5e-12, 14), (0.6e-12, 13)])
+def test_saw_units_round_to_the_nearest_unit(load, units):
+    # 3.296 pF of total, 0.206 pF a unit: 16.0, 13.57 and 13.09 units
+    assert sizing.saw_units({"load": load}) == units
+
+
+def test_loop_hand_by_hand():
+    # I_REF = 0.2 V over 12 units of 3333 Ohm, I_SAW two fifths of it
+    unit = handcheck.unit_resistance(0.35, 2.375)
+    i_saw = 0.4 * 0.2 / (12 * unit)
+    total = 10 * 0.206e-12 + 0.1e-12
+    period, slope = sizing.loop_hand(10, {"load": 0.1e-12})
+    assert slope == pytest.approx(i_saw / total, rel=1e-3)
+    assert period == pytest.approx(1.1 * total / i_saw + 60e-9, rel=1e-3)
+    assert 0.5e6 < slope < 1.0e6
+
+
+@pytest.mark.parametrize("units", [0, -1])
+def test_loop_hand_refuses_no_capacitor(units):
+    with pytest.raises(SizingError):
+        sizing.loop_hand(units, {})
 
 
 # ----------------------------------------------------------------------
