@@ -14,6 +14,7 @@ from pathlib import Path
 
 CLOCK_HZ  = 194e6
 INPUTS    = 4096
+PHASES    = 8         # clock phases against the ramp, evenly spread
 FEWEST    = 64        # inputs needed to place one in each code
 CODES     = 64
 TOP_CODE  = CODES - 1
@@ -222,9 +223,9 @@ def crossing_times(waveform, ramp, levels):
 # Counter
 # ----------------------------------------------------------------------
 
-def edges_between(start, end, clock=CLOCK_HZ):
-    """Clock edges n / clock in (start, end]."""
-    return math.floor(end * clock) - math.floor(start * clock)
+def edges_between(start, end, clock=CLOCK_HZ, phase=0.0):
+    """Clock edges (n + phase) / clock in (start, end]."""
+    return math.floor(end * clock - phase) - math.floor(start * clock - phase)
 
 
 def code(count_in, count_window):
@@ -233,8 +234,8 @@ def code(count_in, count_window):
     return min(TOP_CODE, (CODES * count_in) // count_window)
 
 
-def window_counts(ramp, clock=CLOCK_HZ):
-    return edges_between(ramp.t_low, ramp.t_high, clock)
+def window_counts(ramp, clock=CLOCK_HZ, phase=0.0):
+    return edges_between(ramp.t_low, ramp.t_high, clock, phase)
 
 
 def convert(waveform, ramp, level, clock=CLOCK_HZ):
@@ -252,9 +253,9 @@ def input_levels(ramp, count=INPUTS):
     return [ramp.v_low + (k + 0.5) / count * span for k in range(count)]
 
 
-def codes(waveform, ramp, levels, clock=CLOCK_HZ):
-    count_window = window_counts(ramp, clock)
-    return [code(edges_between(ramp.t_low, crossing, clock), count_window)
+def codes(waveform, ramp, levels, clock=CLOCK_HZ, phase=0.0):
+    count_window = window_counts(ramp, clock, phase)
+    return [code(edges_between(ramp.t_low, crossing, clock, phase), count_window)
             for crossing in crossing_times(waveform, ramp, levels)]
 
 
@@ -297,15 +298,25 @@ def extremes(values):
     return min(values), max(values)
 
 
-def score(waveform, clock=CLOCK_HZ, inputs=INPUTS):
-    """Figures of one clean ramp, in the order they are printed."""
+def score(waveform, clock=CLOCK_HZ, inputs=INPUTS, phases=1):
+    """Figures of one clean ramp, in the order they are printed.
+
+    The counter's clock runs free of the ramp, so DNL and INL are the
+    extremes over clock phases spread evenly across one period.
+    """
+    if phases < 1:
+        raise CountingError(f"{waveform.name}: {phases} clock phases, at least 1 is needed")
     ramp = clean_ramp(waveform)
     levels = input_levels(ramp, inputs)
-    try:
-        steps = transitions(levels, codes(waveform, ramp, levels, clock))
-        dnl, inl = linearity(steps)
-    except CountingError as error:
-        raise CountingError(f"{waveform.name}: {error}")
+    dnl, inl = [], []
+    for step in range(phases):
+        try:
+            steps = transitions(levels, codes(waveform, ramp, levels, clock, step / phases))
+            phase_dnl, phase_inl = linearity(steps)
+        except CountingError as error:
+            raise CountingError(f"{waveform.name}: {error}")
+        dnl += phase_dnl
+        inl += phase_inl
     dnl_low, dnl_high = extremes(dnl)
     inl_low, inl_high = extremes(inl)
     return [
@@ -337,6 +348,13 @@ def input_count(text):
     return value
 
 
+def phase_count(text):
+    value = int(text)
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{text} clock phases, at least 1 is needed")
+    return value
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m auctile.counting",
                                      description="Score a fixed-clock counter on a recorded ramp.")
@@ -345,10 +363,12 @@ def main(argv=None):
                         help="counter clock (default 194e6)")
     parser.add_argument("--inputs", type=input_count, default=INPUTS, metavar="N",
                         help="inputs spread across the window (default 4096)")
+    parser.add_argument("--phases", type=phase_count, default=PHASES, metavar="N",
+                        help="clock phases against the ramp (default 8)")
     arguments = parser.parse_args(argv)
 
     try:
-        figures = score(read_waveform(arguments.file), arguments.clock, arguments.inputs)
+        figures = score(read_waveform(arguments.file), arguments.clock, arguments.inputs, arguments.phases)
     except CountingError as error:
         print(f"counting: {error}", file=sys.stderr)
         return 1

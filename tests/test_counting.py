@@ -149,6 +149,45 @@ def test_window_of_62_2_counts_holding_63_edges_misses_no_code():
     assert max(abs(value) for value in found["dnl_lsb"]) < 0.05
 
 
+@pytest.mark.parametrize("phase", [0.3, 0.9])
+def test_window_of_62_2_counts_fails_over_the_clock_phases(phase):
+    # Some phases leave code 63 to the inputs above VH, which the end-point
+    # line refuses. Either way the row cannot pass.
+    try:
+        found = figures(table(linear(on_phase(80, phase), 62.2)), phases=8)
+    except counting.CountingError:
+        return
+    assert found["dnl_lsb"][0] == pytest.approx(-1.0, abs=0.05)
+
+
+@pytest.mark.parametrize("phase", [0.1, 0.5, 0.9])
+def test_linear_ramp_over_the_clock_phases(phase):
+    found = figures(table(linear(on_phase(80, phase), 256)), phases=8)
+    for value in found["dnl_lsb"] + found["inl_lsb"]:
+        assert abs(value) <= 0.23
+
+
+def test_edges_at_a_phase():
+    # edges at (n + 0.25) / clock: 1.25 and 2.25 in (1.0, 2.5]
+    assert counting.edges_between(1.0 / CLOCK, 2.5 / CLOCK, CLOCK, 0.25) == 2
+    assert counting.edges_between(1.0 / CLOCK, 2.2 / CLOCK, CLOCK, 0.25) == 1
+
+
+def test_no_clock_phase_fails():
+    with pytest.raises(counting.CountingError):
+        figures(table(linear(on_phase(80, 0.5), 256)), phases=0)
+
+
+@pytest.mark.parametrize("phases, passes", [("1", True), ("0", False)])
+def test_phase_count_on_the_command_line(tmp_path, capsys, phases, passes):
+    path = write(tmp_path / "ramp.txt", table(linear(on_phase(80, 0.5), 256)))
+    if passes:
+        assert run(capsys, path, "--phases", phases)[0] == 0
+    else:
+        with pytest.raises(SystemExit):
+            run(capsys, path, "--phases", phases)
+
+
 # ----------------------------------------------------------------------
 # Worst values
 # ----------------------------------------------------------------------
