@@ -153,12 +153,18 @@ def test_no_tie_lies_in_the_slot_gap(stem):
 
 
 def test_ring_dummies_tie_outward():
+    # The two dummies inside saw_cap's map tie to a side of their own
     spec = loader.load(CELLS / "saw_cap.yaml")
     layout = cap_array.plan(spec)
+    inside = 0
     for column, row, side in layout.ties:
         outward = {"left": column == 0, "right": column == layout.columns - 1,
                    "bottom": row == 0, "top": row == layout.rows - 1}
+        if not any(outward.values()):
+            inside += 1
+            continue
         assert outward[side]
+    assert inside == 2
 
 
 # ----------------------------------------------------------------------
@@ -170,11 +176,11 @@ def test_saw_cap_netlist():
     lines = cap_array.netlist_lines(spec)
     units = [line for line in lines if line.startswith("xa")]
     dummies = [line for line in lines if line.startswith("xdummy")]
-    assert len(lines) == 36
-    assert len(units) == 16 and len(dummies) == 20
+    assert len(lines) == 35
+    assert len(units) == 13 and len(dummies) == 22
     assert all(line.split()[1:] == ["SAW", "VSS", "sky130_fd_pr__cap_mim_m3_1", "w=10", "l=10"] for line in units)
     assert all(line.split()[1:3] == ["VSS", "VSS"] for line in dummies)
-    assert len({line.split()[0] for line in lines}) == 36
+    assert len({line.split()[0] for line in lines}) == 35
     assert not any("m=" in line for line in lines)
 
 
@@ -226,12 +232,12 @@ def region(path, name, layer):
 def test_saw_cap_units_and_dummies_on_capm(built):
     folder, _ = built
     plates, dbu = region(folder / "gds" / "saw_cap.gds", "saw_cap", CAPM)
-    assert plates.count() == 36
+    assert plates.count() == 35
     sizes = {(round(item.bbox().width() * dbu, 3), round(item.bbox().height() * dbu, 3)) for item in plates.each()}
     assert sizes == {(10.0, 10.0)}
     xs = sorted({item.bbox().left for item in plates.each()})
     ys = sorted({item.bbox().bottom for item in plates.each()})
-    assert len(xs) == len(ys) == 6
+    assert (len(xs), len(ys)) == (7, 5)
     pitch = round((10.0 + cap_array.GAP) / dbu)
     assert {b - a for a, b in zip(xs, xs[1:])} == {pitch}
     assert {b - a for a, b in zip(ys, ys[1:])} == {pitch}

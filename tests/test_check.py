@@ -855,7 +855,7 @@ def tie_of(layout, plate):
 
 def test_saw_cap_passes(edit, capsys):
     layout = edit("saw_cap")
-    assert len(plates(layout)) == 36
+    assert len(plates(layout)) == 35
     code, out = layout.check(capsys)
     assert (code, out) == (0, "auctile check: saw_cap: pass")
 
@@ -865,16 +865,16 @@ def test_missing_ring_unit_fails(edit, capsys, which):
     layout = edit("saw_cap")
     plate = plates(layout)[0 if which == "first" else -1]
     layout.cut("capm", (plate.left, plate.bottom, plate.right, plate.top))
-    assert missed(layout, capsys).startswith("auctile check: saw_cap: mim_dummy_ring: array has 35 MIM units, not 6 x 6")
+    assert missed(layout, capsys).startswith("auctile check: saw_cap: mim_dummy_ring: array has 34 MIM units, not 7 x 5")
 
 
 def test_whole_dummy_ring_missing_fails(edit, capsys):
     layout = edit("saw_cap")
-    inner = plates(layout)[7]
+    inner = plates(layout)[8]
     for plate in plates(layout):
-        if not (inner.left <= plate.left < inner.left + 40 and inner.bottom <= plate.bottom < inner.bottom + 40):
+        if not (inner.left <= plate.left < inner.left + 57 and inner.bottom <= plate.bottom < inner.bottom + 34):
             layout.cut("capm", (plate.left, plate.bottom, plate.right, plate.top))
-    assert "mim_dummy_ring: array has 16 MIM units, not 6 x 6" in missed(layout, capsys)
+    assert "mim_dummy_ring: array has 15 MIM units, not 7 x 5" in missed(layout, capsys)
 
 
 def test_dummy_top_plate_off_the_rail_fails(edit, capsys):
@@ -912,10 +912,10 @@ def test_dummy_of_another_size_fails(edit, capsys):
 
 
 def test_units_on_another_grid_fail(built):
-    # 36 plates that the description would put on 9 columns and 4 rows
+    # 35 plates that the description would put on 5 columns and 7 rows
     spec = loader.load(CELLS / "saw_cap.yaml")
-    spec.pattern = ["A" * 7] * 2
-    with pytest.raises(check.Miss, match="MIM units lie on 6 columns and 6 rows, not 9 x 4"):
+    spec.pattern = ["A" * 3] * 5
+    with pytest.raises(check.Miss, match="MIM units lie on 7 columns and 5 rows, not 5 x 7"):
         check.check_cell(spec, built / "saw_cap.gds")
 
 

@@ -10,16 +10,22 @@ The cells built so far are listed in the following table.
 |---|---|---|
 | `pair_n` | diffpair | NMOS input pair of `comparator_n`, ABBA with end dummies, p-tap ring |
 | `pair_p` | diffpair | PMOS input pair of `comparator_p`, ABBA with end dummies, n-well ring |
-| `bias_mirror` | mirror | PMOS mirror of the bias, 23 units of 1 uA and two dummies in a 5 x 5 common-centroid map, dummy ring, n-well ring |
-| `saw_cap` | cap_array | C_SAW, 16 MIM units of 10 x 10 um in a 6 x 6 array with its dummy ring, p-tap ring |
+| `bias_mirror` | mirror | PMOS mirror of the bias, 23 units of 1 uA and two dummies in a 5 x 5 common-centroid map, dummy ring, n-well ring. Its group S feeds the cascode bias of `saw_source` |
+| `saw_cap` | cap_array | C_SAW, 13 MIM units of 10 x 10 um in a 3 x 5 map with two dummies inside and its dummy ring, p-tap ring |
 | `reset_delay` | inverter_chain | reset one-shot, six stages of which two are starved from VBP, driver and the reset switch on SAW, p-tap ring |
 | `threshold_ladder` | ladder | 36 res_high_po units of 3.33 kOhm with taps VL (4 units), VH (20), VR (22) and VAZ (24), R_B of 12 units, end dummies, PMOS power-down switch, n-well ring |
 | `comparator_p` | composite | PMOS-input comparator for V_SAW_L, `pair_p` into the res_high_po loads `cmp_p_load` over the NMOS diode of `cmp_p_bias`, a second stage of `cmp_p_pair2`, `cmp_p_mirror` and `cmp_p_bias`, and `cmp_low_buffer` |
 | `comparator_n` | composite | NMOS-input comparator for V_SAW_H and V_SAW_R, `pair_n` into the res_high_po loads `cmp_n_load` under the switched common resistor `cmp_n_common`, a second stage of `cmp_n_pair2`, `cmp_n_mirror` and `cmp_n_bias`, and `cmp_low_buffer` |
 | `in_boost` | composite | clock boosts of the input switches (`in_boost_*`, `in_gate_*`, `in_top_*`) with the input mux `in_mux`, so that the lifted gates and top plates stay inside it |
 | `input_comparator` | composite | auto-zeroed input comparator, the `in_*` cells, among them the coupling capacitor `in_coupling`, the hold capacitor `in_reference` and `in_boost`, with `cmp_buffer` |
+| `bias_pair`, `bias_load`, `bias_follower` | diffpair | PMOS input pair of the bias OTA, its NMOS mirror load with the PD inverter's pull-down and a gate capacitor on VG, and the NMOS follower |
+| `bias_start_n`, `bias_start_p`, `bias_start_w` | diffpair | start-up sense and injector, power-down pull-downs, the VBP park and PD inverter pull-up, and the weak start-up pull-up |
+| `bias` | composite | reference current: the OTA forces the ladder's VL across its R_B chain through the follower into `bias_mirror`, with start-up and power-down |
+| `saw_mirror`, `saw_cascode`, `saw_bias_p`, `saw_bias_n` | mirror, diffpair | the two I_SAW units with their dummy ring, their cascodes, and the cascode bias (a long PMOS diode on an NMOS sink fed from `bias_mirror`) |
+| `saw_source` | composite | cascoded PMOS source of I_SAW |
+| `saw_loop` | composite | the sawtooth clock loop: `threshold_ladder`, `bias`, `saw_source`, `saw_cap`, `comparator_n` as the reset comparator at VR, and `reset_delay` |
 
-The comparators are described in the ramp_adc datasheet, section 1 (Comparators). The bias is planned as a `composite` cell of these. The parts of the design that are not built yet are listed under `plan:` in `signoff/pending`.
+The comparators are described in the ramp_adc datasheet, section 1 (Comparators), and the loop in its section 8 (Sawtooth loop). The parts of the design that are not built yet are listed under `plan:` in `signoff/pending`.
 
 A primitive's `pattern` is either an explicit map of rows or a named pattern. `ABBA` builds one common-centroid row from the groups' unit counts, and `interdigitated` (mirror arrays only) spreads each group evenly along one row. One group may have an odd count, and it takes the centre. In an explicit map every group's centroid must lie at the array's centre in both directions, so a map of an even number of rows holds no group of odd count. Arrays of more than one row get a tap strip between rows, so that every diffusion stays within latch-up reach of a tap contact.
 
