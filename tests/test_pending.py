@@ -39,7 +39,7 @@ VIEWS = {
 SINGLE = {
     "sizing":        lambda: (ROOT / "auctile" / "sizing.py").exists(),
     "counting_loop": lambda: (ROOT / "auctile" / "counting.py").exists(),
-    "peer_netlist":  lambda: (ROOT / "tests" / "peer").exists(),
+    "peer_netlist":  lambda: (ROOT / "benches" / "peer").exists(),
     "crossings":     lambda: (ROOT / "doc" / "crossings.rst").exists(),
     "mc":            lambda: re.search(r"^mc:", (ROOT / "Makefile").read_text(), re.M) is not None,
 }
