@@ -10,7 +10,7 @@ CELLS   := $(foreach folder,$(FOLDERS),$(wildcard $(folder)/*.yaml))
 SOURCES := $(wildcard auctile/*.py)
 SEARCH  := $(foreach folder,$(FOLDERS),--cells $(folder))
 
-.PHONY: all views update-netlists test test-check check signoff mc clean gmid
+.PHONY: all views update-netlists test test-check check signoff mc crossings clean gmid
 
 all: views
 
@@ -75,6 +75,22 @@ mc: views
 	$(RUN) -m auctile.montecarlo $(foreach corner,$(MC_CORNERS),--run $(corner)=build/mc/$(corner)/spec/offset) \
 	    --command "make mc MC_SAMPLES=$(MC_SAMPLES)" --revision "$$(git rev-parse --short HEAD)" \
 	    --date "$$(date -u +%Y-%m-%d)" --out doc/offset_mc.rst
+
+# ----------------------------------------------------------------------
+# Crossings of the binding range, outside CI
+# ----------------------------------------------------------------------
+
+CROSSINGS_BENCHES ?= ramp stability startup loop_current
+CROSSINGS_CORES   ?= 3
+
+# signoff sim exits 1 on a missed row, which the study expects at the
+# passive extremes, so its status is dropped. A run that failed leaves
+# no value, and the table step refuses it.
+crossings: views
+	-signoff sim signoff/crossings.toml $(CROSSINGS_BENCHES) -j $(CROSSINGS_CORES) --out build/crossings
+	$(RUN) -m auctile.crossings signoff/crossings.toml build/crossings/spec/values.csv \
+	    --command "make crossings" --revision "$$(git rev-parse --short HEAD)" \
+	    --date "$$(date -u +%Y-%m-%d)" --out build/crossings/table.rst
 
 clean:
 	rm -rf build
