@@ -10,9 +10,6 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-PASSIVES = {None: "typical", "high": "high", "low": "low"}
-
-
 class CrossingsError(Exception):
     pass
 
@@ -85,7 +82,7 @@ def read_config(path):
         if entry.get("res") != entry.get("cap"):
             raise CrossingsError(f"{path}: corner {entry['name']} has res {entry.get('res')} and cap {entry.get('cap')}")
         crossings[entry["name"]] = Crossing(entry["name"], entry["process"], entry["temp"], entry["vdd"],
-                                            PASSIVES[entry.get("res")])
+                                            entry.get("res", "typical"))
 
     rows = []
     for entry in config.get("spec", []):

@@ -85,8 +85,8 @@ covers it.
      - Medium
      - The start-up branch is gated by PD. Every device parked off with full
        VDD across it is stacked or has L of at least 0.5 um.
-     - Planned: the supply bench's ipd_na at every corner, the crossings
-       study at ff, 125 C, 1.98 V.
+     - Planned: the supply bench's ipd_na at every corner. The crossings
+       study's loop_powerdown at ff, 125 C, 1.98 V (doc/crossings.rst).
    * - 6
      - With V_B at 0.45 V the bias branch needs 1.40 V at ff_cold and 1.4 V,
        so the follower drops out and the period reaches about 2.5 us. An
@@ -104,8 +104,9 @@ covers it.
      - Medium
      - The locked list admits ``crossings:`` rows, which signoff does not
        read, each naming its crossing and figure.
-     - Planned: the crossings study's report, a project test that every
-       ``crossings:`` row names a crossing in it.
+     - The crossings study's report (doc/crossings.rst) and
+       tests/test_crossings.py, which fails on a ``crossings:`` row whose
+       crossing is not in it.
    * - 8
      - A ring left off its supply is still closed around every gate, so the
        checker and DRC pass, LVS passes because the ring's net holds no
