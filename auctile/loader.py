@@ -2,6 +2,8 @@
 # loader.py: reads and checks primitive cell files
 # ----------------------------------------------------------------------
 
+import copy
+import functools
 import importlib
 import math
 import re
@@ -406,6 +408,14 @@ class _UniqueKeys(yaml.SafeLoader):
         return super().construct_mapping(node, deep)
 
 
+# A check or a drawing loads the whole library again for each cell, so
+# parsed files are kept by their text. Each load gets its own copy, so
+# no two specs share a parsed mapping.
+@functools.lru_cache(maxsize=4096)
+def _parsed(text):
+    return yaml.load(text, Loader=_UniqueKeys)
+
+
 def load(path):
     check = _Checker(str(path))
     path = Path(path)
@@ -414,7 +424,7 @@ def load(path):
     except (OSError, UnicodeDecodeError) as error:
         check.fail("file", f"cannot be read ({error})")
     try:
-        data = yaml.load(text, Loader=_UniqueKeys)
+        data = copy.deepcopy(_parsed(text))
     except yaml.YAMLError as error:
         mark = getattr(error, "problem_mark", None)
         if mark is None:

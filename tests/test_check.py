@@ -2,6 +2,7 @@
 # test_check.py: layout checker rules on merged layouts
 # ----------------------------------------------------------------------
 
+import copy
 import random
 import shutil
 from pathlib import Path
@@ -28,6 +29,33 @@ def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("build")
     layouts.drawn(out, CELLS)
     return out / "gds"
+
+
+# check.run links the whole library on every call, which draws and plans
+# each composite. Here a library is linked once for each set of cell
+# files, and every call gets its own copy. A load that fails is not kept.
+@pytest.fixture(scope="module", autouse=True)
+def linked_once():
+    linked = {}
+    load_all = loader.load_all
+
+    def cached(*folders):
+        files = []
+        for folder in map(Path, folders):
+            if folder.is_file():
+                files.append(folder)
+            elif folder.is_dir():
+                files.extend(sorted(folder.glob("*.yaml"), key=lambda item: item.name))
+            else:
+                return load_all(*folders)
+        key = tuple((str(path), path.read_bytes()) for path in files)
+        if key not in linked:
+            linked[key] = load_all(*folders)
+        return copy.deepcopy(linked[key])
+
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(loader, "load_all", cached)
+        yield
 
 
 # ----------------------------------------------------------------------
