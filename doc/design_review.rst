@@ -11,10 +11,10 @@ as the ratio of two counts of one ramp (the architecture, section 2.1). The
 design review of the architecture records one review of the plan, made before
 any design work and against the specification alone.
 
-The cells bias_mirror, saw_cap, threshold_ladder, reset_delay and the three
-comparators are built so far, with the loader, netlister, tiler, the layout
-checker ``auctile check``, the reset, offset, delay and current benches and
-sign-off by ``signoff`` (drc, lvs, pex and their rows) in CI. The sweep cells
+The cells of ``saw_loop`` and the three comparators are built so far, with
+the loader, netlister, tiler, the layout checker ``auctile check``, the
+reset, offset, delay, current, ramp, startup, stability and loop current
+benches and sign-off by ``signoff`` (drc, lvs, pex and their rows) in CI. The sweep cells
 of ``tests/cases/sweep`` are signed off with them. A test or run that does
 not exist yet is marked planned.
 
@@ -43,8 +43,11 @@ covers it.
      - The counter counts N_IN and N_W (V_SAW_L to V_SAW_H) on a fixed
        194 MHz clock and returns min(63, floor(64 N_IN / N_W)). The counting
        loop models it at every corner and scores a missing code as -1 LSB.
-     - Planned: the counting loop's tests (a fixed-clock counter with a
-       62.2-count window must fail), the ramp bench at all three corners.
+     - The counting loop's tests in tests/test_counting.py (a 62.2-count
+       window fails the DNL row at every clock phase), and the ramp bench
+       on the extracted ``saw_loop`` at tt, ss_hot and ff_cold (rows dnl,
+       inl and period). The counter misses a code at 62 counts, where the
+       finding's figure was a narrow code 62 (section 9, case 4).
    * - 2
      - signoff reads one GDS per cell and a GDS cannot reference another
        file, so a composite cell extracts without its sub-cells' devices and
@@ -75,8 +78,10 @@ covers it.
      - Medium
      - Coefficients corrected (the architecture, section 3.3). C_SAW is
        sized with the extracted load on ``vsaw``.
-     - Planned: the hand sizing's period and slope against the ramp bench,
-       within 10%.
+     - tests/test_peer.py, the hand period and slope of
+       ``auctile.sizing`` against the compiled loop's schematic ramp,
+       within 10%. C_SAW's unit count comes from the sizing with the
+       extracted load (section 9, case 2).
    * - 5
      - PD forces the bias's zero-current state, so an ungated start-up
        injector stays on (at least 1 uA against the 100 nA stretch row). A
@@ -95,8 +100,8 @@ covers it.
      - Medium
      - V_B is tap 4 (0.2 V at 1.8 V), R_B 12 ladder units (40 kOhm), with a
        PMOS-input OTA. The NMOS pairs are folded into current-source loads.
-     - Planned: the ramp bench's 1.4 V stretch rows, the startup bench at
-       every corner.
+     - The ramp bench's 1.4 V stretch rows and the startup row at tt,
+       ss_hot and ff_cold.
    * - 7
      - The locked list admitted only its own and ``tool:`` rows, and signoff
        drops a row under which nothing fails, so a period miss found outside
@@ -823,3 +828,95 @@ run named in the readme's composite section.
        32% for channels and gaps.
      - Listed under ``plan:case:comparator_area`` with the figures.
      - The area table of the readme.
+
+9 Cases of the sawtooth loop
+----------------------------
+
+Finding 15 of the review of the revision and the cases met while building
+``saw_loop`` are listed in the following table. The figures come from the
+sign-off run named in section 7 of the datasheet unless a case names
+another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 30 26
+
+   * - No.
+     - Case
+     - Action
+     - Covered by
+   * - 1
+     - Finding 15: ``bias`` and bias_mirror sit inside ``saw_loop``, so
+       the window and input comparators of ``ramp_adc`` would have no
+       tail or reference current.
+     - ``saw_loop`` brings out VBP, ITL, ITH and ITI. The loop's benches
+       end ITL, ITH and ITI in 0.6 V sources, and the loop current row
+       takes their currents out.
+     - lvs of ``saw_loop``. lvs and the benches of ``ramp_adc`` are
+       planned.
+   * - 2
+     - With 16 units of C_SAW the extracted loop ran at 2.14 us at tt (C
+       extraction), 2.22 us with wiring resistance, and its window held
+       291 counts. The wiring on ``vsaw`` is 240 fF in the loop.
+     - ``auctile.sizing`` sizes C_SAW with the loop's extracted wiring and
+       the gates and coupling that ``ramp_adc`` adds, 2.77 pF, which is 13
+       units. The loop alone runs at 1.77 us with 238 counts, and
+       ``ramp_adc`` is expected near 1.9 us.
+     - tests/test_sizing.py (saw_cap draws the sized count), the period
+       row.
+   * - 3
+     - An RC extraction of ``saw_loop`` holds 17,875 resistors, and 3 us
+       of the ramp took over 7 minutes.
+     - ``saw_loop``, ``bias`` and ``saw_source`` are extracted with C
+       only. On the 13-unit loop at tt the RC extraction ran 1.1% slower
+       (1.787 against 1.768 us) with the same DNL and INL within 0.02 LSB
+       (ngspice on the ramp deck outside CI).
+     - None in CI. The figures are recorded here.
+   * - 4
+     - The counter's clock runs free of the ramp. A 62.2-count window
+       holds 62 or 63 clock edges by phase, and with 63 every code is one
+       count wide, so one phase can pass a window that fails at another.
+       With 62 edges the counter as built misses code 31 (DNL -1 LSB)
+       rather than narrowing code 62.
+     - The counting loop scores eight clock phases spread over one period
+       and reports the extremes.
+     - tests/test_counting.py.
+   * - 5
+     - A cascode bias from a PMOS diode into a resistor would draw about
+       2 uA in power-down.
+     - The diode's current is sunk by an NMOS mirror fed from group S of
+       bias_mirror, which PD turns off with the reference.
+     - The loop_powerdown stretch row at every corner.
+   * - 6
+     - A start-up pull-up gated by PD with L = 8 um made a row 123 um
+       long.
+     - The weak pull-up hangs from PDB and is gated by VG, so it is off
+       in power-down and nearly off once the follower conducts.
+     - The startup row, eight cases at each corner.
+   * - 7
+     - Without a capacitor on VG the schematic loop had 50 to 54 degrees
+       of phase margin at the corners.
+     - Group D of bias_load is a gate capacitor on VG, its drain tied to
+       VSS by the composite. The extracted margin is 66.7 to 67.6 degrees.
+     - The bias_phase_margin row.
+   * - 8
+     - In power-down the reset comparator's output rests high at tt, so
+       SAW_RE is parked high, not low, and holds C_SAW at 0 V.
+     - Open. The starved stages of reset_delay cannot drive high with VBP
+       at VDD, so a PD gate in reset_delay or a PD input on
+       ``comparator_n`` is needed.
+     - ``plan:case:powerdown_reset``.
+   * - 9
+     - reset_delay draws and netlists the pull-ups of its starved stages
+       at the starve width (1.5 um) where its description gives 0.84 um.
+       The peer netlist, written from the description, ran 0.16% faster.
+     - Open. Layout and netlist agree, so lvs passes.
+     - ``plan:case:starved_pullup_width``, tests/test_peer.py.
+   * - 10
+     - The period misses its row at every low R and C crossing (1.29 to
+       1.46 us) and at ff, 125 C, 1.62 V with high R and C (2.42 us). The
+       period at high R and C is 1.66 times that at low R and C, against
+       the row's 1.5, so no choice of C_SAW alone fits both.
+     - Listed under ``crossings:`` in signoff/pending. The remedy is a
+       bias whose R_B is a switched MIM unit clocked from CLK_CNT.
+     - doc/crossings.rst, tests/test_crossings.py.
