@@ -22,7 +22,7 @@ loop_current             ff_hot_1v98                        ff, 125 C, 1.98 V, t
 
 ``make crossings`` runs ``signoff sim signoff/crossings.toml ramp stability startup loop_current -j 3 --out build/crossings`` and writes the tables of section 3 to ``build/crossings/table.rst``. The configuration does not include the locked limits. It repeats the rows period, dnl, inl, bias_phase_margin, startup and loop_powerdown of the sign-off with their limits, each at its own crossings, and the parasitics of ``signoff/ramp_adc.toml`` (``saw_loop``, ``bias``, ``saw_source``, ``bias_mirror`` and ``comparator_n`` with "c", the other cells of the loop with "rc"). signoff asks every configuration for a typical corner, so tt is listed too, but no row runs there.
 
-The run of section 3 was made by ``make crossings`` at revision d400786 on 2026-12-22. It took 236 s of wall time with at most three simulations at once, the rebuild of the views included. One ramp run with its extraction takes about 17 s.
+The run of section 3 was made by ``make crossings`` at revision fba0880 on 2026-12-22, with the counting loop scoring eight clock phases. A first run at revision d400786, scoring one phase, gave the same periods and misses. It took 236 s of wall time with at most three simulations at once, the rebuild of the views included. One ramp run with its extraction takes about 17 s.
 
 3 Results
 ---------
@@ -34,24 +34,24 @@ The rows period (1.6 to 2.4 us), dnl (-0.5 to 0.5 LSB) and inl (-1 to 1 LSB) are
 ==================== ======= ===== ====== ======= =========== ================== ==================
 Crossing             Process Temp  VDD    R and C period (us) dnl (LSB)          inl (LSB)
 ==================== ======= ===== ====== ======= =========== ================== ==================
-ss_cold              ss      -40 C 1.62 V typical 1.72 pass   -0.17 to 0.12 pass -0.11 to 0.16 pass
+ss_cold              ss      -40 C 1.62 V typical 1.72 pass   -0.17 to 0.13 pass -0.12 to 0.19 pass
 ff_hot               ff      125 C 1.62 V typical 1.90 pass   -0.01 to 0.25 pass -0.06 to 0.19 pass
-ss_hot_rc_high       ss      125 C 1.62 V high    2.28 pass   -0.18 to 0.04 pass -0.12 to 0.16 pass
-ss_hot_rc_low        ss      125 C 1.62 V low     1.38 miss   -0.32 to 0.04 pass -0.22 to 0.26 pass
-ss_cold_rc_high      ss      -40 C 1.62 V high    2.18 pass   -0.14 to 0.11 pass -0.09 to 0.15 pass
-ss_cold_rc_low       ss      -40 C 1.62 V low     1.31 miss   -0.28 to 0.11 pass -0.19 to 0.25 pass
-ff_hot_rc_high       ff      125 C 1.62 V high    2.42 miss   -0.04 to 0.17 pass -0.14 to 0.19 pass
-ff_hot_rc_low        ff      125 C 1.62 V low     1.46 miss   -0.02 to 0.32 pass -0.16 to 0.30 pass
+ss_hot_rc_high       ss      125 C 1.62 V high    2.28 pass   -0.19 to 0.05 pass -0.13 to 0.17 pass
+ss_hot_rc_low        ss      125 C 1.62 V low     1.38 miss   -0.32 to 0.04 pass -0.24 to 0.26 pass
+ss_cold_rc_high      ss      -40 C 1.62 V high    2.18 pass   -0.14 to 0.11 pass -0.10 to 0.15 pass
+ss_cold_rc_low       ss      -40 C 1.62 V low     1.31 miss   -0.28 to 0.11 pass -0.20 to 0.25 pass
+ff_hot_rc_high       ff      125 C 1.62 V high    2.42 miss   -0.05 to 0.18 pass -0.15 to 0.20 pass
+ff_hot_rc_low        ff      125 C 1.62 V low     1.46 miss   -0.03 to 0.32 pass -0.21 to 0.31 pass
 ff_cold_rc_high      ff      -40 C 1.62 V high    2.30 pass   -0.19 to 0.03 pass -0.13 to 0.16 pass
 ff_cold_rc_low       ff      -40 C 1.62 V low     1.38 miss   -0.32 to 0.04 pass -0.21 to 0.27 pass
-ss_hot_rc_high_1v98  ss      125 C 1.98 V high    2.26 pass   -0.17 to 0.04 pass -0.13 to 0.15 pass
-ss_hot_rc_low_1v98   ss      125 C 1.98 V low     1.36 miss   -0.31 to 0.06 pass -0.23 to 0.27 pass
-ss_cold_rc_high_1v98 ss      -40 C 1.98 V high    2.14 pass   -0.12 to 0.11 pass -0.09 to 0.12 pass
+ss_hot_rc_high_1v98  ss      125 C 1.98 V high    2.26 pass   -0.19 to 0.04 pass -0.13 to 0.16 pass
+ss_hot_rc_low_1v98   ss      125 C 1.98 V low     1.36 miss   -0.32 to 0.06 pass -0.23 to 0.29 pass
+ss_cold_rc_high_1v98 ss      -40 C 1.98 V high    2.14 pass   -0.13 to 0.11 pass -0.10 to 0.12 pass
 ss_cold_rc_low_1v98  ss      -40 C 1.98 V low     1.29 miss   -0.27 to 0.12 pass -0.20 to 0.22 pass
-ff_hot_rc_high_1v98  ff      125 C 1.98 V high    2.38 pass   -0.03 to 0.19 pass -0.14 to 0.19 pass
+ff_hot_rc_high_1v98  ff      125 C 1.98 V high    2.38 pass   -0.03 to 0.19 pass -0.15 to 0.20 pass
 ff_hot_rc_low_1v98   ff      125 C 1.98 V low     1.43 miss   -0.03 to 0.33 pass -0.19 to 0.29 pass
-ff_cold_rc_high_1v98 ff      -40 C 1.98 V high    2.27 pass   -0.19 to 0.04 pass -0.13 to 0.14 pass
-ff_cold_rc_low_1v98  ff      -40 C 1.98 V low     1.36 miss   -0.32 to 0.04 pass -0.22 to 0.24 pass
+ff_cold_rc_high_1v98 ff      -40 C 1.98 V high    2.27 pass   -0.19 to 0.05 pass -0.13 to 0.15 pass
+ff_cold_rc_low_1v98  ff      -40 C 1.98 V low     1.36 miss   -0.32 to 0.04 pass -0.23 to 0.24 pass
 ==================== ======= ===== ====== ======= =========== ================== ==================
 
 The rows bias_phase_margin (at least 45 deg) and startup (at most 10 us) are listed in the following table.

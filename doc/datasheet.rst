@@ -203,7 +203,7 @@ The hand figure lies within a factor of 1.28 of every sample sigma, which ``test
 
 The least current a side of the input comparator's first stage for the delay row, from the capacitance of its output node in the extraction and the stage's gain, is 2.48 uA, against 6 uA drawn. That estimate covers the first stage alone.
 
-C_SAW from I T / dV is 3.296 pF for I_SAW = 2 uA, T = 1.78 us and dV = 1.08 V. The loads on ``vsaw`` are 200 fF of saw_cap's wiring in the extraction, 104 fF of ``comparator_p``'s gate and 159 fF of the two ``comparator_n`` gates by the tables, and 19.4 fF of the coupling capacitor in series with X, which leave 2.81 pF to draw. The 16 drawn units give 3.30 pF, and the ramp's bench will show the period that follows.
+C_SAW from I T / dV is 3.296 pF for I_SAW = 2 uA, T = 1.78 us and dV = 1.08 V. The loads on ``vsaw`` are 240 fF of wiring in Magic's C extraction of ``saw_loop``, 159 fF of the two ``comparator_n`` gates and 104 fF of ``comparator_p``'s gate by the tables, and 19.4 fF of the coupling capacitor in series with X, which leave 2.77 pF to draw, 13 units of 10 x 10 um (2.68 pF). ``saw_loop`` itself holds the wiring and one ``comparator_n`` gate, so the loop alone runs faster than ``ramp_adc`` will. The hand period and slope of the loop with its own loads are 1.71 us and 0.668 V/us at tt and 1.8 V, against 1.596 us and 0.707 V/us on the compiled netlist's schematic (``tests/test_peer.py``, within 10%), which has no wiring, and 1.770 us and 0.647 V/us on the extracted loop (section 8).
 
 5 Supply current
 ----------------
@@ -239,16 +239,97 @@ The repaired rows were measured on the cell at revision 62fb125, before the comp
 7 Verification
 --------------
 
-The figures of sections 1 to 5 come from one run of ``signoff run signoff/ramp_adc.toml`` at revision d6f982d on 2026-12-22, which took 13.6 minutes on eight cores that other runs shared. Its verdict was SIGNOFF OPEN. drc, lvs and pex passed on all 104 cells, 19 of the 24 spec rows passed, and the five rows that failed and the fault ``half_width_input`` (0.21 mV became -0.17 mV) are open items of ``signoff/pending``. The fault checks caught 20 of 21 faults in 204 s.
+The figures of sections 1 to 5 and 8 come from one run of ``signoff run signoff/ramp_adc.toml`` at revision cb1d411 on 2026-12-22, which took 15 minutes on eight cores. Its verdict was SIGNOFF OPEN. drc, lvs and pex passed on all 117 cells, 25 of the 27 spec rows passed, and the two rows that failed (supply_current and area, whose bench and layout are not built) and the fault ``half_width_input`` are open items of ``signoff/pending``. The fault checks caught 21 of 22 faults, ``extra_mirror_unit`` among them with a period of 1.20 to 1.23 us. The figures of sections 1 to 5 that come from benches of the comparators were the same as in the run at revision d6f982d, which took 13.6 minutes.
 
-A clean-clone CI (``taskset -c 0,1 bash .ci/run`` with an empty HOME) at revision b2bd09d on 2026-12-22 took 27.4 minutes on two cores, against 60 minutes allowed, and ended in SIGNOFF OPEN with the same open items and exit code 0. The tests took 78 s. The times that signoff printed for its checks are listed in the following table. They add up to 31 minutes, more than the whole job, so some of them overlap.
+The runs of each bench in that sign-off are listed in the following table. The CPU time is the sum over the bench's run folders, from the first file written to the last.
 
-======= ======== ===============================================
-Check   Time     Runs
-======= ======== ===============================================
-drc     35 s     99 cells
-lvs     124 s    99 cells
-pex     142 s    99 cells
-spec    1,390 s  201 offset, 5 delay, 3 reset and 1 current run
-faults  168 s    21 faults, one nominal offset run among them
-======= ======== ===============================================
+============ ===== ========= ====================================================
+Bench        Runs  CPU time  Runs of
+============ ===== ========= ====================================================
+offset       201   2,594 s   40 samples at five conditions, one nominal
+current      1     397 s     tt
+delay        5     275 s     three corners and two crossing rows
+startup      3     324 s     three corners, eight cases a run
+ramp         6     118 s     three corners at their VDD and at 1.4 V
+reset        3     65 s      three corners
+loop_current 3     32 s      three corners
+stability    3     3 s       three corners, AC
+============ ===== ========= ====================================================
+
+The last clean-clone CI measured before these benches (``taskset -c 0,1 bash .ci/run`` with an empty HOME, at revision 7824c3d on 2026-12-22) took 40.3 minutes on two cores against 60 minutes allowed, with spec at 1,770 s and faults at 445 s as signoff printed them.
+
+8 Sawtooth loop
+---------------
+
+``saw_loop`` is the sawtooth clock loop. I_SAW from ``saw_source`` charges C_SAW (``saw_cap``, 13 MIM units of 10 x 10 um) on ``vsaw`` until the reset comparator (``comparator_n``, its inputs on ``vsaw`` and the ladder's VR) fires. The one-shot of ``reset_delay`` then discharges C_SAW through its switch, and its pulse SAW_RE is the converter clock. ``bias`` forces the ladder's VL tap (V_B, 4/36 VDD) across the ladder's R_B chain (12 units) through an NMOS follower into the reference of bias_mirror, so I_REF is V_B / R_B, 5 uA at 1.8 V, and I_SAW is two fifths of it. Thresholds and current both follow VDD, and the period follows R_B C_SAW. The ports of ``saw_loop`` are listed in the following table.
+
+========= ========= ====================================================================
+Port      Direction Function
+========= ========= ====================================================================
+VDD, VSS  supply    1.62 to 1.98 V
+PD        in        power-down, active high
+SAW_RE    out       reset pulse, the converter clock
+VSAW      out       the ramp, labelled in the top cell
+VL, VH    out       ladder taps V_SAW_L (4/36 VDD) and V_SAW_H (20/36 VDD)
+VR, VAZ   out       ladder taps V_SAW_R (22/36 VDD) and the auto-zero level (24/36 VDD)
+VBP       out       gate of bias_mirror, for the comparators' own mirrors
+ITL       out       6 uA, first-stage tail of the window low comparator
+ITH       out       2 uA, reference of the window high comparator
+ITI       out       4 uA, tail of the input comparator
+========= ========= ====================================================================
+
+8.1 Bias and I_SAW
+~~~~~~~~~~~~~~~~~~
+
+The OTA's PMOS pair (``bias_pair``, 2/1 um, four fingers a side) works near V_B, where its 2 uA tail from bias_mirror stays saturated at 1.62 V, into an NMOS mirror load. The OTA senses R_B on its own port RS, apart from the follower's source RB, and the loop joins them at the ladder. A gate capacitor on the follower's gate VG (group D of ``bias_load``) sets the dominant pole. I_SAW's two units (``saw_mirror``, bias_mirror's unit of 1.5/1 um, two fingers, with a dummy ring) sit under PMOS cascodes (``saw_cascode``). The cascode gate VBC comes from a long PMOS diode (0.42/4 um) whose 2 uA is sunk by an NMOS mirror fed from group S of bias_mirror. The mirror units then keep about 0.38 V across them at tt and 1.8 V in the schematic, and the output current moved by 0.11% from 0.2 to 1.1 V at ss, 125 C and 1.62 V, an output resistance of about 500 MOhm against the 7 V of Early voltage that the linearity budget asks.
+
+The loop's phase margin comes from ``benches/stability.sp``. It breaks the loop between RB and RS with a 1 GH inductor, which closes it at DC so the operating point is the loop's own, and injects through a 1 F capacitor at RS. The row ``bias_phase_margin`` holds the margin at 45 degrees or more. The figures of the sign-off run of section 7 are listed in the following table.
+
+========= ============ =============== =============
+Corner    DC loop gain Unity gain      Phase margin
+========= ============ =============== =============
+tt        37.9 dB      12.5 MHz        67.5 deg
+ss_hot    34.6 dB      8.6 MHz         67.6 deg
+ff_cold   40.1 dB      17.2 MHz        66.7 deg
+========= ============ =============== =============
+
+8.2 Ramp
+~~~~~~~~
+
+``benches/ramp.sp`` starts the extracted loop with ``vsaw`` at 0.57 VDD, so the first reset comes within about 0.1 us, and records one whole ramp after it. The post script ``python3 -m auctile.counting`` runs the counter as built on the recorded ``vsaw``: a fixed 194 MHz clock counts from the VL crossing to each of 4,096 inputs across the window and to the VH crossing, the code is min(63, floor(64 N_IN / N_W)), and DNL and INL over codes 1 to 62 against the end-point line are printed as their extremes over eight clock phases. On the loop the window's edges are the simulated tap voltages. The gain error needs the comparators' edges and is printed on ``ramp_adc`` only. The figures of the sign-off run of section 7 are listed in the following table.
+
+================ ======== ========== ====== ================= =================
+Corner           Period   Slope      Window DNL               INL
+================ ======== ========== ====== ================= =================
+tt               1.770 us 0.647 V/us 240    -0.21 to 0.08 LSB -0.17 to 0.19 LSB
+ss_hot           1.806 us 0.575 V/us 242    -0.22 to 0.06 LSB -0.14 to 0.19 LSB
+ff_cold          1.785 us 0.703 V/us 242    -0.22 to 0.06 LSB -0.14 to 0.17 LSB
+tt, 1.4 V        1.815 us 0.498 V/us 242    -0.22 to 0.06 LSB -0.16 to 0.20 LSB
+ss, 125 C, 1.4 V 1.828 us 0.494 V/us 244    -0.22 to 0.06 LSB -0.17 to 0.20 LSB
+ff, -40 C, 1.4 V 1.850 us 0.490 V/us 245    -0.24 to 0.05 LSB -0.16 to 0.20 LSB
+================ ======== ========== ====== ================= =================
+
+The window column is N_W in counts of CLK_CNT. With 240 to 245 counts a code is 3.75 to 3.83 counts wide, so the clock alone moves DNL by up to about 0.22 LSB, which is most of each DNL figure. The period stays within 4% over the corners because V_B, V_SAW_R and R_B come from one ladder. At the kit's passive extremes it does not (doc/crossings.rst).
+
+8.3 Start-up
+~~~~~~~~~~~~
+
+A start-up branch lifts the bias out of its zero-current state. While the follower's gate VG is low, a weak PMOS hung from PDB lifts SU, and an NMOS on SU pulls VBP down, which turns on the OTA's tail. Once the follower conducts, an NMOS gated by VG holds SU low. ``benches/startup.sp`` ramps VDD from 0 V in 1 us and in 10 us, with C_SAW at 0 V or charged to the final VDD and the reset comparator's outputs low or high, eight cases a corner. The figure is the time from VDD reaching its final value to the end of the first period within 20% of 2.0 us (``python3 -m auctile.startup``). The row ``startup`` allows five such periods, 10 us, because a controller that starts within a few periods of its supply loses no more than its first few codes. The figures of the sign-off run of section 7 are 3.15 to 3.35 us at tt, 2.98 to 3.26 us at ss_hot and 3.20 to 3.51 us at ff_cold.
+
+8.4 Supply current and power-down
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/loop_current.sp`` runs the loop for two whole periods and then raises PD. The loop's current is its supply current less the bias currents that ITL, ITH and ITI deliver to the other comparators. The row ``loop_current`` holds it at tt to 56 uA, the budget of the ladder (15 uA), the bias (12 uA), I_SAW (2 uA), the reset comparator (12 uA) and the logic with the delay chain (15 uA). The stretch row ``loop_powerdown`` prints the power-down current at every corner against the block's 100 nA. In power-down the ladder is opened at its top, VBP is parked at VDD, VG and SU are held low, and every current of the loop stops. The reset comparator's output then rests high, so SAW_RE is parked high with C_SAW held at 0 V, not low as the block asks (``plan:case:powerdown_reset``). The figures of the sign-off run of section 7 are listed in the following table.
+
+========= ============= ==============
+Corner    Running       Power-down
+========= ============= ==============
+tt        38.6 uA       22.5 nA
+ss_hot    34.2 uA       31.4 nA
+ff_cold   42.4 uA       20.9 nA
+========= ============= ==============
+
+8.5 Peer netlist and crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/peer/saw_loop.sp`` is a netlist of the loop written by hand from the cell descriptions, without the compiler. ``tests/test_peer.py`` runs it and the compiled netlist at tt on the schematic, and their period and slope agree within 0.16% against the 1% allowed. The same test with one more I_SAW unit in the peer alone must fail, and it moves the period by 33%. The crossings of the binding range outside the signed-off corners are reported in doc/crossings.rst, and each miss is listed under ``crossings:`` in ``signoff/pending``.
