@@ -8,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+from pending_rows import rows_under
+
 from auctile import crossings
 from auctile.crossings import CrossingsError
 
@@ -17,16 +19,7 @@ REPORT = ROOT / "doc" / "crossings.rst"
 
 
 def crossing_rows(path):
-    """Keys of the crossings rows of a pending list."""
-    rows = []
-    for line in Path(path).read_text().splitlines():
-        line = line.strip()
-        if not line or line.startswith("#"):
-            continue
-        key = line.split()[0]
-        if key.startswith("crossings:"):
-            rows.append(key)
-    return rows
+    return rows_under(path, "crossings:")
 
 
 def in_report(key, report):

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from pending_rows import rows_under
+
 from auctile import check, spec
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -46,15 +48,7 @@ SINGLE = {
 
 
 def plan_rows(path):
-    rows = []
-    for line in Path(path).read_text().splitlines():
-        line = line.strip()
-        if not line or line.startswith("#"):
-            continue
-        key = line.split()[0]
-        if key.startswith("plan:"):
-            rows.append(key)
-    return rows
+    return rows_under(path, "plan:")
 
 
 def built(key):

@@ -193,6 +193,7 @@ Further targets are listed in the following table.
 | `make signoff` | `signoff run signoff/ramp_adc.toml` |
 | `make update-netlists` | copies the built netlists to `netlist/` |
 | `make mc` | the offset bench with 500 seeds at each corner at 1.62 V, outside CI, summed up in the report "Input comparator offset over many seeds" in `doc/` |
+| `make crossings` | the loop's benches at the crossings of the binding range outside the signed-off corners, outside CI, with `signoff/crossings.toml`, reported in `doc/crossings.rst` |
 | `make gmid` | regenerates the gm/ID tables in `auctile/tables` |
 | `make clean` | removes `build/` |
 
