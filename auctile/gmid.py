@@ -121,7 +121,7 @@ def falling_run(rows):
 # ----------------------------------------------------------------------
 
 def ngspice_version():
-    result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60)
+    result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
     match = re.search(r"ngspice-(\S+)", result.stdout + result.stderr)
     if not match:
         raise HandCheckError("ngspice -v printed no version")

@@ -114,7 +114,7 @@ def simulate(deck, names, runs=1):
         path = Path(folder) / "deck.sp"
         path.write_text(deck)
         result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True,
-                                text=True, timeout=600)
+                                text=True)
     output = result.stdout + result.stderr
     if result.returncode != 0 or re.search(r"^\s*error", output, re.I | re.M):
         tail = " | ".join(output.strip().splitlines()[-5:])

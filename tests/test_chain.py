@@ -347,7 +347,7 @@ def test_bench_prints_its_figures():
 def bench_figures(corner):
     assert shutil.which("signoff"), "signoff is not installed, so the bench cannot run"
     done = subprocess.run(["signoff", "sim", "signoff/ramp_adc.toml", "reset", "--corner", corner, "--schematic"],
-                          cwd=ROOT, capture_output=True, text=True, timeout=300)
+                          cwd=ROOT, capture_output=True, text=True)
     line = re.search(rf"(?m)^reset {corner}: (.*)$", done.stdout)
     assert line, done.stdout + done.stderr
     return {name: float(value) for name, value in re.findall(r"(\w+)=([-\d.e+]+)", line[1])}

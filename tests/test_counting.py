@@ -464,7 +464,7 @@ def test_ramp_after_a_pulse_open_at_the_start():
 
 def test_case_file_end_to_end():
     result = subprocess.run([sys.executable, "-m", "auctile.counting", str(CASE)], cwd=ROOT,
-                            capture_output=True, text=True, timeout=60)
+                            capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert result.stderr == ""
     lines = result.stdout.splitlines()

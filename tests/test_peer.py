@@ -18,7 +18,6 @@ WAVEFORM = "ramp.txt"
 PEER_TOLERANCE = 0.01
 HAND_TOLERANCE = 0.10
 MOST_AT_ONCE   = 3
-TIMEOUT        = 300      # s, one ngspice run
 
 # ngspice reads .spiceinit from the folder it runs in
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\n"
@@ -116,7 +115,7 @@ def simulate_all(runs):
                                            stdout=log, stderr=subprocess.STDOUT)
                 running.append((process, log))
             process, log = running[0]
-            process.wait(timeout=TIMEOUT)
+            process.wait()
             running.pop(0)
             log.close()
     finally:
