@@ -451,8 +451,9 @@ benches raised the cases in the following table.
      - With the extracted loads on vsaw (200 fF of saw_cap's wiring and 94 fF
        of comparator inputs) the hand sizing asks 3.00 pF of C_SAW, and the
        16 units draw 3.30 pF.
-     - Recorded for the ramp loop, where the period shows its effect.
-     - plan:case:c_saw_load.
+     - C_SAW is sized with the loop's extracted wiring and the loads of
+       ``ramp_adc``, 13 units (section 9, case 2).
+     - tests/test_sizing.py, the period row.
    * - 7
      - The comparators draw 18, 21 (each of two) and 32 uA at 1.8 V, 92 uA
        in all against 51 uA in the plan's budget, which leaves the block at

@@ -132,7 +132,7 @@ The loop's cells were first built at revision 17b64f6, with row orders from `pyt
 
 ## 2 Hand checks
 
-The ladder and C_SAW are simulated in ngspice at tt from the netlists in `netlist/` and compared with hand figures from the PDK's typical parameters in `tests/test_handcheck.py`, within 2%. A unit of res_high_po is taken as the body's sheet resistance (325 ohm/sq) over its effective width and length plus the head resistance (345.8 ohm um over the effective width plus 0.156 um). A cap_mim_m3_1 unit is taken as 2 fF/um2 of plate area plus 0.15 fF/um of perimeter. The figures in the following table come from one run of these decks on 2026-12-21, in ngspice 45 with the PDK's combined model library, and the VAZ tap's from a run on 2026-12-22.
+The ladder and C_SAW are simulated in ngspice at tt from the netlists in `netlist/` and compared with hand figures from the PDK's typical parameters in `tests/test_handcheck.py`, within 2%. A unit of res_high_po is taken as the body's sheet resistance (325 ohm/sq) over its effective width and length plus the head resistance (345.8 ohm um over the effective width plus 0.156 um). A cap_mim_m3_1 unit is taken as 2 fF/um2 of plate area plus 0.15 fF/um of perimeter. The figures in the following table come from one run of these decks on 2026-12-21, in ngspice 45 with the PDK's combined model library, and the VAZ tap's and C_SAW's from runs on 2026-12-22.
 
 | Figure | Simulated | Hand | Deviation |
 |---|---|---|---|
@@ -142,7 +142,7 @@ The ladder and C_SAW are simulated in ngspice at tt from the netlists in `netlis
 | VH / VDD | 0.55445 | 0.55556 | -0.20% |
 | VR / VDD | 0.60989 | 0.61111 | -0.20% |
 | VAZ / VDD | 0.66534 | 0.66667 | -0.20% |
-| C_SAW, 16 units | 3.2967 pF | 3.2960 pF | +0.02% |
+| C_SAW, 13 units | 2.6786 pF | 2.6780 pF | +0.02% |
 
 The tap ratios sit low by the switch's on-resistance (about 240 ohm). The same tests run the netlists with every unit one grid step either side of 2% off its hand figure, and require the check to pass and to fail.
 
