@@ -349,15 +349,18 @@ following table.
        per um2) accounts for about 134 fF of it, an estimate by hand, while
        the capm between them shields that field. The extracted load on
        ``vsaw`` may read high by that much.
-     - Recorded for the hand sizing of C_SAW against the extracted load. No
-       figure depends on it yet.
-     - Planned: the hand sizing's comparison with the ramp bench.
+     - Recorded for the hand sizing of C_SAW against the extracted load.
+       The loop's extraction now gives 240 fF of wiring on ``vsaw``, which
+       the sizing takes as it is.
+     - tests/test_peer.py, the hand period and slope against the
+       schematic ramp (section 9, case 2).
    * - 4
      - In power-down VBP sits at VDD, so the starve devices of reset_delay
-       are off and stages 1 and 3 float, and SAW_RE is not parked low. This
-       was found by reading the circuit and has not been simulated.
+       are off and stages 1 and 3 cannot drive high, and SAW_RE is not
+       parked low. The loop current bench at tt shows SAW_RE parked high
+       (section 9, case 8).
      - SAW_RE must be parked low in power-down.
-     - Planned: listed in signoff/pending under ``plan:`` as
+     - Listed in signoff/pending under ``plan:`` as
        plan:case:powerdown_reset, to be held by the supply bench.
    * - 5
      - The starved stage delay is 23.5 ns on the extracted reset_delay
