@@ -281,7 +281,7 @@ ITI       out       4 uA, tail of the input comparator
 8.1 Bias and I_SAW
 ~~~~~~~~~~~~~~~~~~
 
-The OTA's PMOS pair (``bias_pair``, 2/1 um, four fingers a side) works near V_B, where its 2 uA tail from bias_mirror stays saturated at 1.62 V, into an NMOS mirror load. The OTA senses R_B on its own port RS, apart from the follower's source RB, and the loop joins them at the ladder. A gate capacitor on the follower's gate VG (group D of ``bias_load``) sets the dominant pole. I_SAW's two units (``saw_mirror``, bias_mirror's unit of 1.5/1 um, two fingers, with a dummy ring) sit under PMOS cascodes (``saw_cascode``). The cascode gate VBC comes from a long PMOS diode (0.42/4 um) whose 2 uA is sunk by an NMOS mirror fed from group S of bias_mirror. The mirror units then keep about 0.38 V across them at tt and 1.8 V in the schematic, and the output current moved by 0.11% from 0.2 to 1.1 V at ss, 125 C and 1.62 V, an output resistance of about 500 MOhm against the 7 V of Early voltage that the linearity budget asks.
+The OTA's PMOS pair (``bias_pair``, 2/1 um, four fingers a side) works near V_B, where its 2 uA tail from bias_mirror stays saturated at 1.62 V, into an NMOS mirror load. The OTA senses R_B on its own port RS, apart from the follower's source RB, and the loop joins them at the ladder. A gate capacitor on the follower's gate VG (group D of ``bias_load``) sets the dominant pole. I_SAW's two units (``saw_mirror``, bias_mirror's unit of 1.5/1 um, two fingers, with a dummy ring) sit under PMOS cascodes (``saw_cascode``). The cascode gate VBC comes from a long PMOS diode (0.42/4 um) whose 2 uA is sunk by an NMOS mirror fed from group S of bias_mirror. In a schematic deck of the same source outside CI, the mirror units kept about 0.38 V across them at tt and 1.8 V, and at ss, 125 C and 1.62 V the output current moved by 0.11% from 0.2 to 1.1 V, an output resistance of about 470 MOhm and an Early voltage of about 800 V against the 7 V that the linearity budget asks.
 
 The loop's phase margin comes from ``benches/stability.sp``. It breaks the loop between RB and RS with a 1 GH inductor, which closes it at DC so the operating point is the loop's own, and injects through a 1 F capacitor at RS. The row ``bias_phase_margin`` holds the margin at 45 degrees or more. The figures of the sign-off run of section 7 are listed in the following table.
 
