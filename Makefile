@@ -80,7 +80,7 @@ mc: views
 # Crossings of the binding range, outside CI
 # ----------------------------------------------------------------------
 
-CROSSINGS_BENCHES ?= ramp stability startup loop_current
+CROSSINGS_BENCHES ?= ramp stability startup loop_current input_range delay
 CROSSINGS_CORES   ?= 3
 
 # signoff sim exits 1 on a missed row, which the study expects at the

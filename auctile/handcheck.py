@@ -122,8 +122,8 @@ def simulate(deck, names, runs=1):
     return parse_figures(output, names)
 
 
-def ladder_deck(netlist, spec, vdd=1.8):
-    """Ladder at tt, switches on, each chain's top driven by a source of its own."""
+def ladder_deck(netlist, spec, vdd=1.8, top=1.2):
+    """Ladder at tt, any switch on, each chain's top on a source of its own at VREF's level."""
     nodes = " ".join(f"n_{port.lower()}" for port in spec.ports)
     lines = [f"* {spec.name} divider at tt",
              f'.lib "{kit_library()}" tt',
@@ -134,7 +134,7 @@ def ladder_deck(netlist, spec, vdd=1.8):
         | {chain.switch.gate for chain in spec.chains.values() if chain.switch}
     for port in spec.ports:
         if port in tops:
-            lines.append(f"v{port.lower()} n_{port.lower()} 0 {vdd}")
+            lines.append(f"v{port.lower()} n_{port.lower()} 0 {top}")
         elif port in grounded:
             lines.append(f"v{port.lower()} n_{port.lower()} 0 0")
         elif port == spec.rail:
@@ -145,10 +145,10 @@ def ladder_deck(netlist, spec, vdd=1.8):
     lines += [".control", "set num_threads=1", "op"]
     measures = []
     for name, chain in spec.chains.items():
-        lines.append(f"let total_{name.lower()} = {vdd}/(-i(v{chain.top.lower()}))")
+        lines.append(f"let total_{name.lower()} = {top}/(-i(v{chain.top.lower()}))")
         measures.append(f"total_{name.lower()}")
         for net in chain.taps:
-            lines.append(f"let ratio_{net.lower()} = v(n_{net.lower()})/{vdd}")
+            lines.append(f"let ratio_{net.lower()} = v(n_{net.lower()})/{top}")
             measures.append(f"ratio_{net.lower()}")
     lines += [f'echo "{name} = $&{name}"' for name in measures]
     lines += [".endc", ".end"]

@@ -381,15 +381,15 @@ def current_for_delay(device, l, gm_id, load, swing, overdrive, delay):
 
 
 # First stage of input_comparator against the delay row: 20.6 ns at 1 LSB
-# (11.25 mV at 1.62 V). The bench steps from 1 LSB below to 1 LSB above,
-# and the output must cross its balance, the stage's gain times 1 LSB
-# away. The output node carries 33 fF of wiring in Magic's extraction of
-# the cell at revision 62fb125, and the second pair's gate and the drains
-# on it. The
+# (12.5 mV, 16 of the 24 ladder units under VREF over 64 codes, at every
+# VDD). The bench steps from 1 LSB below to 1 LSB above, and the output
+# must cross its balance, the stage's gain times 1 LSB away. The output
+# node carries 33 fF of wiring in Magic's extraction of the cell at
+# revision 62fb125, and the second pair's gate and the drains on it. The
 # threshold comparators' first stages are resistor loaded and are not
 # sized here for delay.
 DELAY        = 20.6e-9
-LSB_1V62     = 16 / 36 * 1.62 / 64
+LSB          = 16 / 24 * 1.2 / 64
 FIRST_NODES  = {
     "input_comparator": ("input_comparator, first stage", 55e-15),
 }
@@ -402,7 +402,7 @@ def delay_currents():
         side = PAIRS[pair]
         gain, ratio = first_stage_gain(), coupling_ratio()
         result[name] = current_for_delay(side.device, side.length, side.gm_id, load,
-                                         gain * ratio * LSB_1V62, 2 * ratio * LSB_1V62, DELAY)
+                                         gain * ratio * LSB, 2 * ratio * LSB, DELAY)
     return result
 
 
@@ -516,11 +516,11 @@ def loop_hand(units, loads):
     if units < 1:
         raise SizingError(f"units {units!r} must be 1 or more")
     unit = handcheck.unit_resistance(LADDER_UNIT_W, LADDER_UNIT_L)
-    i_ref = VDD * TAP_L / LADDER_UNITS / (RB_UNITS * unit)
+    i_ref = VREF * TAP_L / LADDER_UNITS / (RB_UNITS * unit)
     i_saw = i_ref * SAW_SHARE
     total = units * handcheck.mim_capacitance(SAW_UNIT, SAW_UNIT) + sum(loads.values())
     slope = i_saw / total
-    return VDD * TAP_R / LADDER_UNITS / slope + T_RESET, slope
+    return VREF * TAP_R / LADDER_UNITS / slope + T_RESET, slope
 
 
 def x_capacitance():
@@ -591,8 +591,8 @@ SAW_LOAD       = 0.1e-12
 SAW_WIRING     = 240e-15    # F, wiring on vsaw in Magic's C extraction of saw_loop, 2026-12-22
 SAW_UNIT       = 10.0       # um, side of saw_cap's MIM unit
 
-VDD            = 1.8
-LADDER_UNITS   = 36
+VREF           = 1.2        # V, the controller's reference at the ladder's top
+LADDER_UNITS   = 24
 TAP_L          = 4
 TAP_R          = 22
 RB_UNITS       = 12

@@ -6,15 +6,21 @@ current: supply current of the four comparators over a period
 .param vdd = 1.8
 
 * One period of the loop at 2 us: the reset pulse as PHI1, PHI2 until
-* 81 ns after it, the ramp to V_SAW_R at the loop's slope, then the
-* next reset. VIN sits in the middle of the input range.
-.param top = {22/36*vdd}
+* 81 ns after it, the ramp at the loop's slope (1.1 V in 1.81 us), then
+* the next reset. VIN sits in the middle of the input range.
+.param top = 1.1
 .param slope = {top/1.81u}
 .param pulse = 40n
 .param hold = 121n
 .param first = 200n
 .param period = 2u
 .param second = {first + period}
+
+* The ramp ends 15 mV past V_SAW_R, because the ladder switch's drop
+* lifts VR by up to 1 mV over 1.1 V. A ramp that stopped at 1.1 V would
+* leave the reset comparator undecided, drawing 0.6 uA more than in the
+* loop.
+.param past = 0.015
 
 * Each comparator draws from VDD through an ammeter of its own, and
 * bias_mirror's outputs to them pass through ammeters, so both parts of
@@ -26,6 +32,7 @@ vdh VDD VDD_H 0
 vdr VDD VDD_R 0
 vdi VDD VDD_I 0
 vss VSS 0 0
+vref VREF VSS 1.2
 iref VBP VSS 5u
 xbias VBP ICB ITR ITL ITH ITI ITO VDD bias_mirror
 vcascode_bias ICB VSS 0
@@ -34,8 +41,12 @@ vmtr ITR ITR_C 0
 vmtl ITL ITL_C 0
 vmth ITH ITH_C 0
 vmti ITI ITI_C 0
-xladder VDD VSS VAZ VR VH VL RB VSS threshold_ladder
-vin VIN VSS {0.333*vdd}
+
+* The ladder hangs from an ideal VREF, outside the comparators' current,
+* through ladder_switch with PD at VSS.
+xladder VDD LT VAZ VR VH VL RB VSS threshold_ladder
+xswitch VSS LT VREF ladder_switch
+vin VIN VSS 0.6
 
 vphi1 PHI1 VSS pwl(0 {vdd} {pulse} {vdd} {pulse+0.1n} 0
 + {first} 0 {first+0.1n} {vdd} {first+pulse} {vdd} {first+pulse+0.1n} 0
@@ -43,8 +54,8 @@ vphi1 PHI1 VSS pwl(0 {vdd} {pulse} {vdd} {pulse+0.1n} 0
 vphi2 PHI2 VSS pwl(0 {vdd} {hold} {vdd} {hold+0.1n} 0
 + {first} 0 {first+0.1n} {vdd} {first+hold} {vdd} {first+hold+0.1n} 0
 + {second} 0 {second+0.1n} {vdd} {second+hold} {vdd} {second+hold+0.1n} 0)
-vramp SAW VSS pwl(0 0 {hold} 0 {first-5n} {top} {first} {top} {first+5n} 0
-+ {first+pulse} 0 {first+pulse+top/slope} {top} {second} {top} {second+5n} 0)
+vramp SAW VSS pwl(0 0 {hold} 0 {first-5n} {top+past} {first} {top+past} {first+5n} 0
++ {first+pulse} 0 {first+pulse+(top+past)/slope} {top+past} {second} {top+past} {second+5n} 0)
 
 xlow   SAW VL ITL_C VBP WIN_L VDD_L VSS comparator_p
 xhigh  SAW VH ITH_C VBP WIN_H VDD_H VSS comparator_n

@@ -14,68 +14,82 @@ vcascode_bias ICB VSS 0
 vito ITO VSS 0
 viti ITI VSS 0
 
-* Thresholds and the auto-zero level, as the ladder gives them
-vl VL VSS {vdd*4/36}
-vh VH VSS {vdd*20/36}
-vr VR VSS {vdd*22/36}
-vaz VAZ VSS {vdd*24/36}
-vil VIL VSS {vdd*0.111}
-vim VIM VSS {vdd*0.333}
-vih VIH VSS {vdd*0.556}
+* Thresholds and the auto-zero level, as the ladder gives them from
+* the controller's 1.2 V VREF, and the three input levels. Ideal
+* sources keep each overdrive exact, and keep the three input
+* comparators, which share VAZ here, from kicking one another.
+.param vref = 1.2
+.param tap_l = {vref*4/24}
+.param tap_h = {vref*20/24}
+.param tap_az = {vref*21/24}
+.param tap_r = {vref*22/24}
+.param lsb = {(tap_h - tap_l)/64}
+.param in_l = 0.2
+.param in_m = 0.6
+.param in_h = 1.0
+vl VL VSS {tap_l}
+vh VH VSS {tap_h}
+vaz VAZ VSS {tap_az}
+vr VR VSS {tap_r}
+vil VIL VSS {in_l}
+vim VIM VSS {in_m}
+vih VIH VSS {in_h}
 
 * Each input rests 1 LSB below its threshold and steps to 1, 2, 4, 8,
 * 16, 32 and 64 LSB above it for 100 ns, one step every 300 ns after a
-* first period that charges the boost capacitors. The reset
-* comparator and the input comparator at the high end stop at 32 LSB,
-* past which the ramp never goes.
-vpl PL VSS pwl(0 {vdd*4/36-vdd*16/36/64}
-+ 500n {vdd*4/36-vdd*16/36/64} 500.1n {vdd*4/36+1*vdd*16/36/64} 599n {vdd*4/36+1*vdd*16/36/64} 599.1n {vdd*4/36-vdd*16/36/64}
-+ 800n {vdd*4/36-vdd*16/36/64} 800.1n {vdd*4/36+2*vdd*16/36/64} 899n {vdd*4/36+2*vdd*16/36/64} 899.1n {vdd*4/36-vdd*16/36/64}
-+ 1100n {vdd*4/36-vdd*16/36/64} 1100.1n {vdd*4/36+4*vdd*16/36/64} 1199n {vdd*4/36+4*vdd*16/36/64} 1199.1n {vdd*4/36-vdd*16/36/64}
-+ 1400n {vdd*4/36-vdd*16/36/64} 1400.1n {vdd*4/36+8*vdd*16/36/64} 1499n {vdd*4/36+8*vdd*16/36/64} 1499.1n {vdd*4/36-vdd*16/36/64}
-+ 1700n {vdd*4/36-vdd*16/36/64} 1700.1n {vdd*4/36+16*vdd*16/36/64} 1799n {vdd*4/36+16*vdd*16/36/64} 1799.1n {vdd*4/36-vdd*16/36/64}
-+ 2000n {vdd*4/36-vdd*16/36/64} 2000.1n {vdd*4/36+32*vdd*16/36/64} 2099n {vdd*4/36+32*vdd*16/36/64} 2099.1n {vdd*4/36-vdd*16/36/64}
-+ 2300n {vdd*4/36-vdd*16/36/64} 2300.1n {vdd*4/36+64*vdd*16/36/64} 2399n {vdd*4/36+64*vdd*16/36/64} 2399.1n {vdd*4/36-vdd*16/36/64})
-vph PH VSS pwl(0 {vdd*20/36-vdd*16/36/64}
-+ 500n {vdd*20/36-vdd*16/36/64} 500.1n {vdd*20/36+1*vdd*16/36/64} 599n {vdd*20/36+1*vdd*16/36/64} 599.1n {vdd*20/36-vdd*16/36/64}
-+ 800n {vdd*20/36-vdd*16/36/64} 800.1n {vdd*20/36+2*vdd*16/36/64} 899n {vdd*20/36+2*vdd*16/36/64} 899.1n {vdd*20/36-vdd*16/36/64}
-+ 1100n {vdd*20/36-vdd*16/36/64} 1100.1n {vdd*20/36+4*vdd*16/36/64} 1199n {vdd*20/36+4*vdd*16/36/64} 1199.1n {vdd*20/36-vdd*16/36/64}
-+ 1400n {vdd*20/36-vdd*16/36/64} 1400.1n {vdd*20/36+8*vdd*16/36/64} 1499n {vdd*20/36+8*vdd*16/36/64} 1499.1n {vdd*20/36-vdd*16/36/64}
-+ 1700n {vdd*20/36-vdd*16/36/64} 1700.1n {vdd*20/36+16*vdd*16/36/64} 1799n {vdd*20/36+16*vdd*16/36/64} 1799.1n {vdd*20/36-vdd*16/36/64}
-+ 2000n {vdd*20/36-vdd*16/36/64} 2000.1n {vdd*20/36+32*vdd*16/36/64} 2099n {vdd*20/36+32*vdd*16/36/64} 2099.1n {vdd*20/36-vdd*16/36/64}
-+ 2300n {vdd*20/36-vdd*16/36/64} 2300.1n {vdd*20/36+64*vdd*16/36/64} 2399n {vdd*20/36+64*vdd*16/36/64} 2399.1n {vdd*20/36-vdd*16/36/64})
-vpr PR VSS pwl(0 {vdd*22/36-vdd*16/36/64}
-+ 500n {vdd*22/36-vdd*16/36/64} 500.1n {vdd*22/36+1*vdd*16/36/64} 599n {vdd*22/36+1*vdd*16/36/64} 599.1n {vdd*22/36-vdd*16/36/64}
-+ 800n {vdd*22/36-vdd*16/36/64} 800.1n {vdd*22/36+2*vdd*16/36/64} 899n {vdd*22/36+2*vdd*16/36/64} 899.1n {vdd*22/36-vdd*16/36/64}
-+ 1100n {vdd*22/36-vdd*16/36/64} 1100.1n {vdd*22/36+4*vdd*16/36/64} 1199n {vdd*22/36+4*vdd*16/36/64} 1199.1n {vdd*22/36-vdd*16/36/64}
-+ 1400n {vdd*22/36-vdd*16/36/64} 1400.1n {vdd*22/36+8*vdd*16/36/64} 1499n {vdd*22/36+8*vdd*16/36/64} 1499.1n {vdd*22/36-vdd*16/36/64}
-+ 1700n {vdd*22/36-vdd*16/36/64} 1700.1n {vdd*22/36+16*vdd*16/36/64} 1799n {vdd*22/36+16*vdd*16/36/64} 1799.1n {vdd*22/36-vdd*16/36/64}
-+ 2000n {vdd*22/36-vdd*16/36/64} 2000.1n {vdd*22/36+32*vdd*16/36/64} 2099n {vdd*22/36+32*vdd*16/36/64} 2099.1n {vdd*22/36-vdd*16/36/64}
-+ 2300n {vdd*22/36-vdd*16/36/64} 2300.1n {vdd*22/36+32*vdd*16/36/64} 2399n {vdd*22/36+32*vdd*16/36/64} 2399.1n {vdd*22/36-vdd*16/36/64})
-vsl SL VSS pwl(0 {vdd*0.111-vdd*16/36/64}
-+ 500n {vdd*0.111-vdd*16/36/64} 500.1n {vdd*0.111+1*vdd*16/36/64} 599n {vdd*0.111+1*vdd*16/36/64} 599.1n {vdd*0.111-vdd*16/36/64}
-+ 800n {vdd*0.111-vdd*16/36/64} 800.1n {vdd*0.111+2*vdd*16/36/64} 899n {vdd*0.111+2*vdd*16/36/64} 899.1n {vdd*0.111-vdd*16/36/64}
-+ 1100n {vdd*0.111-vdd*16/36/64} 1100.1n {vdd*0.111+4*vdd*16/36/64} 1199n {vdd*0.111+4*vdd*16/36/64} 1199.1n {vdd*0.111-vdd*16/36/64}
-+ 1400n {vdd*0.111-vdd*16/36/64} 1400.1n {vdd*0.111+8*vdd*16/36/64} 1499n {vdd*0.111+8*vdd*16/36/64} 1499.1n {vdd*0.111-vdd*16/36/64}
-+ 1700n {vdd*0.111-vdd*16/36/64} 1700.1n {vdd*0.111+16*vdd*16/36/64} 1799n {vdd*0.111+16*vdd*16/36/64} 1799.1n {vdd*0.111-vdd*16/36/64}
-+ 2000n {vdd*0.111-vdd*16/36/64} 2000.1n {vdd*0.111+32*vdd*16/36/64} 2099n {vdd*0.111+32*vdd*16/36/64} 2099.1n {vdd*0.111-vdd*16/36/64}
-+ 2300n {vdd*0.111-vdd*16/36/64} 2300.1n {vdd*0.111+64*vdd*16/36/64} 2399n {vdd*0.111+64*vdd*16/36/64} 2399.1n {vdd*0.111-vdd*16/36/64})
-vsm SM VSS pwl(0 {vdd*0.333-vdd*16/36/64}
-+ 500n {vdd*0.333-vdd*16/36/64} 500.1n {vdd*0.333+1*vdd*16/36/64} 599n {vdd*0.333+1*vdd*16/36/64} 599.1n {vdd*0.333-vdd*16/36/64}
-+ 800n {vdd*0.333-vdd*16/36/64} 800.1n {vdd*0.333+2*vdd*16/36/64} 899n {vdd*0.333+2*vdd*16/36/64} 899.1n {vdd*0.333-vdd*16/36/64}
-+ 1100n {vdd*0.333-vdd*16/36/64} 1100.1n {vdd*0.333+4*vdd*16/36/64} 1199n {vdd*0.333+4*vdd*16/36/64} 1199.1n {vdd*0.333-vdd*16/36/64}
-+ 1400n {vdd*0.333-vdd*16/36/64} 1400.1n {vdd*0.333+8*vdd*16/36/64} 1499n {vdd*0.333+8*vdd*16/36/64} 1499.1n {vdd*0.333-vdd*16/36/64}
-+ 1700n {vdd*0.333-vdd*16/36/64} 1700.1n {vdd*0.333+16*vdd*16/36/64} 1799n {vdd*0.333+16*vdd*16/36/64} 1799.1n {vdd*0.333-vdd*16/36/64}
-+ 2000n {vdd*0.333-vdd*16/36/64} 2000.1n {vdd*0.333+32*vdd*16/36/64} 2099n {vdd*0.333+32*vdd*16/36/64} 2099.1n {vdd*0.333-vdd*16/36/64}
-+ 2300n {vdd*0.333-vdd*16/36/64} 2300.1n {vdd*0.333+64*vdd*16/36/64} 2399n {vdd*0.333+64*vdd*16/36/64} 2399.1n {vdd*0.333-vdd*16/36/64})
-vsh SH VSS pwl(0 {vdd*0.556-vdd*16/36/64}
-+ 500n {vdd*0.556-vdd*16/36/64} 500.1n {vdd*0.556+1*vdd*16/36/64} 599n {vdd*0.556+1*vdd*16/36/64} 599.1n {vdd*0.556-vdd*16/36/64}
-+ 800n {vdd*0.556-vdd*16/36/64} 800.1n {vdd*0.556+2*vdd*16/36/64} 899n {vdd*0.556+2*vdd*16/36/64} 899.1n {vdd*0.556-vdd*16/36/64}
-+ 1100n {vdd*0.556-vdd*16/36/64} 1100.1n {vdd*0.556+4*vdd*16/36/64} 1199n {vdd*0.556+4*vdd*16/36/64} 1199.1n {vdd*0.556-vdd*16/36/64}
-+ 1400n {vdd*0.556-vdd*16/36/64} 1400.1n {vdd*0.556+8*vdd*16/36/64} 1499n {vdd*0.556+8*vdd*16/36/64} 1499.1n {vdd*0.556-vdd*16/36/64}
-+ 1700n {vdd*0.556-vdd*16/36/64} 1700.1n {vdd*0.556+16*vdd*16/36/64} 1799n {vdd*0.556+16*vdd*16/36/64} 1799.1n {vdd*0.556-vdd*16/36/64}
-+ 2000n {vdd*0.556-vdd*16/36/64} 2000.1n {vdd*0.556+32*vdd*16/36/64} 2099n {vdd*0.556+32*vdd*16/36/64} 2099.1n {vdd*0.556-vdd*16/36/64}
-+ 2300n {vdd*0.556-vdd*16/36/64} 2300.1n {vdd*0.556+32*vdd*16/36/64} 2399n {vdd*0.556+32*vdd*16/36/64} 2399.1n {vdd*0.556-vdd*16/36/64})
+* first period that charges the boost capacitors. The input comparator
+* at the high end stops at 8 LSB, which is VR, where the ramp stops.
+* WIN_H and the reset comparator stop at 32 LSB, because 64 LSB would
+* take them past the lowest VDD. A comparator that has stopped repeats
+* its last step.
+vpl PL VSS pwl(0 {tap_l-lsb}
++ 500n {tap_l-lsb} 500.1n {tap_l+1*lsb} 599n {tap_l+1*lsb} 599.1n {tap_l-lsb}
++ 800n {tap_l-lsb} 800.1n {tap_l+2*lsb} 899n {tap_l+2*lsb} 899.1n {tap_l-lsb}
++ 1100n {tap_l-lsb} 1100.1n {tap_l+4*lsb} 1199n {tap_l+4*lsb} 1199.1n {tap_l-lsb}
++ 1400n {tap_l-lsb} 1400.1n {tap_l+8*lsb} 1499n {tap_l+8*lsb} 1499.1n {tap_l-lsb}
++ 1700n {tap_l-lsb} 1700.1n {tap_l+16*lsb} 1799n {tap_l+16*lsb} 1799.1n {tap_l-lsb}
++ 2000n {tap_l-lsb} 2000.1n {tap_l+32*lsb} 2099n {tap_l+32*lsb} 2099.1n {tap_l-lsb}
++ 2300n {tap_l-lsb} 2300.1n {tap_l+64*lsb} 2399n {tap_l+64*lsb} 2399.1n {tap_l-lsb})
+vph PH VSS pwl(0 {tap_h-lsb}
++ 500n {tap_h-lsb} 500.1n {tap_h+1*lsb} 599n {tap_h+1*lsb} 599.1n {tap_h-lsb}
++ 800n {tap_h-lsb} 800.1n {tap_h+2*lsb} 899n {tap_h+2*lsb} 899.1n {tap_h-lsb}
++ 1100n {tap_h-lsb} 1100.1n {tap_h+4*lsb} 1199n {tap_h+4*lsb} 1199.1n {tap_h-lsb}
++ 1400n {tap_h-lsb} 1400.1n {tap_h+8*lsb} 1499n {tap_h+8*lsb} 1499.1n {tap_h-lsb}
++ 1700n {tap_h-lsb} 1700.1n {tap_h+16*lsb} 1799n {tap_h+16*lsb} 1799.1n {tap_h-lsb}
++ 2000n {tap_h-lsb} 2000.1n {tap_h+32*lsb} 2099n {tap_h+32*lsb} 2099.1n {tap_h-lsb}
++ 2300n {tap_h-lsb} 2300.1n {tap_h+32*lsb} 2399n {tap_h+32*lsb} 2399.1n {tap_h-lsb})
+vpr PR VSS pwl(0 {tap_r-lsb}
++ 500n {tap_r-lsb} 500.1n {tap_r+1*lsb} 599n {tap_r+1*lsb} 599.1n {tap_r-lsb}
++ 800n {tap_r-lsb} 800.1n {tap_r+2*lsb} 899n {tap_r+2*lsb} 899.1n {tap_r-lsb}
++ 1100n {tap_r-lsb} 1100.1n {tap_r+4*lsb} 1199n {tap_r+4*lsb} 1199.1n {tap_r-lsb}
++ 1400n {tap_r-lsb} 1400.1n {tap_r+8*lsb} 1499n {tap_r+8*lsb} 1499.1n {tap_r-lsb}
++ 1700n {tap_r-lsb} 1700.1n {tap_r+16*lsb} 1799n {tap_r+16*lsb} 1799.1n {tap_r-lsb}
++ 2000n {tap_r-lsb} 2000.1n {tap_r+32*lsb} 2099n {tap_r+32*lsb} 2099.1n {tap_r-lsb}
++ 2300n {tap_r-lsb} 2300.1n {tap_r+32*lsb} 2399n {tap_r+32*lsb} 2399.1n {tap_r-lsb})
+vsl SL VSS pwl(0 {in_l-lsb}
++ 500n {in_l-lsb} 500.1n {in_l+1*lsb} 599n {in_l+1*lsb} 599.1n {in_l-lsb}
++ 800n {in_l-lsb} 800.1n {in_l+2*lsb} 899n {in_l+2*lsb} 899.1n {in_l-lsb}
++ 1100n {in_l-lsb} 1100.1n {in_l+4*lsb} 1199n {in_l+4*lsb} 1199.1n {in_l-lsb}
++ 1400n {in_l-lsb} 1400.1n {in_l+8*lsb} 1499n {in_l+8*lsb} 1499.1n {in_l-lsb}
++ 1700n {in_l-lsb} 1700.1n {in_l+16*lsb} 1799n {in_l+16*lsb} 1799.1n {in_l-lsb}
++ 2000n {in_l-lsb} 2000.1n {in_l+32*lsb} 2099n {in_l+32*lsb} 2099.1n {in_l-lsb}
++ 2300n {in_l-lsb} 2300.1n {in_l+64*lsb} 2399n {in_l+64*lsb} 2399.1n {in_l-lsb})
+vsm SM VSS pwl(0 {in_m-lsb}
++ 500n {in_m-lsb} 500.1n {in_m+1*lsb} 599n {in_m+1*lsb} 599.1n {in_m-lsb}
++ 800n {in_m-lsb} 800.1n {in_m+2*lsb} 899n {in_m+2*lsb} 899.1n {in_m-lsb}
++ 1100n {in_m-lsb} 1100.1n {in_m+4*lsb} 1199n {in_m+4*lsb} 1199.1n {in_m-lsb}
++ 1400n {in_m-lsb} 1400.1n {in_m+8*lsb} 1499n {in_m+8*lsb} 1499.1n {in_m-lsb}
++ 1700n {in_m-lsb} 1700.1n {in_m+16*lsb} 1799n {in_m+16*lsb} 1799.1n {in_m-lsb}
++ 2000n {in_m-lsb} 2000.1n {in_m+32*lsb} 2099n {in_m+32*lsb} 2099.1n {in_m-lsb}
++ 2300n {in_m-lsb} 2300.1n {in_m+64*lsb} 2399n {in_m+64*lsb} 2399.1n {in_m-lsb})
+vsh SH VSS pwl(0 {in_h-lsb}
++ 500n {in_h-lsb} 500.1n {in_h+1*lsb} 599n {in_h+1*lsb} 599.1n {in_h-lsb}
++ 800n {in_h-lsb} 800.1n {in_h+2*lsb} 899n {in_h+2*lsb} 899.1n {in_h-lsb}
++ 1100n {in_h-lsb} 1100.1n {in_h+4*lsb} 1199n {in_h+4*lsb} 1199.1n {in_h-lsb}
++ 1400n {in_h-lsb} 1400.1n {in_h+8*lsb} 1499n {in_h+8*lsb} 1499.1n {in_h-lsb}
++ 1700n {in_h-lsb} 1700.1n {in_h+8*lsb} 1799n {in_h+8*lsb} 1799.1n {in_h-lsb}
++ 2000n {in_h-lsb} 2000.1n {in_h+8*lsb} 2099n {in_h+8*lsb} 2099.1n {in_h-lsb}
++ 2300n {in_h-lsb} 2300.1n {in_h+8*lsb} 2399n {in_h+8*lsb} 2399.1n {in_h-lsb})
 
 * The input comparators auto-zero at the start of each period, PHI1 for
 * 39 ns and PHI2 for 120 ns, as the top cell drives them.
@@ -154,15 +168,12 @@ meas tran window_high_16 when v(WIN_H)=$&half rise=1 td=1700n
 meas tran reset_16 when v(RST)=$&half rise=1 td=1700n
 meas tran input_low_16 when v(CMP_L)=$&half rise=1 td=1700n
 meas tran input_mid_16 when v(CMP_M)=$&half rise=1 td=1700n
-meas tran input_high_16 when v(CMP_H)=$&half rise=1 td=1700n
 meas tran window_low_32 when v(WIN_L)=$&half rise=1 td=2000n
 meas tran window_high_32 when v(WIN_H)=$&half rise=1 td=2000n
 meas tran reset_32 when v(RST)=$&half rise=1 td=2000n
 meas tran input_low_32 when v(CMP_L)=$&half rise=1 td=2000n
 meas tran input_mid_32 when v(CMP_M)=$&half rise=1 td=2000n
-meas tran input_high_32 when v(CMP_H)=$&half rise=1 td=2000n
 meas tran window_low_64 when v(WIN_L)=$&half rise=1 td=2300n
-meas tran window_high_64 when v(WIN_H)=$&half rise=1 td=2300n
 meas tran input_low_64 when v(CMP_L)=$&half rise=1 td=2300n
 meas tran input_mid_64 when v(CMP_M)=$&half rise=1 td=2300n
 let window_low_1lsb_ns = (window_low_1 - 500.05e-9)*1e9
@@ -194,15 +205,12 @@ let window_high_16lsb_ns = (window_high_16 - 1700.05e-9)*1e9
 let reset_16lsb_ns = (reset_16 - 1700.05e-9)*1e9
 let input_low_16lsb_ns = (input_low_16 - 1700.05e-9)*1e9
 let input_mid_16lsb_ns = (input_mid_16 - 1700.05e-9)*1e9
-let input_high_16lsb_ns = (input_high_16 - 1700.05e-9)*1e9
 let window_low_32lsb_ns = (window_low_32 - 2000.05e-9)*1e9
 let window_high_32lsb_ns = (window_high_32 - 2000.05e-9)*1e9
 let reset_32lsb_ns = (reset_32 - 2000.05e-9)*1e9
 let input_low_32lsb_ns = (input_low_32 - 2000.05e-9)*1e9
 let input_mid_32lsb_ns = (input_mid_32 - 2000.05e-9)*1e9
-let input_high_32lsb_ns = (input_high_32 - 2000.05e-9)*1e9
 let window_low_64lsb_ns = (window_low_64 - 2300.05e-9)*1e9
-let window_high_64lsb_ns = (window_high_64 - 2300.05e-9)*1e9
 let input_low_64lsb_ns = (input_low_64 - 2300.05e-9)*1e9
 let input_mid_64lsb_ns = (input_mid_64 - 2300.05e-9)*1e9
 
@@ -224,9 +232,9 @@ print window_low_1lsb_ns window_high_1lsb_ns reset_1lsb_ns input_low_1lsb_ns inp
 print window_low_2lsb_ns window_high_2lsb_ns reset_2lsb_ns input_low_2lsb_ns input_mid_2lsb_ns input_high_2lsb_ns
 print window_low_4lsb_ns window_high_4lsb_ns reset_4lsb_ns input_low_4lsb_ns input_mid_4lsb_ns input_high_4lsb_ns
 print window_low_8lsb_ns window_high_8lsb_ns reset_8lsb_ns input_low_8lsb_ns input_mid_8lsb_ns input_high_8lsb_ns
-print window_low_16lsb_ns window_high_16lsb_ns reset_16lsb_ns input_low_16lsb_ns input_mid_16lsb_ns input_high_16lsb_ns
-print window_low_32lsb_ns window_high_32lsb_ns reset_32lsb_ns input_low_32lsb_ns input_mid_32lsb_ns input_high_32lsb_ns
-print window_low_64lsb_ns window_high_64lsb_ns input_low_64lsb_ns input_mid_64lsb_ns
+print window_low_16lsb_ns window_high_16lsb_ns reset_16lsb_ns input_low_16lsb_ns input_mid_16lsb_ns
+print window_low_32lsb_ns window_high_32lsb_ns reset_32lsb_ns input_low_32lsb_ns input_mid_32lsb_ns
+print window_low_64lsb_ns input_low_64lsb_ns input_mid_64lsb_ns
 .endc
 
 .end

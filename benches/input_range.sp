@@ -7,15 +7,16 @@ input_range: ends of the input range in volts
 .param lsb = 12.5m
 .param near = {3*lsb}
 
-* The ramp starts 4% of VDD under VR, as in the ramp bench, and the
+* The ramp starts 70 mV under VR, as in the ramp bench, and the
 * part before the first reset is not measured. The high end is taken on
 * the first whole ramp and the low end on the second, so the run stops
 * early in the second ramp. The rows take six runs of 32 to 48 s of CPU
 * each.
 vdd VDD 0 {vdd}
 vss VSS 0 0
+vref VREF VSS 1.2
 vpd PD VSS 0
-xloop VDD VSS PD SAW_RE VSAW VL VH VR VAZ VBP ITL ITH ITI saw_loop
+xloop VDD VSS VREF PD SAW_RE VSAW VL VH VR VAZ VBP ITL ITH ITI saw_loop
 
 * Window and input comparators
 xlow  VSAW VL ITL VBP WIN_L VDD VSS comparator_p
@@ -52,7 +53,7 @@ bvin SOURCE VSS v = v(VH) - {near} + (v(VL) - v(VH) + 2*{near})*v(SELECT)/{vdd}
 rin  SOURCE VIN 10k
 cin  VIN    VSS 2p
 
-.ic v(VSAW)={0.57*vdd}
+.ic v(VSAW)=1.03
 .tran 1n 3u
 
 .control

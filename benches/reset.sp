@@ -20,8 +20,8 @@ xcap SAW VSS saw_cap
 * Short comparator pulse, the narrowest that the loop gives
 vin IN VSS pulse(0 {vdd} 10n 0.1n 0.1n 2n 1)
 
-* The ramp stops at V_SAW_R, 22 of the 36 ladder units.
-.ic v(SAW)={vdd*22/36}
+* The ramp stops at V_SAW_R, 22 of the 24 ladder units under VREF.
+.ic v(SAW)=1.1
 .tran 0.02n 150n
 
 .control

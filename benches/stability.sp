@@ -10,8 +10,10 @@ stability: loop gain of the bias, OTA, follower and R_B
 * is the loop's own, and the capacitor injects the test signal at RS.
 vdd VDD 0 {vdd}
 vss VSS 0 0
+vref VREF VSS 1.2
 vpd PD VSS 0
-xladder VDD PD VAZ VR VH VL RB VSS threshold_ladder
+xladder VDD LT VAZ VR VH VL RB VSS threshold_ladder
+xswitch PD LT VREF ladder_switch
 xbias VL RS RB PD VBP ICB ITR ITL ITH ITI VDD VSS bias
 lbreak RB RS 1g
 cinject RS INJECT 1

@@ -10,14 +10,16 @@ startup: saw_loop from a VDD ramp to its first full period
 .param stop = {rise + 5u}
 
 * C_SAW and the reset comparator's outputs start at 0 V or charged to
-* the final VDD, while VDD itself rises from 0 V.
+* the final VDD, while VDD itself rises from 0 V. The controller's
+* reference follows VDD up to its 1.2 V.
 vdd VDD 0 pwl(0 0 {rise} {vdd})
 vss VSS 0 0
+bref VREF VSS v = min(v(VDD), 1.2)
 vpd PD VSS 0
 vtl ITL VSS 0.6
 vth ITH VSS 0.6
 vti ITI VSS 0.6
-xloop VDD VSS PD SAW_RE VSAW VL VH VR VAZ VBP ITL ITH ITI saw_loop
+xloop VDD VSS VREF PD SAW_RE VSAW VL VH VR VAZ VBP ITL ITH ITI saw_loop
 
 .ic v(VSAW)={saw0*vdd} v(xloop.rst)={rst0*vdd} v(xloop.xreset.o2)={rst0*vdd}
 .tran 2n {stop} uic

@@ -24,10 +24,10 @@ Each current is the cell's supply current with the current that it takes from bi
 Cell             XM to                           R a side   Gain gm R First tail   Second tail
 ================ =============================== ========== ========= ============ ============
 ``comparator_p`` VSS through an NMOS diode       103 kOhm   6.1       7.3 uA       4.9 uA
-``comparator_n`` VDD through 44.5 kOhm, switched 155 kOhm   6.9       4 uA         5 uA
+``comparator_n`` VDD through 74.2 kOhm, switched 155 kOhm   6.9       4 uA         5 uA
 ================ =============================== ========== ========= ============ ============
 
-In ``comparator_p`` XL and XR sit the diode's V_GS plus 0.38 V above VSS, 0.94 to 1.11 V over the corners at 1.62 V in a deck outside CI. That keeps the PMOS input pair saturated at ff and 125 C with its gates at V_SAW_L, and because the diode is an NMOS device like the second pair, the second tail keeps its drain voltage at every corner. In ``comparator_n`` XL and XR sit 0.43 to 0.54 V below VDD. At -40 C and 1.62 V the PMOS mirror's diode takes most of VDD, and the drop across the common resistor keeps the second pair's diode side saturated there. The second pairs are 0.25 um long. At 0.15 um the drain-induced shift of V_T between the output and the diode side moved the trip by up to 7 mV at ff, -40 C and 1.62 V.
+In ``comparator_p`` XL and XR sit the diode's V_GS plus 0.38 V above VSS, 0.94 to 1.11 V over the corners at 1.62 V in a deck outside CI. That keeps the PMOS input pair saturated at ff and 125 C with its gates at V_SAW_L, and because the diode is an NMOS device like the second pair, the second tail keeps its drain voltage at every corner. In ``comparator_n`` XL and XR sit 0.55 to 0.64 V below VDD. At -40 C and 1.62 V the PMOS mirror's diode takes most of VDD, and the drop across the common resistor keeps the second pair's diode side saturated there. At 1.98 V the same drop keeps the second pair's tail under O2, which the buffer trips near 0.74 V. With 9 units of common resistor the pair's output side left saturation there, and the trip moved by -12.0 mV at ss, 125 C and 1.98 V with the inputs at 1.0 V. With the 15 units drawn it moves by -2.7 mV, and by less than 1 mV at 1.62 V (DC sweeps of the schematic at tt, ss and ff, outside CI, on 2026-12-23). The second pairs are 0.25 um long. At 0.15 um the drain-induced shift of V_T between the output and the diode side moved the trip by up to 7 mV at ff, -40 C and 1.62 V.
 
 ``cmp_low_buffer``'s first inverter switches near 0.6 V, above the second stage's resting output at every corner, so the second stage's output swings less before the decision. At ff, -40 C and 1.98 V that output rests near the threshold in ``comparator_n``, which then draws 13.6 uA below the threshold in the deck outside CI. Both cells still trip at tt and 1.4 V, where a step of 1 LSB took 19.0 ns (``comparator_p``) and 21.3 ns (``comparator_n``) in that deck, and every sample of the offset bench's runs at 1.4 V tripped (section 3).
 
@@ -46,11 +46,11 @@ VDD, VSS  supply
 
 ``input_comparator`` samples VIN on a coupling capacitor of one 4 x 4 um MIM unit whose other plate is the floating node X. While PHI1 is high, the first stage's input X is shorted to its output O1, which sets X near VAZ. While PHI2 is high, the input plate CIN holds VIN and O1 is sampled onto REF, a MIM capacitor of 8 units. PHI2 must outlast PHI1 by the first stage's settling, so that REF holds O1 with the charge that the X switch left on X. After PHI2 falls, the hold switch opens, then the VIN switch, and then the ramp switch closes, one inverter delay apart. The second stage then compares O1 with REF, and its own offset counts divided by the gain from VIN to O1. The first stage is an NMOS pair of 8/0.5 um a side with a PMOS mirror (12 uA), the second an NMOS pair of 4/0.5 um a side with a PMOS mirror (6 uA), followed by two inverters.
 
-VAZ is a ladder tap of its own at 24/36 VDD, 1.08 V at 1.62 V. There the PMOS halves of the auto-zero switch (X to O1) and of the hold switch (O1 onto REF) still conduct at ss, -40 C and 1.62 V, where neither half of a transmission gate conducts at 0.556 VDD. Each switch has an NMOS half whose gate falls as the PMOS gate rises, so that their overlap charges mostly cancel. O1 rests near VDD before the trip, so these switches sit off with no gate drive, and at ff and 125 C a PMOS of 0.42 um fingers or of minimum length then leaks from 0.2 to 12 nA. The PMOS halves have 1 um fingers, 0.3 um long, which leak about 4 pA a finger there.
+VAZ is a ladder tap of its own at 1.05 V, one unit above V_SAW_H. There the PMOS halves of the auto-zero switch (X to O1) and of the hold switch (O1 onto REF) still conduct at ss, -40 C and 1.62 V, where neither half of a transmission gate conducts at 1.0 V. Each switch has an NMOS half whose gate falls as the PMOS gate rises, so that their overlap charges mostly cancel. O1 rests near VDD before the trip, so these switches sit off with no gate drive, and at ff and 125 C a PMOS of 0.42 um fingers or of minimum length then leaks from 0.2 to 12 nA. The PMOS halves have 1 um fingers, 0.3 um long, which leak about 4 pA a finger there.
 
-The VIN and ramp switches pass up to 0.556 VDD, so their NMOS gates are clock-boosted. A capacitor of four 4 x 4 um MIM units is charged to VDD while its switch is off. When the switch's enable rises, the capacitor's bottom plate is pulled onto the node that the switch passes, and its top plate onto the switch's gate, which then sits about 0.85 VDD above that node and follows it. No oxide sees more than VDD. The PMOS devices on the top plate sit in an n-well on that plate, and the gate is discharged through an NMOS whose gate stays at VDD. The lifted gates and top plates swing by more than VDD while X and REF float, so their cells sit in the top row of the layout and their nets in the top channels. In the extraction they couple no more than 0.2 fF to X or REF. The first pair, its load and the switches sit in one row, so that O1 keeps a channel of its own, 2.5 fF from X.
+The VIN and ramp switches pass up to 1.0 V, so their NMOS gates are clock-boosted. A capacitor of four 4 x 4 um MIM units is charged to VDD while its switch is off. When the switch's enable rises, the capacitor's bottom plate is pulled onto the node that the switch passes, and its top plate onto the switch's gate, which then sits about 0.85 VDD above that node and follows it. No oxide sees more than VDD. The PMOS devices on the top plate sit in an n-well on that plate, and the gate is discharged through an NMOS whose gate stays at VDD. The lifted gates and top plates swing by more than VDD while X and REF float, so their cells sit in the top row of the layout and their nets in the top channels. In the extraction they couple no more than 0.2 fF to X or REF. The first pair, its load and the switches sit in one row, so that O1 keeps a channel of its own, 2.5 fF from X.
 
-The coupling ratio k, the coupling capacitor over all of X's capacitance, is 0.44 by hand (section 4). X sits at VAZ after the auto-zero and moves by k (SAW - VIN), lowest at the start of a ramp with VIN at 0.556 VDD and highest at V_SAW_R with VIN at 0.111 VDD. The range of X in the extracted offset bench (nominal, the three conversions of section 3, outside CI on 2026-12-22) is listed in the following table, against the 0.2 V that it must keep inside both rails.
+The coupling ratio k, the coupling capacitor over all of X's capacitance, is 0.44 by hand (section 4). X sits at VAZ after the auto-zero and moves by k (SAW - VIN), lowest at the start of a ramp with VIN at 1.0 V and highest at V_SAW_R with VIN at 0.2 V. The range of X in the extracted offset bench (nominal, the three conversions of section 3, outside CI on 2026-12-22) is listed in the following table, against the 0.2 V that it must keep inside both rails.
 
 ================== ========= =========== ===========
 Corner             X lowest  X highest   VDD - 0.2 V
@@ -70,7 +70,7 @@ Port      Direction Function
 ========= ========= ====================================================================
 VIN       in        input, sampled while PHI2 is high
 SAW       in        the ramp, compared with the sample once PHI2 is low
-VAZ       in        level of X in auto-zero, the ladder's tap at 24/36 VDD
+VAZ       in        level of X in auto-zero, the ladder's tap at 1.05 V
 PHI1      in        first stage auto-zero, high for at least 39 ns
 PHI2      in        sampling, high from PHI1's rise to at least 81 ns after its fall
 IREF      in        4 uA from bias_mirror into its NMOS bias
@@ -85,7 +85,7 @@ In ``ramp_adc`` PHI1 is meant to be SAW_RE, whose narrowest pulse in the sign-of
 
 The counter counts CLK_CNT, 256 periods over the nominal window of 1.32 us, so one LSB of the ramp lasts 4 periods, 20.6 ns, at every corner. A comparator's delay on the ramp adds to the count that starts or ends on its edge. The delay of WIN_L cancels where N_IN and N_W share it, but a difference of two comparators' delays does not. The difference of CMP and WIN_L shifts every code by its share of 20.6 ns, and the difference of WIN_H and WIN_L changes the gain by its share of the 1.32 us window. The derived row ``delay_1lsb`` therefore holds each comparator's delay at 1 LSB of overdrive to at most 20.6 ns, which keeps any difference under one LSB and its gain change under 1/64 (1.6%), inside the 5% gain error row. The ramp's overdrive grows by one LSB in 20.6 ns, so a comparator that meets the row has fired within about one LSB of the ramp past its threshold.
 
-The bench ``benches/delay.sp`` rests each input 1 LSB below its threshold and steps it to 1, 2, 4, 8, 16, 32 and 64 LSB above for 100 ns, one step every 300 ns after a first period that charges the input comparators' boost capacitors, with the LSB taken as 16/36 VDD / 64 at each corner's VDD. The reset comparator's steps and those of the input comparator at the high end stop at 32 LSB, past which the ramp never goes. Three input comparators sit at 0.111, 0.333 and 0.556 VDD, and each auto-zeroes at the start of every period with PHI1 for 39 ns and PHI2 for 120 ns, as the top cell will drive them. Every output carries 25 fF, a gate of the counter, the phase logic or ``reset_delay`` with its wiring. The delay is the time from the step to the output crossing VDD/2, on a time step of 1 ns at most, which agreed with a 0.5 ns step within 0.1 ns. The rows ``delay_1lsb_ss_cold`` and ``delay_1lsb_ff_hot`` hold the same limit at the crossings ss, -40 C, 1.62 V and ff, 125 C, 1.62 V. Each row takes one run of about 45 s. The figures of the extracted netlists in the following table come from the sign-off run of section 7, in ns. CMP is the slowest of the three input levels.
+The bench ``benches/delay.sp`` rests each input 1 LSB below its threshold and steps it to 1, 2, 4, 8, 16, 32 and 64 LSB above for 100 ns, one step every 300 ns after a first period that charges the input comparators' boost capacitors, with the LSB taken as 0.8 V / 64, 12.5 mV, at every VDD. The reset comparator's steps and those of the input comparator at the high end stop at 32 LSB, past which the ramp never goes. Three input comparators sit at 0.2, 0.6 and 1.0 V, and each auto-zeroes at the start of every period with PHI1 for 39 ns and PHI2 for 120 ns, as the top cell will drive them. Every output carries 25 fF, a gate of the counter, the phase logic or ``reset_delay`` with its wiring. The delay is the time from the step to the output crossing VDD/2, on a time step of 1 ns at most, which agreed with a 0.5 ns step within 0.1 ns. The rows ``delay_1lsb_ss_cold`` and ``delay_1lsb_ff_hot`` hold the same limit at the crossings ss, -40 C, 1.62 V and ff, 125 C, 1.62 V. Each row takes one run of about 45 s. The figures of the extracted netlists in the following table come from the sign-off run of section 7, in ns. CMP is the slowest of the three input levels.
 
 =================== ========= ============ ============ ============ ============
 Corner              Overdrive WIN_L        WIN_H        Reset        CMP
@@ -120,7 +120,7 @@ ff          125 C   low R, low C     17.0 ns (WIN_L)
 3 Comparator offset
 -------------------
 
-The bench ``benches/offset.sp`` runs the four comparators with the kit's mismatch, as the top cell will drive them. The thresholds and VAZ come from ``threshold_ladder`` through its own impedance, and the comparators' bias currents from ideal sources of bias_mirror's values (a test holds the two equal), which saves the mirror's devices in the bench's 200 runs. A first auto-zero from the operating point and the end of a ramp at V_SAW_R charge the boost capacitors. Three conversions follow, at 0.111, 0.333 and 0.556 VDD, so that the three offset rows share each sample's mismatch. Each reset holds PHI1 for 39 ns and PHI2 for 120 ns. Each ramp rises from the reset at the loop's slope, 22/36 VDD in 1.81 us, to 15 mV below the level and then creeps through it at 40 mV/us to 15 mV above, so that each trip comes at the time that the real ramp reaches its level, and a delay of 10 ns adds under 0.4 mV. VIN moves to the next level while the ramp switch holds the coupling capacitor. The input comparator's offset is SAW at CMP's first rise after PHI2 less VIN. In the same conversions the ramp creeps through V_SAW_L (at the low end), V_SAW_R (after the middle) and V_SAW_H (at the high end), and each threshold comparator's offset is SAW at its output's rise less its tap. A comparator that does not trip voids the sample's run, which fails its rows. One run takes about 10 s of a core.
+The bench ``benches/offset.sp`` runs the four comparators with the kit's mismatch, as the top cell will drive them. The thresholds and VAZ come from ``threshold_ladder`` through its own impedance, and the comparators' bias currents from ideal sources of bias_mirror's values (a test holds the two equal), which saves the mirror's devices in the bench's 200 runs. A first auto-zero from the operating point and the end of a ramp at V_SAW_R charge the boost capacitors. Three conversions follow, at 0.2, 0.6 and 1.0 V, so that the three offset rows share each sample's mismatch. Each reset holds PHI1 for 39 ns and PHI2 for 120 ns. Each ramp rises from the reset at the loop's slope, 1.1 V in 1.81 us, to 15 mV below the level and then creeps through it at 40 mV/us to 15 mV above, so that each trip comes at the time that the real ramp reaches its level, and a delay of 10 ns adds under 0.4 mV. VIN moves to the next level while the ramp switch holds the coupling capacitor. The input comparator's offset is SAW at CMP's first rise after PHI2 less VIN. In the same conversions the ramp creeps through V_SAW_L (at the low end), V_SAW_R (after the middle) and V_SAW_H (at the high end), and each threshold comparator's offset is SAW at its output's rise less its tap. A comparator that does not trip voids the sample's run, which fails its rows. One run takes about 10 s of a core.
 
 The input comparator's rows hold the mean's magnitude plus three sigma of 40 samples to the specification's 10 mV at tt, ss_hot and ff_cold, all at 1.62 V. The rows ``offset_low_ff_hot``, ``offset_mid_ff_hot`` and ``offset_high_ff_hot`` do the same at ff, 125 C, 1.62 V, where the leakage of the stored auto-zero was worst (section 6). The figures of the extracted netlists in the following table come from the sample logs of the sign-off run of section 7. They are in mV. The stretch rows at tt and 1.4 V are listed with them.
 
@@ -148,7 +148,7 @@ Every sample tripped at every level, at 1.4 V too. ``make mc`` runs the same ben
 
 A systematic offset shows without mismatch, so the row ``offset_mid_nominal`` holds the nominal offset in the middle at tt and 1.62 V to 5.7 mV, which one run decides. That is the 10 mV of the offset row less three sigma of tt's 40 samples in the middle in the sign-off run at revision 62fb125 (1.42 mV). The sign-off run of section 7 gave 0.21 mV. The planted fault ``half_width_input`` is judged on this row.
 
-The limit of the threshold comparators' rows comes from the gain error row. The delay row takes one LSB (1.6%) of its 5%, and the two window comparators share the remaining 3.4% of the 0.444 VDD window, about 12.4 mV each at 1.62 V. The reset comparator moves only the period, 12 mV of 0.99 V being 1.2%, and gets the same 12 mV. The rows ``window_low_offset``, ``window_high_offset`` and ``reset_offset`` hold the mean's magnitude plus three sigma of 40 samples to at most 12 mV at tt, ss_hot and ff_cold, all at 1.62 V, and the rows ending in ``_ff_hot`` do the same at ff, 125 C, 1.62 V. The figures of the same run are listed in the following table, in mV.
+The limit of the threshold comparators' rows comes from the gain error row. The delay row takes one LSB (1.6%) of its 5%, and the two window comparators share the remaining 3.4% of the 0.8 V window, about 13.6 mV each. The rows were set to 12 mV when the window followed VDD and was 0.72 V wide at 1.62 V, and a derived row is never loosened. The reset comparator moves only the period, 12 mV of 1.1 V being 1.1%, and gets the same 12 mV. The rows ``window_low_offset``, ``window_high_offset`` and ``reset_offset`` hold the mean's magnitude plus three sigma of 40 samples to at most 12 mV at tt, ss_hot and ff_cold, all at 1.62 V, and the rows ending in ``_ff_hot`` do the same at ff, 125 C, 1.62 V. The figures of the same run are listed in the following table, in mV.
 
 ============== ========== ====== ====== ============
 Corner         Comparator Mean   Sigma  Mean+3sigma
@@ -261,17 +261,18 @@ The last clean-clone CI measured before these benches (``taskset -c 0,1 bash .ci
 8 Sawtooth loop
 ---------------
 
-``saw_loop`` is the sawtooth clock loop. I_SAW from ``saw_source`` charges C_SAW (``saw_cap``, 13 MIM units of 10 x 10 um) on ``vsaw`` until the reset comparator (``comparator_n``, its inputs on ``vsaw`` and the ladder's VR) fires. The one-shot of ``reset_delay`` then discharges C_SAW through its switch, and its pulse SAW_RE is the converter clock. ``bias`` forces the ladder's VL tap (V_B, 4/36 VDD) across the ladder's R_B chain (12 units) through an NMOS follower into the reference of bias_mirror, so I_REF is V_B / R_B, 5 uA at 1.8 V, and I_SAW is two fifths of it. Thresholds and current both follow VDD, and the period follows R_B C_SAW. The ports of ``saw_loop`` are listed in the following table.
+``saw_loop`` is the sawtooth clock loop. I_SAW from ``saw_source`` charges C_SAW (``saw_cap``, 13 MIM units of 10 x 10 um) on ``vsaw`` until the reset comparator (``comparator_n``, its inputs on ``vsaw`` and the ladder's VR) fires. The one-shot of ``reset_delay`` then discharges C_SAW through its switch, and its pulse SAW_RE is the converter clock. ``threshold_ladder`` hangs from the controller's reference VREF through the PMOS switch ``ladder_switch``, whose well sits on VREF, and draws 15 uA from it. ``bias`` forces the ladder's VL tap (V_B, 0.2 V) across the ladder's R_B chain (12 units) through an NMOS follower into the reference of bias_mirror, so I_REF is V_B / R_B, 5 uA, and I_SAW is two fifths of it. Thresholds and current follow VREF and not VDD, so the input range is 0.2 to 1.0 V at every supply, and the period follows R_B C_SAW. The range's ends scale with VREF, so each 1% of error in VREF moves the top of the range by 10 mV, 0.8 LSB. The ports of ``saw_loop`` are listed in the following table.
 
 ========= ========= ====================================================================
 Port      Direction Function
 ========= ========= ====================================================================
 VDD, VSS  supply    1.62 to 1.98 V
+VREF      in        1.2 V from the controller's reference, 15 uA into the ladder while running
 PD        in        power-down, active high
 SAW_RE    out       reset pulse, the converter clock
 VSAW      out       the ramp, labelled in the top cell
-VL, VH    out       ladder taps V_SAW_L (4/36 VDD) and V_SAW_H (20/36 VDD)
-VR, VAZ   out       ladder taps V_SAW_R (22/36 VDD) and the auto-zero level (24/36 VDD)
+VL, VH    out       ladder taps V_SAW_L (0.2 V) and V_SAW_H (1.0 V)
+VR, VAZ   out       ladder taps V_SAW_R (1.1 V) and the auto-zero level (1.05 V)
 VBP       out       gate of bias_mirror, for the comparators' own mirrors
 ITL       out       6 uA, first-stage tail of the window low comparator
 ITH       out       2 uA, reference of the window high comparator
@@ -296,7 +297,7 @@ ff_cold   40.1 dB      17.2 MHz        66.7 deg
 8.2 Ramp
 ~~~~~~~~
 
-``benches/ramp.sp`` starts the extracted loop with ``vsaw`` at 0.57 VDD, so the first reset comes within about 0.1 us, and records one whole ramp after it. The post script ``python3 -m auctile.counting`` runs the counter as built on the recorded ``vsaw``: a fixed 194 MHz clock counts from the VL crossing to each of 4,096 inputs across the window and to the VH crossing, the code is min(63, floor(64 N_IN / N_W)), and DNL and INL over codes 1 to 62 against the end-point line are printed as their extremes over eight clock phases. On the loop the window's edges are the simulated tap voltages. The gain error needs the comparators' edges and is printed on ``ramp_adc`` only. The figures of the sign-off run of section 7 are listed in the following table.
+``benches/ramp.sp`` starts the extracted loop with ``vsaw`` at 1.03 V, 70 mV under V_SAW_R, so the first reset comes within about 0.1 us, and records one whole ramp after it. The post script ``python3 -m auctile.counting`` runs the counter as built on the recorded ``vsaw``: a fixed 194 MHz clock counts from the VL crossing to each of 4,096 inputs across the window and to the VH crossing, the code is min(63, floor(64 N_IN / N_W)), and DNL and INL over codes 1 to 62 against the end-point line are printed as their extremes over eight clock phases. On the loop the window's edges are the simulated tap voltages. The gain error needs the comparators' edges and is printed on ``ramp_adc`` only. The figures of the sign-off run of section 7 are listed in the following table.
 
 ================ ======== ========== ====== ================= =================
 Corner           Period   Slope      Window DNL               INL
@@ -314,12 +315,12 @@ The window column is N_W in counts of CLK_CNT. With 240 to 245 counts a code is 
 8.3 Start-up
 ~~~~~~~~~~~~
 
-A start-up branch lifts the bias out of its zero-current state. While the follower's gate VG is low, a weak PMOS hung from PDB lifts SU, and an NMOS on SU pulls VBP down, which turns on the OTA's tail. Once the follower conducts, an NMOS gated by VG holds SU low. ``benches/startup.sp`` ramps VDD from 0 V in 1 us and in 10 us, with C_SAW at 0 V or charged to the final VDD and the reset comparator's outputs low or high, eight cases a corner. The figure is the time from VDD reaching its final value to the end of the first period within 20% of 2.0 us (``python3 -m auctile.startup``). The row ``startup`` allows five such periods, 10 us, because a controller that starts within a few periods of its supply loses no more than its first few codes. The figures of the sign-off run of section 7 are 3.15 to 3.35 us at tt, 2.98 to 3.26 us at ss_hot and 3.20 to 3.51 us at ff_cold.
+A start-up branch lifts the bias out of its zero-current state. While the follower's gate VG is low, a weak PMOS hung from PDB lifts SU, and an NMOS on SU pulls VBP down, which turns on the OTA's tail. Once the follower conducts, an NMOS gated by VG holds SU low. ``benches/startup.sp`` ramps VDD from 0 V in 1 us and in 10 us, with VREF following VDD up to 1.2 V and C_SAW at 0 V or charged to the final VDD and the reset comparator's outputs low or high, eight cases a corner. The figure is the time from VDD reaching its final value to the end of the first period within 20% of 2.0 us (``python3 -m auctile.startup``). The row ``startup`` allows five such periods, 10 us, because a controller that starts within a few periods of its supply loses no more than its first few codes. The figures of the sign-off run of section 7 are 3.15 to 3.35 us at tt, 2.98 to 3.26 us at ss_hot and 3.20 to 3.51 us at ff_cold.
 
 8.4 Supply current and power-down
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``benches/loop_current.sp`` runs the loop for two whole periods and then raises PD. The loop's current is its supply current less the bias currents that ITL, ITH and ITI deliver to the other comparators. The row ``loop_current`` holds it at tt to 56 uA, the budget of the ladder (15 uA), the bias (12 uA), I_SAW (2 uA), the reset comparator (12 uA) and the logic with the delay chain (15 uA). The stretch row ``loop_powerdown`` prints the power-down current at every corner against the block's 100 nA. In power-down the ladder is opened at its top, VBP is parked at VDD, VG and SU are held low, and every current of the loop stops. The reset comparator's output then rests high, so SAW_RE is parked high with C_SAW held at 0 V, not low as the block asks (``plan:case:powerdown_reset``). The figures of the sign-off run of section 7 are listed in the following table.
+``benches/loop_current.sp`` runs the loop for two whole periods and then raises PD. The loop's current is its supply current and the ladder's current from VREF, less the bias currents that ITL, ITH and ITI deliver to the other comparators. The row ``loop_current`` holds it at tt to 56 uA, the budget of the ladder (15 uA), the bias (12 uA), I_SAW (2 uA), the reset comparator (12 uA) and the logic with the delay chain (15 uA). The stretch row ``loop_powerdown`` prints the power-down current at every corner against the block's 100 nA. In power-down ``ladder_switch`` opens the ladder at its top, VBP is parked at VDD, VG and SU are held low, and every current of the loop stops. The reset comparator's output then rests high, so SAW_RE is parked high with C_SAW held at 0 V, not low as the block asks (``plan:case:powerdown_reset``). The figures of the sign-off run of section 7 are listed in the following table.
 
 ========= ============= ==============
 Corner    Running       Power-down
@@ -333,3 +334,10 @@ ff_cold   42.4 uA       20.9 nA
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``benches/peer/saw_loop.sp`` is a netlist of the loop written by hand from the cell descriptions, without the compiler. ``tests/test_peer.py`` runs it and the compiled netlist at tt on the schematic, and their period and slope agree within 0.16% against the 1% allowed. The same test with one more I_SAW unit in the peer alone must fail, and it moves the period by 33%. The crossings of the binding range outside the signed-off corners are reported in doc/crossings.rst, and each miss is listed under ``crossings:`` in ``signoff/pending``.
+
+9 Input range
+-------------
+
+The input range is 0.2 to 1.0 V at every supply, because the ladder hangs from VREF (section 8). Its ends are where the code leaves 0 and where it reaches 63 with FLAG_H. Each end is the ramp's level at the edge of its window comparator less the lag of the input comparator, because the counter counts from WIN_L's edge to CMP's and to WIN_H's. The rows ``input_range_bottom_1v62`` and ``input_range_bottom_1v98`` hold the bottom to at most 0.2125 V, and ``input_range_top_1v62`` and ``input_range_top_1v98`` hold the top to at least 0.9875 V, one LSB of the specification's range outside 0.2 and 1.0 V. Each row runs at tt, 27 C, at ss, 125 C and at ff, -40 C, at its supply.
+
+``benches/input_range.sp`` runs the extracted ``saw_loop`` with ``comparator_p`` as WIN_L, ``comparator_n`` as WIN_H and ``input_comparator``, wired as in ``ramp_adc``. PHI1 is SAW_RE, and PHI2 rises with SAW_RE and falls 81 ns after it, from XSPICE gates that stand in for the phase logic. Every comparator output and SAW_RE carries 25 fF and a kit inverter (sky130_fd_sc_hd__inv_1), and VIN comes through 10 kOhm with 2 pF at the pin. The lag is the ramp's level at CMP's first rise after PHI2 less VIN at the pin, with VIN 3 LSB under VH in the first whole ramp and 3 LSB over VL in the second. One run takes 32 to 48 s of a core.

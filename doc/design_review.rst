@@ -13,8 +13,8 @@ any design work and against the specification alone.
 
 The cells of ``saw_loop`` and the three comparators are built so far, with
 the loader, netlister, tiler, the layout checker ``auctile check``, the
-reset, offset, delay, current, ramp, startup, stability and loop current
-benches and sign-off by ``signoff`` (drc, lvs, pex and their rows) in CI. The sweep cells
+reset, offset, delay, current, ramp, startup, stability, loop current and
+input range benches and sign-off by ``signoff`` (drc, lvs, pex and their rows) in CI. The sweep cells
 of ``tests/cases/sweep`` are signed off with them. A test or run that does
 not exist yet is marked planned.
 
@@ -66,11 +66,11 @@ covers it.
        half_width_input fault take 1,080 starts, 94 CPU-minutes of loading
        (47 minutes on 2 cores) before any full-block bench.
      - High
-     - The three input levels share one run per sample (alterparam). The
-       1.4 V offset rows sample tt only. CI is held to 100 CPU-minutes,
+     - The three input levels share one run per sample, three conversions
+       in one transient. The 1.4 V offset rows sample tt only. CI is held to 100 CPU-minutes,
        counted in runs. The binding offset rows list all three corners.
-     - signoff prints each check's time. The record in the datasheet's
-       verification section is planned.
+     - signoff prints each check's time, and the datasheet's verification
+       section records the totals with the run that made them.
    * - 4
      - The budget used +5% and -4% for res_high_po where the model gives
        +6.2% and -2.9% against 27 C, and C_SAW was sized without the load
@@ -140,9 +140,11 @@ covers it.
        (0.99 V at 1.62 V), and with k = 0.65 the floating node fell to
        0.135 V, inside the 0.2 V margin.
      - Medium
-     - The range is 0.111 to 0.556 VDD and the offset rows use its ends and
+     - The ladder hangs from the controller's reference VREF, so the range
+       is 0.2 to 1.0 V at every VDD, and the offset rows use its ends and
        middle. k is at most 0.66 with V_AZ placed from the node's bound.
-     - Planned: the offset rows at three levels, the ramp bench's node range.
+     - The offset rows at three levels and the input_range rows. The node's
+       range was measured outside CI (datasheet, section 1).
    * - 11
      - The starved-inverter pulse widens about 9% from ff_cold to ss_hot
        while the switch's on-resistance triples. Sized for 5 tau at ff_cold,
@@ -924,3 +926,9 @@ another run.
      - Listed under ``crossings:`` in signoff/pending. The remedy is a
        bias whose R_B is a switched MIM unit clocked from CLK_CNT.
      - doc/crossings.rst, tests/test_crossings.py.
+   * - 11
+     - The window followed VDD, so inputs from 0.90 to 1.0 V read 63 at
+       1.62 V and 0.20 to 0.22 V read 0 at 1.98 V.
+     - The ladder hangs from VREF through ladder_switch, and
+       comparator_n's common resistor has 15 units.
+     - The input_range rows.

@@ -983,23 +983,24 @@ def renamed(tmp_path, *pairs):
 
 def test_threshold_ladder_passes(edit, capsys):
     layout = edit("threshold_ladder")
-    assert len(resistor_bodies(layout)) == 36 + 12 + 4
+    assert len(resistor_bodies(layout)) == 24 + 12 + 4
     code, out = layout.check(capsys)
     assert (code, out) == (0, "auctile check: threshold_ladder: pass")
 
 
 @pytest.mark.parametrize("shift, message", [
-    (+1, "16 units from VH to VL, the netlist has 17"),
+    (+1, "16 units from VH to VL, the netlist has no such run"),
     (-1, "16 units from VH to VL, the netlist has 15"),
 ])
 def test_tap_of_the_netlist_moved_either_way_fails(built, tmp_path, shift, message):
     # The netlist's VH one unit up or down against the drawn ladder
+    # VAZ sits one unit above VH, so the upward move swaps the two taps
     if shift > 0:
-        path = renamed(tmp_path, ("xl20 l19 VH", "xl20 l19 l20"), ("xl21 VH l21", "xl21 l20 VH"),
-                       ("xl22 l21 VR", "xl22 VH VR"))
+        path = renamed(tmp_path, ("xl20 l19 VH", "xl20 l19 VAZ"), ("xl21 VH VAZ", "xl21 VAZ VH"),
+                       ("xl22 VAZ VR", "xl22 VH VR"))
     else:
         path = renamed(tmp_path, ("xl19 l18 l19", "xl19 l18 VH"), ("xl20 l19 VH", "xl20 VH l20"),
-                       ("xl21 VH l21", "xl21 l20 l21"))
+                       ("xl21 VH VAZ", "xl21 l20 VAZ"))
     spec = loader.load(CELLS / "threshold_ladder.yaml")
     with pytest.raises(check.Miss, match=message):
         check.check_cell(spec, built / "threshold_ladder.gds", path)
@@ -1009,7 +1010,7 @@ def test_netlist_with_another_unit_length_fails(built, tmp_path):
     path = renamed(tmp_path, ("xl7 l6 l7 VDD sky130_fd_pr__res_high_po w=0.35 l=2.375",
                               "xl7 l6 l7 VDD sky130_fd_pr__res_high_po w=0.35 l=2.4"))
     spec = loader.load(CELLS / "threshold_ladder.yaml")
-    with pytest.raises(check.Miss, match="52 bodies of 0.35 x 2.375 um drawn, the netlist has 51"):
+    with pytest.raises(check.Miss, match="40 bodies of 0.35 x 2.375 um drawn, the netlist has 39"):
         check.check_cell(spec, built / "threshold_ladder.gds", path)
 
 
@@ -1019,7 +1020,7 @@ def test_netlist_missing_a_dummy_fails(built, tmp_path):
     path = tmp_path / "threshold_ladder.spice"
     path.write_text("\n".join(line for line in text if line != dummy) + "\n")
     spec = loader.load(CELLS / "threshold_ladder.yaml")
-    with pytest.raises(check.Miss, match="layout has 52 resistor bodies, the netlist 51"):
+    with pytest.raises(check.Miss, match="layout has 40 resistor bodies, the netlist 39"):
         check.check_cell(spec, built / "threshold_ladder.gds", path)
 
 

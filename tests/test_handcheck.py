@@ -52,9 +52,12 @@ def test_wide_unit_has_no_narrow_width_loss():
 
 
 def test_ladder_shares():
-    total, shares = handcheck.ladder_hand(36, {"VL": 4, "VH": 20, "VR": 22}, 0.35, 2.375)
-    assert total == pytest.approx(36 * handcheck.unit_resistance(0.35, 2.375))
-    assert shares == pytest.approx({"VL": 4 / 36, "VH": 20 / 36, "VR": 22 / 36})
+    # 0.2, 1.0, 1.05 and 1.1 V under VREF at 1.2 V
+    total, shares = handcheck.ladder_hand(24, {"VL": 4, "VH": 20, "VAZ": 21, "VR": 22}, 0.35, 2.375)
+    assert total == pytest.approx(24 * handcheck.unit_resistance(0.35, 2.375))
+    assert shares == pytest.approx({"VL": 4 / 24, "VH": 20 / 24, "VAZ": 21 / 24, "VR": 22 / 24})
+    assert {net: 1.2 * share for net, share in shares.items()} == pytest.approx(
+        {"VL": 0.2, "VH": 1.0, "VAZ": 1.05, "VR": 1.1})
 
 
 def test_mim_capacitance_by_hand():

@@ -186,7 +186,7 @@ def test_threshold_ladder_netlist():
     # Units and dummies
     dummies = [fields for fields in resistors if fields[0].startswith("xdummy_")]
     units = [fields for fields in resistors if not fields[0].startswith("xdummy_")]
-    assert (len(units), len(dummies)) == (48, 4)
+    assert (len(units), len(dummies)) == (36, 4)
     assert all(fields[1:4] == ["VDD"] * 3 for fields in dummies)
     assert all(fields[3] == "VDD" for fields in units)
 
@@ -194,17 +194,15 @@ def test_threshold_ladder_netlist():
     ladder_units = [fields for fields in units if fields[0].startswith("xl")]
     reference = [fields for fields in units if fields[0].startswith("xb")]
     along = units_between([(fields[1], fields[2]) for fields in ladder_units], "VSS")
-    assert {net: along[net] for net in ("VL", "VH", "VR")} == {"VL": 4, "VH": 20, "VR": 22}
+    assert {net: along[net] for net in ("VL", "VH", "VAZ", "VR")} == {"VL": 4, "VH": 20, "VAZ": 21, "VR": 22}
     top = max(along, key=along.get)
-    assert (top, along[top]) == ("l36", 36)
+    assert (top, along[top]) == ("LT", 24)
     assert units_between([(fields[1], fields[2]) for fields in reference], "VSS")["RB"] == 12
     internal = set(along) - set(spec.ports)
     assert internal and all(net == net.lower() for net in internal)
 
-    # Switch: source VDD, gate PD, drain on the top unit
-    assert len(switch) == 8
-    assert all(fields[1:5] == ["l36", "PD", "VDD", "VDD"] for fields in switch)
-    assert all(fields[6:] == ["l=0.5", "w=5", "nf=1"] for fields in switch)
+    # The power-down switch is ladder_switch, on VREF
+    assert switch == []
 
 
 def test_netlist_of_a_ptap_ladder_takes_vss_for_the_body():
@@ -269,9 +267,13 @@ class Layout:
         l2n.connect(layers["met3"], labels)
         l2n.extract_netlist()
 
+        # Unlabelled nets are named per cell, so they are keyed by cell too
         def net_at(polygon):
             net = l2n.probe_net(layers["heads"], polygon.bbox().center())
-            return net.expanded_name() if net is not None else None
+            if net is None:
+                return None
+            name = net.expanded_name()
+            return f"{net.circuit().name}/{name}" if name.startswith("$") else name
 
         return heads, net_at
 
@@ -286,13 +288,13 @@ def test_threshold_ladder_bodies_are_counted_and_measured(drawn):
     layout = Layout(folder / "gds" / "threshold_ladder.gds", "threshold_ladder")
     dbu = layout.layout.dbu
     found = bodies(layout)
-    assert len(found) == 52
+    assert len(found) == 40
     assert {(round(box.width() * dbu, 3), round(box.height() * dbu, 3)) for box in found} == {(0.35, 2.375)}
 
     # Every head is at least Magic's 2.08 um past its body, under rpm, psdm and npc
     heads = layout.region("poly") - layout.region("polyres")
     resistor_heads = heads.interacting(layout.region("polyres"))
-    assert resistor_heads.count() == 104
+    assert resistor_heads.count() == 80
     assert all(round(item.bbox().height() * dbu, 3) >= ladder.HEAD for item in resistor_heads.each())
     poly = layout.region("poly").interacting(layout.region("polyres"))
     for layer in ("rpm", "psdm", "npc"):

@@ -385,8 +385,19 @@ def test_saw_units_round_to_the_nearest_unit(load, units):
     assert sizing.saw_units({"load": load}) == units
 
 
+def test_ladder_figures_are_the_drawn_ones():
+    ladder = loader.load(CELLS / "threshold_ladder.yaml")
+    chain, resistor = ladder.chains["L"], ladder.chains["B"]
+    assert (chain.units, resistor.units) == (sizing.LADDER_UNITS, sizing.RB_UNITS)
+    assert (chain.taps["VL"], chain.taps["VR"]) == (sizing.TAP_L, sizing.TAP_R)
+    assert (ladder.unit.w, ladder.unit.l) == (sizing.LADDER_UNIT_W, sizing.LADDER_UNIT_L)
+    span = (chain.taps["VH"] - chain.taps["VL"]) / chain.units * sizing.VREF
+    assert sizing.LSB == pytest.approx(span / 64) == pytest.approx(12.5e-3)
+
+
 def test_loop_hand_by_hand():
-    # I_REF = 0.2 V over 12 units of 3333 Ohm, I_SAW two fifths of it
+    # I_REF = VL (0.2 V) over 12 units of 3333 Ohm, I_SAW two fifths of it,
+    # and the ramp ends at VR (1.1 V)
     unit = handcheck.unit_resistance(0.35, 2.375)
     i_saw = 0.4 * 0.2 / (12 * unit)
     total = 10 * 0.206e-12 + 0.1e-12

@@ -7,64 +7,54 @@
 * drawn. Dummies carry no current and are left out: the end dummies of
 * the diffpairs, ladders and inverter chains, the two inner dummies and
 * the dummy ring of bias_mirror, the dummy ring of saw_mirror, and the
-* two inner dummies and the dummy ring of saw_cap. Every PMOS sits in
-* an n-well on VDD and every NMOS on VSS. The body of a resistor is the
-* rail of its ring, VDD for the threshold ladder and the common
-* resistor of the comparator, VSS for the comparator's loads.
+* two inner dummies and the dummy ring of saw_cap. Every PMOS but the
+* ladder's switch sits in an n-well on VDD, and every NMOS on VSS. The
+* body of a resistor is the rail of its ring, VDD for the threshold
+* ladder and the common resistor of the comparator, VSS for the
+* comparator's loads.
 
 * ----------------------------------------------------------------------
-* Threshold ladder and R_B
+* Threshold ladder, its switch and R_B
 * ----------------------------------------------------------------------
 
-.subckt peer_ladder VDD PD VAZ VR VH VL RB VSS
+.subckt peer_ladder VDD VREF PD VAZ VR VH VL RB VSS
 
-* power-down switch, 8 fingers
-xsw1 LT PD VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1
-xsw2 LT PD VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1
-xsw3 LT PD VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1
-xsw4 LT PD VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1
-xsw5 LT PD VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1
-xsw6 LT PD VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1
-xsw7 LT PD VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1
-xsw8 LT PD VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1
+* power-down switch from VREF, 8 fingers in a well on VREF
+xsw1 LT PD VREF VREF sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1
+xsw2 LT PD VREF VREF sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1
+xsw3 LT PD VREF VREF sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1
+xsw4 LT PD VREF VREF sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1
+xsw5 LT PD VREF VREF sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1
+xsw6 LT PD VREF VREF sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1
+xsw7 LT PD VREF VREF sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1
+xsw8 LT PD VREF VREF sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1
 
-* chain L, 36 units from VSS up, taps VL 4, VH 20, VR 22, VAZ 24
-xl1  VSS L1  VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
-xl2  L1  L2  VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
-xl3  L2  L3  VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
-xl4  L3  VL  VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
-xl5  VL  L5  VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
-xl6  L5  L6  VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
-xl7  L6  L7  VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
-xl8  L7  L8  VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
-xl9  L8  L9  VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
-xl10 L9  L10 VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
-xl11 L10 L11 VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
-xl12 L11 L12 VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
-xl13 L12 L13 VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
-xl14 L13 L14 VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
-xl15 L14 L15 VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
-xl16 L15 L16 VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
-xl17 L16 L17 VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
-xl18 L17 L18 VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
-xl19 L18 L19 VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
-xl20 L19 VH  VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
-xl21 VH  L21 VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
-xl22 L21 VR  VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
-xl23 VR  L23 VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
-xl24 L23 VAZ VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
-xl25 VAZ L25 VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
-xl26 L25 L26 VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
-xl27 L26 L27 VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
-xl28 L27 L28 VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
-xl29 L28 L29 VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
-xl30 L29 L30 VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
-xl31 L30 L31 VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
-xl32 L31 L32 VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
-xl33 L32 L33 VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
-xl34 L33 L34 VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
-xl35 L34 L35 VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
-xl36 L35 LT  VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
+* chain L, 24 units from VSS up to LT, taps VL 4, VH 20, VAZ 21, VR 22
+xl1  VSS  L1   VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
+xl2  L1   L2   VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
+xl3  L2   L3   VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
+xl4  L3   VL   VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
+xl5  VL   L5   VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
+xl6  L5   L6   VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
+xl7  L6   L7   VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
+xl8  L7   L8   VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
+xl9  L8   L9   VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
+xl10 L9   L10  VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
+xl11 L10  L11  VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
+xl12 L11  L12  VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
+xl13 L12  L13  VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
+xl14 L13  L14  VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
+xl15 L14  L15  VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
+xl16 L15  L16  VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
+xl17 L16  L17  VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
+xl18 L17  L18  VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
+xl19 L18  L19  VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
+xl20 L19  VH   VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
+xl21 VH   VAZ  VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
+xl22 VAZ  VR   VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
+xl23 VR   L23  VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
+xl24 L23  LT   VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
+
 
 * R_B, 12 units from VSS up to RB
 xb1  VSS B1  VDD sky130_fd_pr__res_high_po w=0.35 l=2.375
@@ -459,8 +449,8 @@ xsw2 SAW SAW_RE VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1
 * Loop
 * ----------------------------------------------------------------------
 
-.subckt saw_loop_peer VDD VSS PD SAW_RE VSAW VL VH VR VAZ VBP ITL ITH ITI
-xladder VDD PD VAZ VR VH VL RB VSS peer_ladder
+.subckt saw_loop_peer VDD VSS VREF PD SAW_RE VSAW VL VH VR VAZ VBP ITL ITH ITI
+xladder VDD VREF PD VAZ VR VH VL RB VSS peer_ladder
 xbias   VL RB PD VBP ICB ITR ITL ITH ITI VDD VSS peer_bias
 xsource VBP ICB VSAW VDD VSS peer_source
 xcap    VSAW VSS peer_cap

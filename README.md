@@ -13,7 +13,8 @@ The cells built so far are listed in the following table.
 | `bias_mirror` | mirror | PMOS mirror of the bias, 23 units of 1 uA and two dummies in a 5 x 5 common-centroid map, dummy ring, n-well ring. Its group S feeds the cascode bias of `saw_source` |
 | `saw_cap` | cap_array | C_SAW, 13 MIM units of 10 x 10 um in a 3 x 5 map with two dummies inside and its dummy ring, p-tap ring |
 | `reset_delay` | inverter_chain | reset one-shot, six stages of which two are starved from VBP, driver and the reset switch on SAW, p-tap ring |
-| `threshold_ladder` | ladder | 36 res_high_po units of 3.33 kOhm with taps VL (4 units), VH (20), VR (22) and VAZ (24), R_B of 12 units, end dummies, PMOS power-down switch, n-well ring |
+| `threshold_ladder` | ladder | 24 res_high_po units of 3.33 kOhm under the controller's reference VREF with taps VL (4 units), VH (20), VAZ (21) and VR (22), R_B of 12 units, end dummies, n-well ring |
+| `ladder_switch` | diffpair | PMOS power-down switch from VREF to the ladder's top, its well on VREF |
 | `comparator_p` | composite | PMOS-input comparator for V_SAW_L, `pair_p` into the res_high_po loads `cmp_p_load` over the NMOS diode of `cmp_p_bias`, a second stage of `cmp_p_pair2`, `cmp_p_mirror` and `cmp_p_bias`, and `cmp_low_buffer` |
 | `comparator_n` | composite | NMOS-input comparator for V_SAW_H and V_SAW_R, `pair_n` into the res_high_po loads `cmp_n_load` under the switched common resistor `cmp_n_common`, a second stage of `cmp_n_pair2`, `cmp_n_mirror` and `cmp_n_bias`, and `cmp_low_buffer` |
 | `in_boost` | composite | clock boosts of the input switches (`in_boost_*`, `in_gate_*`, `in_top_*`) with the input mux `in_mux`, so that the lifted gates and top plates stay inside it |
@@ -23,13 +24,13 @@ The cells built so far are listed in the following table.
 | `bias` | composite | reference current: the OTA forces the ladder's VL across its R_B chain through the follower into `bias_mirror`, with start-up and power-down |
 | `saw_mirror`, `saw_cascode`, `saw_bias_p`, `saw_bias_n` | mirror, diffpair | the two I_SAW units with their dummy ring, their cascodes, and the cascode bias (a long PMOS diode on an NMOS sink fed from `bias_mirror`) |
 | `saw_source` | composite | cascoded PMOS source of I_SAW |
-| `saw_loop` | composite | the sawtooth clock loop: `threshold_ladder`, `bias`, `saw_source`, `saw_cap`, `comparator_n` as the reset comparator at VR, and `reset_delay` |
+| `saw_loop` | composite | the sawtooth clock loop: `threshold_ladder` with `ladder_switch`, `bias`, `saw_source`, `saw_cap`, `comparator_n` as the reset comparator at VR, and `reset_delay` |
 
 The comparators are described in the ramp_adc datasheet, section 1 (Comparators), and the loop in its section 8 (Sawtooth loop). The parts of the design that are not built yet are listed under `plan:` in `signoff/pending`.
 
 A primitive's `pattern` is either an explicit map of rows or a named pattern. `ABBA` builds one common-centroid row from the groups' unit counts, and `interdigitated` (mirror arrays only) spreads each group evenly along one row. One group may have an odd count, and it takes the centre. In an explicit map every group's centroid must lie at the array's centre in both directions, so a map of an even number of rows holds no group of odd count. Arrays of more than one row get a tap strip between rows, so that every diffusion stays within latch-up reach of a tap contact.
 
-An NMOS array sits on VSS in a p-tap ring and a PMOS array in an n-well ring on VDD. A PMOS diffpair may instead have its well on any of its port nets, for devices whose diffusions rise above VDD, such as those on the top plate of a bootstrapped switch's capacitor. The rail is then the body of every device, the net of the ring and the gate net of the end dummies, and it may also be the common source or a drain. A unit gated by the rail is refused in every array, because it would never turn on and the layout checker could not tell its gates from the dummies'.
+An NMOS array sits on VSS in a p-tap ring and a PMOS array in an n-well ring on VDD. A PMOS diffpair may instead have its well on any of its port nets, for devices whose diffusions rise above VDD, such as those on the top plate of a bootstrapped switch's capacitor, or that hang from a lower supply, such as the ladder's switch on VREF. The rail is then the body of every device, the net of the ring and the gate net of the end dummies, and it may also be the common source or a drain. A unit gated by the rail is refused in every array, because it would never turn on and the layout checker could not tell its gates from the dummies'.
 
 The loader accepts the ranges of the MOS arrays (diffpair and mirror) in the following table and refuses anything else with the file, the field and the reason.
 
@@ -132,19 +133,19 @@ The loop's cells were first built at revision 17b64f6, with row orders from `pyt
 
 ## 2 Hand checks
 
-The ladder and C_SAW are simulated in ngspice at tt from the netlists in `netlist/` and compared with hand figures from the PDK's typical parameters in `tests/test_handcheck.py`, within 2%. A unit of res_high_po is taken as the body's sheet resistance (325 ohm/sq) over its effective width and length plus the head resistance (345.8 ohm um over the effective width plus 0.156 um). A cap_mim_m3_1 unit is taken as 2 fF/um2 of plate area plus 0.15 fF/um of perimeter. The figures in the following table come from one run of these decks on 2026-12-21, in ngspice 45 with the PDK's combined model library, and the VAZ tap's and C_SAW's from runs on 2026-12-22.
+The ladder and C_SAW are simulated in ngspice at tt from the netlists in `netlist/` and compared with hand figures from the PDK's typical parameters in `tests/test_handcheck.py`, within 2%. A unit of res_high_po is taken as the body's sheet resistance (325 ohm/sq) over its effective width and length plus the head resistance (345.8 ohm um over the effective width plus 0.156 um). A cap_mim_m3_1 unit is taken as 2 fF/um2 of plate area plus 0.15 fF/um of perimeter. The figures in the following table come from one run of these decks on 2026-12-23, after the ladder was hung from VREF, in ngspice 45 with the PDK's combined model library. Each chain's top is held at 1.2 V and the ring at 1.8 V.
 
 | Figure | Simulated | Hand | Deviation |
 |---|---|---|---|
-| 36-unit chain with its switch | 119,987 ohm | 119,891 ohm | +0.08% |
+| 24-unit chain | 79,831 ohm | 79,927 ohm | -0.12% |
 | R_B, 12 units | 39,916 ohm | 39,964 ohm | -0.12% |
-| VL / VDD | 0.11089 | 0.11111 | -0.20% |
-| VH / VDD | 0.55445 | 0.55556 | -0.20% |
-| VR / VDD | 0.60989 | 0.61111 | -0.20% |
-| VAZ / VDD | 0.66534 | 0.66667 | -0.20% |
+| VL / VREF | 0.16667 | 0.16667 | 0.00% |
+| VH / VREF | 0.83333 | 0.83333 | 0.00% |
+| VAZ / VREF | 0.87500 | 0.87500 | 0.00% |
+| VR / VREF | 0.91667 | 0.91667 | 0.00% |
 | C_SAW, 13 units | 2.6786 pF | 2.6780 pF | +0.02% |
 
-The tap ratios sit low by the switch's on-resistance (about 240 ohm). The same tests run the netlists with every unit one grid step either side of 2% off its hand figure, and require the check to pass and to fail.
+The power-down switch is the cell `ladder_switch`, outside the ladder, so the deck holds no switch and the taps fall on their hand ratios. The same tests run the netlists with every unit one grid step either side of 2% off its hand figure, and require the check to pass and to fail.
 
 ### 2.1 Input pair gm and offset
 
@@ -163,7 +164,7 @@ The gm/ID tables in `auctile/tables` come from ngspice sweeps at tt and 27 C of 
 
 ## 3 Reset pulse
 
-The bench `benches/reset.sp` biases `bias_mirror` with 5 uA, starts SAW at V_SAW_R (22/36 VDD) on `saw_cap`, and gives `reset_delay` a 2 ns input pulse, which stands for the shortest high time of the reset comparator. The pulse must outlast the discharge of C_SAW to V_SAW_R exp(-5), 0.7% of V_SAW_R, or the next ramp starts above VSS by more than that and the count start moves. The derived row `reset_pulse` therefore holds the pulse width over the time from the pulse's rising edge to that level at 1 or more at every corner. The figures of the extracted netlists in the following table come from one run of `signoff run` on 2026-12-21, with bias_mirror extracted with C only.
+The bench `benches/reset.sp` biases `bias_mirror` with 5 uA, starts SAW at V_SAW_R (1.1 V) on `saw_cap`, and gives `reset_delay` a 2 ns input pulse, which stands for the shortest high time of the reset comparator. The pulse must outlast the discharge of C_SAW to V_SAW_R exp(-5), 0.7% of V_SAW_R, or the next ramp starts above VSS by more than that and the count start moves. The derived row `reset_pulse` therefore holds the pulse width over the time from the pulse's rising edge to that level at 1 or more at every corner. The figures of the extracted netlists in the following table come from one run of `signoff run` on 2026-12-21, with bias_mirror extracted with C only.
 
 | Corner | Pulse | Discharge to exp(-5) | Ratio | SAW at the pulse's end |
 |---|---|---|---|---|
