@@ -17,16 +17,17 @@ DELAYS  = ["input_low_1lsb_ns", "input_high_1lsb_ns"]
 RUNS    = {"tt_1v62": 1.62, "ss_hot_1v62": 1.62, "ff_cold_1v62": 1.62,
            "tt_1v98": 1.98, "ss_hot_1v98": 1.98, "ff_cold_1v98": 1.98}
 TYPICAL = ["tt_1v62", "tt_1v98"]
-TAPS    = {"low": 4 / 36, "high": 20 / 36}
+TAPS    = {"low": 4 / 24, "high": 20 / 24}
+VREF    = 1.2      # V, the controller's reference at the ladder's top
 
 
 def figures(run, names=FIGURES):
     return handcheck.parse_figures((CASES / f"{run}.txt").read_text(), names)
 
 
-def delay_lsb_mv(vdd):
-    """The delay bench's LSB, 16/36 VDD over 64 codes."""
-    return 16 / 36 * vdd / 64 * 1e3
+def delay_lsb_mv():
+    """The delay bench's LSB, 16 of the 24 ladder units under VREF over 64 codes."""
+    return 16 / 24 * VREF / 64 * 1e3
 
 
 # The ramp's overdrive stays under the delay bench's 1 LSB until CMP
@@ -62,14 +63,14 @@ def test_each_end_is_the_window_edge_less_the_lag(run):
 @pytest.mark.parametrize("end", TAPS)
 def test_tap_against_the_ladder_ratio(run, end):
     found = figures(run)
-    assert handcheck.within(found[f"tap_{end}_v"], TAPS[end] * RUNS[run])
+    assert handcheck.within(found[f"tap_{end}_v"], TAPS[end] * VREF)
 
 
 @pytest.mark.parametrize("run", TYPICAL)
 @pytest.mark.parametrize("end", TAPS)
 def test_lag_against_the_delay_times_the_slope(run, end):
     found = figures(run, FIGURES + DELAYS)
-    lag, lsb = found[f"lag_{end}_mv"], delay_lsb_mv(RUNS[run])
+    lag, lsb = found[f"lag_{end}_mv"], delay_lsb_mv()
     assert lag < lsb
     assert lag_within(lag, found[f"input_{end}_1lsb_ns"], found[f"slope_{end}_v_per_us"], lsb)
 
@@ -80,20 +81,20 @@ def test_lag_against_the_delay_times_the_slope(run, end):
 
 @pytest.mark.parametrize("scale, inside", [(0.999, False), (1.001, True)])
 def test_lag_just_past_the_least(scale, inside):
-    least, _ = lag_bounds(14.3, 0.534, 11.25)
-    assert lag_within(least * scale, 14.3, 0.534, 11.25) is inside
+    least, _ = lag_bounds(14.3, 0.594, 12.5)
+    assert lag_within(least * scale, 14.3, 0.594, 12.5) is inside
 
 
 @pytest.mark.parametrize("scale, inside", [(0.999, True), (1.001, False)])
 def test_lag_just_past_the_greatest(scale, inside):
-    _, greatest = lag_bounds(14.3, 0.534, 11.25)
-    assert lag_within(greatest * scale, 14.3, 0.534, 11.25) is inside
+    _, greatest = lag_bounds(14.3, 0.594, 12.5)
+    assert lag_within(greatest * scale, 14.3, 0.594, 12.5) is inside
 
 
-@pytest.mark.parametrize("delay_ns, slope", [(math.nan, 0.534), (14.3, 0.0), (-14.3, 0.534)])
+@pytest.mark.parametrize("delay_ns, slope", [(math.nan, 0.594), (14.3, 0.0), (-14.3, 0.594)])
 def test_a_bound_from_a_bad_figure_fails(delay_ns, slope):
     with pytest.raises(HandCheckError):
-        lag_bounds(delay_ns, slope, 11.25)
+        lag_bounds(delay_ns, slope, 12.5)
 
 
 def test_a_missing_figure_fails():
