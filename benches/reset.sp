@@ -31,7 +31,7 @@ meas tran edge_fall when v(SAW_RE)={vdd/2} fall=1
 meas tran input_fall when v(IN)={vdd/2} fall=1
 meas tran stage_rise when v(xdut.n1)={vdd/2} rise=1
 meas tran saw_end find v(SAW) at=edge_fall
-meas tran saw_low when v(SAW)={vdd*22/36*exp(-5)} fall=1
+meas tran saw_low when v(SAW)={1.1*exp(-5)} fall=1
 let pulse_ns = (edge_fall - edge_rise)*1e9
 let stage_ns = (stage_rise - input_fall)*1e9
 let bottom_mv = saw_end*1e3

@@ -517,7 +517,7 @@ it. Findings 15 and 16 belong to the loop and the top cell.
      - High
      - The VIN and ramp switches are NMOS with clock-boosted gates, about
        0.85 VDD above the node that they pass. VAZ moved to a ladder tap of
-       its own at 24/36 VDD (1.08 V at 1.62 V), where the PMOS halves of
+       its own, now at 1.05 V, where the PMOS halves of
        the auto-zero and hold switches conduct at ss and -40 C, so these
        two switches need no boost.
      - The row delay_1lsb_ss_cold, which steps the input comparator at
@@ -568,8 +568,7 @@ ngspice runs of the decks that signoff wrote, on 2026-12-22.
        1 LSB at ss, -40 C, 1.62 V with VIN at 0.556 VDD, because the NMOS
        ramp switch stopped following the ramp.
      - Clock-boosted VIN and ramp switches (section 6, finding 12). The
-       delay bench steps the input comparator at 0.111, 0.333 and
-       0.556 VDD.
+       delay bench steps the input comparator at 0.2, 0.6 and 1.0 V.
      - delay_1lsb and delay_1lsb_ss_cold.
    * - 2
      - With mismatch at ff, 125 C, 1.62 V the window and reset comparators

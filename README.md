@@ -164,15 +164,15 @@ The gm/ID tables in `auctile/tables` come from ngspice sweeps at tt and 27 C of 
 
 ## 3 Reset pulse
 
-The bench `benches/reset.sp` biases `bias_mirror` with 5 uA, starts SAW at V_SAW_R (1.1 V) on `saw_cap`, and gives `reset_delay` a 2 ns input pulse, which stands for the shortest high time of the reset comparator. The pulse must outlast the discharge of C_SAW to V_SAW_R exp(-5), 0.7% of V_SAW_R, or the next ramp starts above VSS by more than that and the count start moves. The derived row `reset_pulse` therefore holds the pulse width over the time from the pulse's rising edge to that level at 1 or more at every corner. The figures of the extracted netlists in the following table come from one run of `signoff run` on 2026-12-21, with bias_mirror extracted with C only.
+The bench `benches/reset.sp` biases `bias_mirror` with 5 uA, starts SAW at V_SAW_R (1.1 V) on `saw_cap`, and gives `reset_delay` a 2 ns input pulse, which stands for the shortest high time of the reset comparator. The pulse must outlast the discharge of C_SAW to V_SAW_R exp(-5), 0.7% of V_SAW_R, or the next ramp starts above VSS by more than that and the count start moves. The derived row `reset_pulse` therefore holds the pulse width over the time from the pulse's rising edge to that level at 1 or more at every corner. The figures of the extracted netlists in the following table come from `signoff sim signoff/ramp_adc.toml reset` on the cells of revision 0da3a0c, on 2026-12-23, with bias_mirror extracted with C only.
 
 | Corner | Pulse | Discharge to exp(-5) | Ratio | SAW at the pulse's end |
 |---|---|---|---|---|
-| tt | 41.4 ns | 3.16 ns | 13.1 | -1.8 mV |
-| ss_hot | 39.8 ns | 4.08 ns | 9.76 | -1.6 mV |
-| ff_cold | 42.8 ns | 2.53 ns | 16.9 | -2.0 mV |
+| tt | 41.3 ns | 2.59 ns | 16.0 | -2.2 mV |
+| ss_hot | 39.8 ns | 3.42 ns | 11.6 | -1.9 mV |
+| ff_cold | 42.8 ns | 2.05 ns | 20.9 | -2.4 mV |
 
-The pulse narrows by 7% from ff_cold to ss_hot, because the starved stages are set by the mirror's current, while the switch's discharge time grows by 61%.
+The pulse narrows by 7% from ff_cold to ss_hot, because the starved stages are set by the mirror's current, while the switch's discharge time grows by 67%.
 
 ## 4 Setting up and running
 
