@@ -10,8 +10,8 @@ input_range: ends of the input range in volts
 * The ramp starts 70 mV under VR, as in the ramp bench, and the
 * part before the first reset is not measured. The high end is taken on
 * the first whole ramp and the low end on the second, so the run stops
-* early in the second ramp. The rows take six runs of 32 to 48 s of CPU
-* each.
+* early in the second ramp, late enough for the 2.4 us period of the
+* slowest crossing.
 vdd VDD 0 {vdd}
 vss VSS 0 0
 vref VREF VSS 1.2
@@ -54,7 +54,7 @@ rin  SOURCE VIN 10k
 cin  VIN    VSS 2p
 
 .ic v(VSAW)=1.03
-.tran 1n 3u
+.tran 1n 3.8u
 
 .control
 set num_threads=1

@@ -929,5 +929,5 @@ another run.
      - The window followed VDD, so inputs from 0.90 to 1.0 V read 63 at
        1.62 V and 0.20 to 0.22 V read 0 at 1.98 V.
      - The ladder hangs from VREF through ladder_switch, and
-       comparator_n's common resistor has 15 units.
+       comparator_n's common resistor grew to 70.8 kOhm.
      - The input_range rows.
