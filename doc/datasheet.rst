@@ -27,7 +27,7 @@ Cell             XM to                           R a side   Gain gm R First tail
 ``comparator_n`` VDD through 70.8 kOhm, switched 155 kOhm   6.9       4 uA         5 uA
 ================ =============================== ========== ========= ============ ============
 
-In ``comparator_p`` XL and XR sit the diode's V_GS plus 0.38 V above VSS, 0.94 to 1.11 V over the corners at 1.62 V in a deck outside CI. That keeps the PMOS input pair saturated at ff and 125 C with its gates at V_SAW_L, and because the diode is an NMOS device like the second pair, the second tail keeps its drain voltage at every corner. In ``comparator_n`` XL and XR sit 0.55 to 0.64 V below VDD. At -40 C and 1.62 V the PMOS mirror's diode takes most of VDD, and the drop across the common resistor keeps the second pair's diode side saturated there. At 1.98 V the same drop keeps the second pair's tail under O2, which the buffer trips near 0.74 V. With 9 units of common resistor the pair's output side left saturation there, and the trip moved by -12.0 mV at ss, 125 C and 1.98 V with the inputs at 1.0 V. With the 13 units of 4.5 um drawn (70.8 kOhm) it moves by -2.9 mV, and by less than 1 mV at 1.62 V (DC sweeps of the schematic at tt, ss and ff, outside CI, on 2026-12-23). The second pairs are 0.25 um long. At 0.15 um the drain-induced shift of V_T between the output and the diode side moved the trip by up to 7 mV at ff, -40 C and 1.62 V.
+In ``comparator_p`` XL and XR sit the diode's V_GS plus 0.38 V above VSS, 0.94 to 1.11 V over the corners at 1.62 V in a deck outside CI. That keeps the PMOS input pair saturated at ff and 125 C with its gates at V_SAW_L, and because the diode is an NMOS device like the second pair, the second tail keeps its drain voltage at every corner. In ``comparator_n`` XL and XR sit 0.54 to 0.63 V below VDD. At -40 C and 1.62 V the PMOS mirror's diode takes most of VDD, and the drop across the common resistor keeps the second pair's diode side saturated there. At 1.98 V the same drop keeps the second pair's tail under O2, which the buffer trips near 0.74 V. With 9 units of common resistor the pair's output side left saturation there, and the trip moved by -12.0 mV at ss, 125 C and 1.98 V with the inputs at 1.0 V. With the 13 units of 4.5 um drawn (70.8 kOhm) it moves by -2.9 mV, and by less than 1 mV at 1.62 V (DC sweeps of the schematic at tt, ss and ff, outside CI, on 2026-12-23). The second pairs are 0.25 um long. At 0.15 um the drain-induced shift of V_T between the output and the diode side moved the trip by up to 7 mV at ff, -40 C and 1.62 V.
 
 ``cmp_low_buffer``'s first inverter switches near 0.6 V, above the second stage's resting output at every corner, so the second stage's output swings less before the decision. At ff, -40 C and 1.98 V that output rests near the threshold in ``comparator_n``, which then draws 13.6 uA below the threshold in the deck outside CI. Both cells still trip at tt and 1.4 V, where a step of 1 LSB took 19.0 ns (``comparator_p``) and 21.3 ns (``comparator_n``) in that deck, and every sample of the offset bench's runs at 1.4 V tripped (section 3).
 
