@@ -12,7 +12,7 @@ Three comparator cells mark the crossings of the ramp. They are listed in the fo
 Cell                 Input pair                         Use              Current at 1.8 V  Area
 ==================== ================================== ================ ================= =========
 ``comparator_p``     PMOS, 24/1 um a side, 7.3 uA tail  WIN_L at V_SAW_L 11.5 uA           2,805 um2
-``comparator_n``     NMOS, 16/1 um a side, 4 uA tail    WIN_H, the reset 10.5 uA           3,064 um2
+``comparator_n``     NMOS, 16/1 um a side, 4 uA tail    WIN_H, the reset 10.5 uA           2,994 um2
 ``input_comparator`` NMOS, 8/0.5 um a side, auto-zeroed CMP at VIN       23.2 uA           11,062 um2
 ==================== ================================== ================ ================= =========
 
@@ -63,7 +63,7 @@ ss, -40 C, 1.62 V  0.57 V    1.36 V      1.42 V
 ff, -40 C, 1.98 V  0.56 V    1.36 V      1.78 V
 ================== ========= =========== ===========
 
-At tt and 1.4 V the top of X (1.37 V) lies above VDD - 0.2 V (1.20 V), because VAZ stays at 1.05 V while VDD falls. The stretch rows of the input comparator's offset at 1.4 V still held in the sign-off run of section 7, at 5.17 to 5.22 mV against 10 mV (section 3).
+At tt and 1.4 V the top of X (1.37 V) lies above VDD - 0.2 V (1.20 V), because VAZ stays at 1.05 V while VDD falls. The stretch rows of the input comparator's offset at 1.4 V still held in the sign-off run of section 7, at 4.91 to 5.03 mV against 10 mV (section 3).
 
 The ports of ``input_comparator`` are listed in the following table.
 
@@ -87,22 +87,22 @@ In ``ramp_adc`` PHI1 is meant to be SAW_RE, whose narrowest pulse in the sign-of
 
 The counter counts CLK_CNT, 256 periods over the nominal window of 1.32 us, so one LSB of the ramp lasts 4 periods, 20.6 ns, at every corner. A comparator's delay on the ramp adds to the count that starts or ends on its edge. The delay of WIN_L cancels where N_IN and N_W share it, but a difference of two comparators' delays does not. The difference of CMP and WIN_L shifts every code by its share of 20.6 ns, and the difference of WIN_H and WIN_L changes the gain by its share of the 1.32 us window. The derived row ``delay_1lsb`` therefore holds each comparator's delay at 1 LSB of overdrive to at most 20.6 ns, which keeps any difference under one LSB and its gain change under 1/64 (1.6%), inside the 5% gain error row. The ramp's overdrive grows by one LSB in 20.6 ns, so a comparator that meets the row has fired within about one LSB of the ramp past its threshold.
 
-The bench ``benches/delay.sp`` rests each input 1 LSB below its threshold and steps it to 1, 2, 4, 8, 16, 32 and 64 LSB above for 100 ns, one step every 300 ns after a first period that charges the input comparators' boost capacitors, with the LSB taken as 0.8 V / 64, 12.5 mV, at every VDD. The reset comparator's steps and those of the input comparator at the high end stop at 32 LSB, past which the ramp never goes. Three input comparators sit at 0.2, 0.6 and 1.0 V, and each auto-zeroes at the start of every period with PHI1 for 39 ns and PHI2 for 120 ns, as the top cell will drive them. Every output carries 25 fF, a gate of the counter, the phase logic or ``reset_delay`` with its wiring. The delay is the time from the step to the output crossing VDD/2, on a time step of 1 ns at most, which agreed with a 0.5 ns step within 0.1 ns. The rows ``delay_1lsb_ss_cold`` and ``delay_1lsb_ff_hot`` hold the same limit at the crossings ss, -40 C, 1.62 V and ff, 125 C, 1.62 V. Each row takes one run of 43 to 53 s. The figures of the extracted netlists in the following table come from the sign-off run of section 7, in ns. CMP is the slowest of the three input levels.
+The bench ``benches/delay.sp`` rests each input 1 LSB below its threshold and steps it to 1, 2, 4, 8, 16, 32 and 64 LSB above for 100 ns, one step every 300 ns after a first period that charges the input comparators' boost capacitors, with the LSB taken as 0.8 V / 64, 12.5 mV, at every VDD. The reset comparator's steps and those of the input comparator at the high end stop at 32 LSB, past which the ramp never goes. Three input comparators sit at 0.2, 0.6 and 1.0 V, and each auto-zeroes at the start of every period with PHI1 for 39 ns and PHI2 for 120 ns, as the top cell will drive them. Every output carries 25 fF, a gate of the counter, the phase logic or ``reset_delay`` with its wiring. The delay is the time from the step to the output crossing VDD/2, on a time step of 1 ns at most, which agreed with a 0.5 ns step within 0.1 ns. The rows ``delay_1lsb_ss_cold`` and ``delay_1lsb_ff_hot`` hold the same limit at the crossings ss, -40 C, 1.62 V and ff, 125 C, 1.62 V. Each row takes one run of 33 to 49 s. The figures of the extracted netlists in the following table come from the sign-off run of section 7, in ns. CMP is the slowest of the three input levels.
 
 =================== ========= ============ ============ ============ ============
 Corner              Overdrive WIN_L        WIN_H        Reset        CMP
 =================== ========= ============ ============ ============ ============
-tt                  1 LSB     15.8 ns      13.6 ns      13.6 ns      14.4 ns
+tt                  1 LSB     15.8 ns      13.5 ns      13.5 ns      14.4 ns
 tt                  8 LSB     7.7 ns       5.4 ns       5.4 ns       6.1 ns
-ss_hot              1 LSB     18.1 ns      17.3 ns      17.3 ns      16.0 ns
-ss_hot              8 LSB     8.4 ns       6.8 ns       6.8 ns       6.6 ns
-ff_cold             1 LSB     13.6 ns      10.8 ns      10.9 ns      12.9 ns
+ss_hot              1 LSB     18.1 ns      17.1 ns      17.1 ns      16.0 ns
+ss_hot              8 LSB     8.4 ns       6.7 ns       6.7 ns       6.6 ns
+ff_cold             1 LSB     13.6 ns      10.6 ns      10.7 ns      12.9 ns
 ff_cold             8 LSB     6.8 ns       4.4 ns       4.4 ns       5.6 ns
-ss, -40 C, 1.62 V   1 LSB     16.9 ns      17.2 ns      17.2 ns      15.8 ns
-ff, 125 C, 1.62 V   1 LSB     16.1 ns      15.9 ns      16.0 ns      13.3 ns
+ss, -40 C, 1.62 V   1 LSB     16.9 ns      17.1 ns      17.1 ns      15.8 ns
+ff, 125 C, 1.62 V   1 LSB     16.1 ns      15.7 ns      15.8 ns      13.3 ns
 =================== ========= ============ ============ ============ ============
 
-The input comparator's delay at 1 LSB changes by at most 0.11 ns across its three input levels (ss_hot), under 0.01 LSB, so its delay adds no INL. WIN_L, the slowest, takes 18.1 ns at ss_hot against 17.2 ns in the cell before the composite repair. At ss, -40 C and 1.62 V WIN_H and the reset comparator are the slowest, at 17.2 ns. The threshold comparators' first stages have gains gm R of 6.1 and 6.9 (section 4), which let their second pairs steer most of the tail at 1 LSB.
+The input comparator's delay at 1 LSB changes by at most 0.11 ns across its three input levels (ss_hot), under 0.01 LSB, so its delay adds no INL. WIN_L, the slowest, takes 18.1 ns at ss_hot against 17.2 ns in the cell before the composite repair. At ss, -40 C and 1.62 V WIN_H and the reset comparator are the slowest, at 17.1 ns. The threshold comparators' first stages have gains gm R of 6.1 and 6.9 (section 4), which let their second pairs steer most of the tail at 1 LSB.
 
 The crossings of the transistor corners with the kit's resistor and capacitor corners were run with the same deck outside CI (ngspice on the decks of the sign-off run at revision d6f982d, with the kit's high or low resistor and capacitor parameters and sections in place of the typical ones, on 2026-12-22). The slowest comparator's delay at 1 LSB at each crossing, all at 1.62 V, is listed in the following table. None reached the row's 20.6 ns, so no row was added for them. These runs were not repeated after the ladder was hung from VREF.
 
@@ -122,28 +122,28 @@ ff          125 C   low R, low C     17.0 ns (WIN_L)
 3 Comparator offset
 -------------------
 
-The bench ``benches/offset.sp`` runs the four comparators with the kit's mismatch, as the top cell will drive them. The thresholds and VAZ come from ``threshold_ladder`` through its own impedance, and the comparators' bias currents from ideal sources of bias_mirror's values (a test holds the two equal), which saves the mirror's devices in the bench's 200 runs. A first auto-zero from the operating point and the end of a ramp at V_SAW_R charge the boost capacitors. Three conversions follow, at 0.2, 0.6 and 1.0 V, so that the three offset rows share each sample's mismatch. Each reset holds PHI1 for 39 ns and PHI2 for 120 ns. Each ramp rises from the reset at the loop's slope, 1.1 V in 1.81 us, to 15 mV below the level and then creeps through it at 40 mV/us to 15 mV above, so that each trip comes at the time that the real ramp reaches its level, and a delay of 10 ns adds under 0.4 mV. VIN moves to the next level while the ramp switch holds the coupling capacitor. The input comparator's offset is SAW at CMP's first rise after PHI2 less VIN. In the same conversions the ramp creeps through V_SAW_L (at the low end), V_SAW_R (after the middle) and V_SAW_H (at the high end), and each threshold comparator's offset is SAW at its output's rise less its tap. A comparator that does not trip voids the sample's run, which fails its rows. One run takes about 11 s of a core.
+The bench ``benches/offset.sp`` runs the four comparators with the kit's mismatch, as the top cell will drive them. The thresholds and VAZ come from ``threshold_ladder`` through its own impedance, and the comparators' bias currents from ideal sources of bias_mirror's values (a test holds the two equal), which saves the mirror's devices in the bench's 200 runs. A first auto-zero from the operating point and the end of a ramp at V_SAW_R charge the boost capacitors. Three conversions follow, at 0.2, 0.6 and 1.0 V, so that the three offset rows share each sample's mismatch. Each reset holds PHI1 for 39 ns and PHI2 for 120 ns. Each ramp rises from the reset at the loop's slope, 1.1 V in 1.81 us, to 15 mV below the level and then creeps through it at 40 mV/us to 15 mV above, so that each trip comes at the time that the real ramp reaches its level, and a delay of 10 ns adds under 0.4 mV. VIN moves to the next level while the ramp switch holds the coupling capacitor. The input comparator's offset is SAW at CMP's first rise after PHI2 less VIN. In the same conversions the ramp creeps through V_SAW_L (at the low end), V_SAW_R (after the middle) and V_SAW_H (at the high end), and each threshold comparator's offset is SAW at its output's rise less its tap. A comparator that does not trip voids the sample's run, which fails its rows. One run takes about 9 s of a core.
 
 The input comparator's rows hold the mean's magnitude plus three sigma of 40 samples to the specification's 10 mV at tt, ss_hot and ff_cold, all at 1.62 V. The rows ``offset_low_ff_hot``, ``offset_mid_ff_hot`` and ``offset_high_ff_hot`` do the same at ff, 125 C, 1.62 V, where the leakage of the stored auto-zero was worst (section 6). The figures of the extracted netlists in the following table come from the sample logs of the sign-off run of section 7. They are in mV. The stretch rows at tt and 1.4 V are listed with them.
 
 ============== ====== ====== ====== ============
 Corner         Level  Mean   Sigma  Mean+3sigma
 ============== ====== ====== ====== ============
-tt             low    1.05   1.11   4.39
-tt             mid    1.00   1.13   4.39
-tt             high   1.07   1.14   4.50
-ss_hot         low    0.00   1.11   3.32
-ss_hot         mid    -0.05  1.08   3.30
-ss_hot         high   -0.03  1.18   3.56
-ff_cold        low    1.71   1.23   5.40
-ff_cold        mid    1.55   1.13   4.94
-ff_cold        high   1.59   1.30   5.49
-ff, 125 C      low    -0.74  1.22   4.41
-ff, 125 C      mid    -0.89  1.27   4.71
-ff, 125 C      high   -1.00  1.26   4.78
-tt, 1.4 V      low    1.75   1.14   5.17
-tt, 1.4 V      mid    1.77   1.14   5.20
-tt, 1.4 V      high   1.81   1.13   5.22
+tt             low    0.55   1.24   4.28
+tt             mid    0.51   1.20   4.13
+tt             high   0.57   1.27   4.37
+ss_hot         low    -0.46  1.22   4.11
+ss_hot         mid    -0.53  1.19   4.11
+ss_hot         high   -0.54  1.25   4.28
+ff_cold        low    1.20   1.30   5.08
+ff_cold        mid    1.06   1.30   4.95
+ff_cold        high   1.06   1.33   5.04
+ff, 125 C      low    -1.30  1.37   5.41
+ff, 125 C      mid    -1.42  1.38   5.55
+ff, 125 C      high   -1.55  1.36   5.62
+tt, 1.4 V      low    1.25   1.24   4.97
+tt, 1.4 V      mid    1.24   1.22   4.91
+tt, 1.4 V      high   1.30   1.24   5.03
 ============== ====== ====== ====== ============
 
 Every sample tripped at every level, at 1.4 V too. ``make mc`` runs the same bench with 500 seeds at each corner outside CI and writes the report "Input comparator offset over many seeds", which names its run. In its runs at revision 823e6d2 the worst figure of 500 seeds was 4.58 mV at tt, 4.03 mV at ss_hot and 5.38 mV at ff_cold. The input comparator has been re-routed since, in the composite repair, and those runs were not repeated.
@@ -155,24 +155,24 @@ The limit of the threshold comparators' rows comes from the gain error row. The 
 ============== ========== ====== ====== ============
 Corner         Comparator Mean   Sigma  Mean+3sigma
 ============== ========== ====== ====== ============
-tt             WIN_L      1.95   1.76   7.23
-tt             WIN_H      1.00   1.56   5.68
-tt             Reset      1.39   1.75   6.64
-ss_hot         WIN_L      1.62   1.87   7.24
-ss_hot         WIN_H      0.37   1.68   5.39
-ss_hot         Reset      0.80   1.90   6.48
-ff_cold        WIN_L      2.03   1.67   7.05
-ff_cold        WIN_H      1.27   1.47   5.69
-ff_cold        Reset      1.70   1.64   6.63
-ff, 125 C      WIN_L      1.09   1.83   6.59
-ff, 125 C      WIN_H      -0.02  1.64   4.93
-ff, 125 C      Reset      0.40   1.84   5.92
-tt, 1.4 V      WIN_L      4.20   1.74   9.43
-tt, 1.4 V      WIN_H      1.96   1.56   6.65
-tt, 1.4 V      Reset      2.38   1.75   7.63
+tt             WIN_L      1.95   1.75   7.20
+tt             WIN_H      1.45   1.50   5.95
+tt             Reset      1.63   2.21   8.26
+ss_hot         WIN_L      1.63   1.87   7.22
+ss_hot         WIN_H      0.83   1.65   5.78
+ss_hot         Reset      1.07   2.34   8.10
+ff_cold        WIN_L      2.04   1.68   7.09
+ff_cold        WIN_H      1.78   1.38   5.93
+ff_cold        Reset      1.92   2.13   8.32
+ff, 125 C      WIN_L      1.13   1.84   6.65
+ff, 125 C      WIN_H      0.44   1.56   5.12
+ff, 125 C      Reset      0.70   2.31   7.64
+tt, 1.4 V      WIN_L      4.19   1.75   9.45
+tt, 1.4 V      WIN_H      2.48   1.45   6.83
+tt, 1.4 V      Reset      2.63   2.19   9.19
 ============== ========== ====== ====== ============
 
-A delay of 15 ns at the creep's 40 mV/us adds 0.6 mV to each mean. At 1.4 V, outside the specified range and under no row, WIN_L's figure is 9.43 mV.
+A delay of 15 ns at the creep's 40 mV/us adds 0.6 mV to each mean. At 1.4 V, outside the specified range and under no row, WIN_L's figure is 9.45 mV.
 
 The nominal offsets at the crossings of section 2 (one run each, the same decks outside CI, not repeated since) lay between -2.2 and +1.4 mV for the input comparator and between -0.5 and +2.7 mV for the threshold comparators.
 
@@ -190,22 +190,22 @@ Pair                               W/L a side ID a side gm/ID gm      sigma
 ``comparator_n``                   16/1 um    2 uA      22.3  44.6 uS 1.30 mV
 ================================== ========== ========= ===== ======= =======
 
-The sigma is the threshold term of the pair alone. For ``input_comparator`` the offset after auto-zero is the second stage's (its pair and its PMOS mirror, 6.53 mV) over the gain from VIN to O1. That gain is the first stage's gain (36.7) times the coupling ratio k (0.437), divided by the Miller factor 1 + A C_M / C_X, where C_M (4.5 fF) is the wiring from O1 to X and the X side's gate-drain overlap and C_X is X's whole capacitance. The gain is 5.18, and the offset sigma at VIN 1.26 mV, against 1.08 to 1.30 mV in the samples of section 3. The wiring figures come from the extraction of the cell at revision 62fb125. In the re-routed cell X carries 21.9 fF to nets other than O1 (19.3 fF before), O1 32.6 fF (33.2 fF) and O1 to X 2.54 fF (2.53 fF), from ``signoff extract`` at revision d763046. ``tests/test_sizing.py`` checks every offset row's sample sigma against it within a factor of 1.5.
+The sigma is the threshold term of the pair alone. For ``input_comparator`` the offset after auto-zero is the second stage's (its pair and its PMOS mirror, 6.53 mV) over the gain from VIN to O1. That gain is the first stage's gain (36.7) times the coupling ratio k (0.437), divided by the Miller factor 1 + A C_M / C_X, where C_M (4.5 fF) is the wiring from O1 to X and the X side's gate-drain overlap and C_X is X's whole capacitance. The gain is 5.18, and the offset sigma at VIN 1.26 mV, against 1.19 to 1.38 mV in the samples of section 3. The wiring figures come from the extraction of the cell at revision 62fb125. In the re-routed cell X carries 21.9 fF to nets other than O1 (19.3 fF before), O1 32.6 fF (33.2 fF) and O1 to X 2.54 fF (2.53 fF), from ``signoff extract`` at revision d763046. ``tests/test_sizing.py`` checks every offset row's sample sigma against it within a factor of 1.5.
 
 For the threshold comparators, the input offset sigma adds three parts: the input pair, the loads' mismatch (the kit's 2.06% over the square root of a unit's area, for the chain of a side) times the pair's current over its gm, and the second stage's offset over the first stage's gain gm R. The second stage's offset is its pair's and its mirror's, the latter scaled by the mirror's gm over the pair's. The currents follow from the bias units, and for ``comparator_p`` from the current of its own unit on VBP (2/1 um, two fingers) from the tables at the gate voltage of bias_mirror's unit. The parts are listed in the following table, in mV, with the sample sigmas of section 3 at 1.62 V.
 
 ================ ========== ===== ============ ======== ================
 Cell             First pair Loads Second stage By hand  Samples
 ================ ========== ===== ============ ======== ================
-``comparator_p`` 1.69       0.31  1.07         2.02     1.67 to 1.87
-``comparator_n`` 1.30       0.18  0.85         1.57     1.47 to 1.90
+``comparator_p`` 1.69       0.31  1.07         2.02     1.68 to 1.87
+``comparator_n`` 1.30       0.18  0.85         1.57     1.38 to 2.34
 ================ ========== ===== ============ ======== ================
 
-The hand figure lies within a factor of 1.21 of every sample sigma, which ``tests/test_sizing.py`` checks against the recorded samples in ``tests/cases/sizing/threshold_sigma.csv`` within 1.5. The second stages' offsets at their own inputs are 6.56 mV (``comparator_p``) and 5.87 mV (``comparator_n``), divided by gains gm R of 6.14 and 6.92.
+The hand figure lies within a factor of 1.50 of every sample sigma, and farthest from the reset comparator's at ss_hot, which is 1.496 times the hand figure. ``tests/test_sizing.py`` checks the hand figure within 1.5 against the recorded samples in ``tests/cases/sizing/threshold_sigma.csv``. The second stages' offsets at their own inputs are 6.56 mV (``comparator_p``) and 5.87 mV (``comparator_n``), divided by gains gm R of 6.14 and 6.92.
 
 The least current a side of the input comparator's first stage for the delay row, from the capacitance of its output node in the extraction and the stage's gain, is 2.48 uA, against 6 uA drawn. That estimate covers the first stage alone.
 
-C_SAW from I T / dV is 3.296 pF for I_SAW = 2 uA, T = 1.78 us and dV = 1.08 V. The loads on ``vsaw`` are 240 fF of wiring in Magic's C extraction of ``saw_loop``, 159 fF of the two ``comparator_n`` gates and 104 fF of ``comparator_p``'s gate by the tables, and 19.4 fF of the coupling capacitor in series with X, which leave 2.77 pF to draw, 13 units of 10 x 10 um (2.68 pF). ``saw_loop`` itself holds the wiring and one ``comparator_n`` gate, so the loop alone runs faster than ``ramp_adc`` will. The hand period and slope of the loop with its own loads are 1.71 us and 0.668 V/us at tt and 1.8 V, against 1.595 us and 0.707 V/us on the compiled netlist's schematic (``tests/test_peer.py`` in its run of section 8.5, within 10%), which has no wiring, and 1.776 us and 0.647 V/us on the extracted loop (section 8).
+C_SAW from I T / dV is 3.296 pF for I_SAW = 2 uA, T = 1.78 us and dV = 1.08 V. The loads on ``vsaw`` are 240 fF of wiring in Magic's C extraction of ``saw_loop``, 159 fF of the two ``comparator_n`` gates and 104 fF of ``comparator_p``'s gate by the tables, and 19.4 fF of the coupling capacitor in series with X, which leave 2.77 pF to draw, 13 units of 10 x 10 um (2.68 pF). ``saw_loop`` itself holds the wiring and one ``comparator_n`` gate, so the loop alone runs faster than ``ramp_adc`` will. The hand period and slope of the loop with its own loads are 1.71 us and 0.668 V/us at tt and 1.8 V, against 1.595 us and 0.707 V/us on the compiled netlist's schematic (``tests/test_peer.py`` in its run of section 8.5, within 10%), which has no wiring, and 1.774 us and 0.647 V/us on the extracted loop (section 8).
 
 5 Supply current
 ----------------
@@ -241,22 +241,22 @@ The repaired rows were measured on the cell at revision 62fb125, before the comp
 7 Verification
 --------------
 
-The figures of sections 1 to 5 and 8 come from one run of ``signoff run signoff/ramp_adc.toml`` at revision 0da3a0c on 2026-12-23, which took 8.9 minutes on eight cores. Its verdict was SIGNOFF OPEN. All 118 cells were rebuilt, and drc (87 s), lvs (63 s) and pex (75 s) passed on all of them. 29 of the 31 spec rows passed in 452 s, and the two rows that failed (supply_current and area, whose bench and layout are not built) and the fault ``half_width_input`` are open items of ``signoff/pending``. The fault checks caught 21 of 22 faults in 78 s, ``extra_mirror_unit`` among them with a period of 1.21 to 1.22 us.
+The figures of sections 1 to 5, 8 and 9 come from one run of ``signoff run signoff/ramp_adc.toml`` at revision 51f843c on 2026-12-23, which took 7.7 minutes on eight cores. Its verdict was SIGNOFF OPEN. All 118 cells were rebuilt, and drc (85 s), lvs (61 s) and pex (71 s) passed on all of them. 29 of the 31 spec rows passed in 393 s, and the two rows that failed (supply_current and area, whose bench and layout are not built) and the fault ``half_width_input`` are open items of ``signoff/pending``. The fault checks caught 21 of 22 faults in 65 s, ``extra_mirror_unit`` among them with a period of 1.21 to 1.22 us.
 
 The runs of each bench in that sign-off are listed in the following table. The CPU time is the sum over the bench's run folders, from the first file written to the last.
 
 ============ ===== ========= ====================================================
 Bench        Runs  CPU time  Runs of
 ============ ===== ========= ====================================================
-offset       201   2,297 s   40 samples at five conditions, one nominal
-current      1     11 s      tt
-delay        5     241 s     three corners and two crossing rows
-startup      3     301 s     three corners, eight cases a run
-ramp         6     137 s     three corners at their VDD and at 1.4 V
-reset        3     59 s      three corners
-loop_current 3     32 s      three corners
+offset       201   1,907 s   40 samples at five conditions, one nominal
+current      1     6 s       tt
+delay        5     206 s     three corners and two crossing rows
+startup      3     258 s     three corners, eight cases a run
+ramp         6     162 s     three corners at their VDD and at 1.4 V
+reset        3     54 s      three corners
+loop_current 3     31 s      three corners
 stability    3     3 s       three corners, AC
-input_range  6     253 s     three corners at 1.62 V and at 1.98 V
+input_range  6     229 s     three corners at 1.62 V and at 1.98 V
 ============ ===== ========= ====================================================
 
 The last clean-clone CI measured before these benches (``taskset -c 0,1 bash .ci/run`` with an empty HOME, at revision 7824c3d on 2026-12-22) took 40.3 minutes on two cores against 60 minutes allowed, with spec at 1,770 s and faults at 445 s as signoff printed them.
@@ -305,20 +305,20 @@ ff_cold   40.1 dB      15.6 MHz        67.2 deg
 ================ ======== ========== ====== ================= =================
 Corner           Period   Slope      Window DNL               INL
 ================ ======== ========== ====== ================= =================
-tt               1.776 us 0.647 V/us 239    -0.21 to 0.08 LSB -0.17 to 0.18 LSB
-ss_hot           1.800 us 0.639 V/us 242    -0.22 to 0.06 LSB -0.15 to 0.19 LSB
-ff_cold          1.796 us 0.637 V/us 243    -0.22 to 0.06 LSB -0.13 to 0.16 LSB
-tt, 1.4 V        1.797 us 0.642 V/us 241    -0.22 to 0.08 LSB -0.17 to 0.20 LSB
-ss, 125 C, 1.4 V 1.818 us 0.635 V/us 244    -0.24 to 0.06 LSB -0.13 to 0.22 LSB
-ff, -40 C, 1.4 V 1.826 us 0.631 V/us 246    -0.24 to 0.05 LSB -0.16 to 0.20 LSB
+tt               1.774 us 0.647 V/us 240    -0.21 to 0.08 LSB -0.17 to 0.18 LSB
+ss_hot           1.800 us 0.639 V/us 242    -0.22 to 0.06 LSB -0.14 to 0.21 LSB
+ff_cold          1.788 us 0.637 V/us 243    -0.22 to 0.06 LSB -0.13 to 0.16 LSB
+tt, 1.4 V        1.797 us 0.642 V/us 241    -0.22 to 0.08 LSB -0.15 to 0.20 LSB
+ss, 125 C, 1.4 V 1.820 us 0.635 V/us 244    -0.24 to 0.06 LSB -0.13 to 0.22 LSB
+ff, -40 C, 1.4 V 1.826 us 0.631 V/us 246    -0.22 to 0.05 LSB -0.16 to 0.19 LSB
 ================ ======== ========== ====== ================= =================
 
-The window column is N_W in counts of CLK_CNT. With 239 to 246 counts a code is 3.73 to 3.84 counts wide, so the clock alone moves DNL by up to about 0.22 LSB, which is most of each DNL figure. The period stays within 4% over the corners because V_B, V_SAW_R and R_B come from one ladder. At the kit's passive extremes it does not (saw_loop crossings, section 4).
+The window column is N_W in counts of CLK_CNT. With 240 to 246 counts a code is 3.75 to 3.84 counts wide, so the clock alone moves DNL by up to about 0.22 LSB, which is most of each DNL figure. The period stays within 4% over the corners because V_B, V_SAW_R and R_B come from one ladder. At the kit's passive extremes it does not (saw_loop crossings, section 4).
 
 8.3 Start-up
 ~~~~~~~~~~~~
 
-A start-up branch lifts the bias out of its zero-current state. While the follower's gate VG is low, a weak PMOS hung from PDB lifts SU, and an NMOS on SU pulls VBP down, which turns on the OTA's tail. Once the follower conducts, an NMOS gated by VG holds SU low. ``benches/startup.sp`` ramps VDD from 0 V in 1 us and in 10 us, with VREF following VDD up to 1.2 V and C_SAW at 0 V or charged to the final VDD and the reset comparator's outputs low or high, eight cases a corner. The figure is the time from VDD reaching its final value to the end of the first period within 20% of 2.0 us (``python3 -m auctile.startup``). The row ``startup`` allows five such periods, 10 us, because a controller that starts within a few periods of its supply loses no more than its first few codes. The figures of the sign-off run of section 7 are 3.10 to 3.19 us at tt, 3.03 to 3.21 us at ss_hot and 3.14 to 3.26 us at ff_cold.
+A start-up branch lifts the bias out of its zero-current state. While the follower's gate VG is low, a weak PMOS hung from PDB lifts SU, and an NMOS on SU pulls VBP down, which turns on the OTA's tail. Once the follower conducts, an NMOS gated by VG holds SU low. ``benches/startup.sp`` ramps VDD from 0 V in 1 us and in 10 us, with VREF following VDD up to 1.2 V and C_SAW at 0 V or charged to the final VDD and the reset comparator's outputs low or high, eight cases a corner. The figure is the time from VDD reaching its final value to the end of the first period within 20% of 2.0 us (``python3 -m auctile.startup``). The row ``startup`` allows five such periods, 10 us, because a controller that starts within a few periods of its supply loses no more than its first few codes. The figures of the sign-off run of section 7 are 3.10 to 3.19 us at tt, 3.03 to 3.20 us at ss_hot and 3.14 to 3.26 us at ff_cold.
 
 8.4 Supply current and power-down
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -328,22 +328,22 @@ A start-up branch lifts the bias out of its zero-current state. While the follow
 ========= ============= ==============
 Corner    Running       Power-down
 ========= ============= ==============
-tt        38.4 uA       21.4 nA
-ss_hot    37.5 uA       30.2 nA
-ff_cold   38.6 uA       18.7 nA
+tt        38.5 uA       21.7 nA
+ss_hot    37.6 uA       30.0 nA
+ff_cold   38.6 uA       18.6 nA
 ========= ============= ==============
 
 8.5 Peer netlist and crossings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``benches/peer/saw_loop.sp`` is a netlist of the loop written by hand from the cell descriptions, without the compiler. ``tests/test_peer.py`` runs it and the compiled netlist at tt on the schematic, and their period and slope must agree within 1%. In its run at revision 0da3a0c on 2026-12-23 the peer's period was 0.12% and its slope 0.01% below the compiled netlist's. The same test with one more I_SAW unit in the peer alone must fail, and in that run the extra unit shortened the period by 33%. The crossings of the binding range outside the signed-off corners are reported in saw_loop crossings, and each miss is listed under ``crossings:`` in ``signoff/pending``.
+``benches/peer/saw_loop.sp`` is a netlist of the loop written by hand from the cell descriptions, without the compiler. ``tests/test_peer.py`` runs it and the compiled netlist at tt on the schematic, and their period and slope must agree within 1%. In its run at revision 8c5e279 on 2026-12-23 the peer's period was 0.13% and its slope 0.01% below the compiled netlist's. The same test with one more I_SAW unit in the peer alone must fail, and in that run the extra unit shortened the period by 33%. The crossings of the binding range outside the signed-off corners are reported in saw_loop crossings, and each miss is listed under ``crossings:`` in ``signoff/pending``.
 
 9 Input range
 -------------
 
 The input range is 0.2 to 1.0 V at every supply, because the ladder hangs from VREF (section 8). Its ends are where the code leaves 0 and where it reaches 63 with FLAG_H. Each end is the ramp's level at the edge of its window comparator less the lag of the input comparator, because the counter counts from WIN_L's edge to CMP's and to WIN_H's. The rows ``input_range_bottom_1v62`` and ``input_range_bottom_1v98`` hold the bottom to at most 0.2125 V, and ``input_range_top_1v62`` and ``input_range_top_1v98`` hold the top to at least 0.9875 V, one LSB of the specification's range outside 0.2 and 1.0 V. Each row runs at tt, 27 C, at ss, 125 C and at ff, -40 C, at its supply.
 
-``benches/input_range.sp`` runs the extracted ``saw_loop`` with ``comparator_p`` as WIN_L, ``comparator_n`` as WIN_H and ``input_comparator``, wired as in ``ramp_adc``. PHI1 is SAW_RE, and PHI2 rises with SAW_RE and falls 81 ns after it, from XSPICE gates that stand in for the phase logic. Every comparator output and SAW_RE carries 25 fF and a kit inverter (sky130_fd_sc_hd__inv_1), and VIN comes through 10 kOhm with 2 pF at the pin. The lag is the ramp's level at CMP's first rise after PHI2 less VIN at the pin, with VIN 3 LSB under VH in the first whole ramp and 3 LSB over VL in the second. One run takes 39 to 49 s of a core.
+``benches/input_range.sp`` runs the extracted ``saw_loop`` with ``comparator_p`` as WIN_L, ``comparator_n`` as WIN_H and ``input_comparator``, wired as in ``ramp_adc``. PHI1 is SAW_RE, and PHI2 rises with SAW_RE and falls 81 ns after it, from XSPICE gates that stand in for the phase logic. Every comparator output and SAW_RE carries 25 fF and a kit inverter (sky130_fd_sc_hd__inv_1), and VIN comes through 10 kOhm with 2 pF at the pin. The lag is the ramp's level at CMP's first rise after PHI2 less VIN at the pin, with VIN 3 LSB under VH in the first whole ramp and 3 LSB over VL in the second. One run takes 33 to 42 s of a core.
 
 The rows' figures in the sign-off run of section 7 are listed in the following table, with the input comparator's lag at each end.
 
@@ -351,9 +351,9 @@ The rows' figures in the sign-off run of section 7 are listed in the following t
 Corner    VDD     Bottom    Top       Lag, low   Lag, high
 ========= ======= ========= ========= ========== ==========
 tt        1.62 V  0.2025 V  1.0011 V  11.0 mV    11.1 mV
-ss_hot    1.62 V  0.2029 V  1.0010 V  11.4 mV    11.5 mV
-ff_cold   1.62 V  0.2021 V  1.0009 V  10.4 mV    10.9 mV
-tt        1.98 V  0.2014 V  0.9970 V  10.8 mV    11.0 mV
-ss_hot    1.98 V  0.2017 V  0.9951 V  11.6 mV    11.8 mV
-ff_cold   1.98 V  0.2011 V  0.9978 V  10.1 mV    10.3 mV
+ss_hot    1.62 V  0.2029 V  1.0008 V  11.4 mV    11.6 mV
+ff_cold   1.62 V  0.2020 V  1.0009 V  10.5 mV    10.9 mV
+tt        1.98 V  0.2014 V  0.9968 V  10.8 mV    11.0 mV
+ss_hot    1.98 V  0.2017 V  0.9947 V  11.6 mV    11.8 mV
+ff_cold   1.98 V  0.2011 V  0.9976 V  10.1 mV    10.3 mV
 ========= ======= ========= ========= ========== ==========

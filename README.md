@@ -115,17 +115,17 @@ The sweep cells in `tests/cases/sweep` span these ranges and are signed off with
 
 ### 1.1 Area of the composites
 
-The comparators' boxes before and after the composite repair are listed in the following table, in um2. Each box is signoff's area figure. The earlier figures come from the sign-off run at revision 62fb125 and the later ones from the sign-off run at revision d6f982d on 2026-12-22, except the row of `saw_loop`, which comes from the sign-off run at revision 0da3a0c on 2026-12-23. The ratio is the box over the sum of the boxes of the cell's own instances, and for `input_comparator` and `saw_loop`, which hold composites, the sum of their primitive cells' boxes is given too. The targets are those of the composite repair.
+The comparators' boxes before and after the composite repair are listed in the following table, in um2. Each box is signoff's area figure. The earlier figures come from the sign-off run at revision 62fb125 and the later ones from the sign-off run at revision d6f982d on 2026-12-22, except the rows of `comparator_n` and `saw_loop`, which come from the sign-off run at revision 51f843c on 2026-12-23. The ratio is the box over the sum of the boxes of the cell's own instances, and for `input_comparator` and `saw_loop`, which hold composites, the sum of their primitive cells' boxes is given too. The targets are those of the composite repair.
 
 | Cell | Before | Box | Instances | Ratio | Primitive cells | Target |
 |---|---|---|---|---|---|---|
 | `comparator_p` | 3,261 | 2,805 | 1,562 | 1.80 | 1,562 | 1,700 |
-| `comparator_n` | 3,532 | 2,991 | 1,870 | 1.60 | 1,870 | 3,000 |
+| `comparator_n` | 3,532 | 2,994 | 1,954 | 1.53 | 1,954 | 3,000 |
 | `in_boost` | | 3,557 | 1,985 | 1.79 | 1,985 | |
 | `input_comparator` | 15,693 | 11,062 | 6,107 | 1.81 | 4,535 | 6,000 |
 | `bias` | | 5,708 | 2,834 | 2.01 | 2,834 | |
 | `saw_source` | | 1,622 | 838 | 1.93 | 838 | |
-| `saw_loop` | | 26,459 | 17,059 | 1.55 | 12,320 | |
+| `saw_loop` | | 26,175 | 16,989 | 1.54 | 12,292 | |
 
 The loop's cells were first built at revision 17b64f6, with row orders from `python -m auctile.floorplan` (seed 1, 2,000 to 3,000 steps), and their boxes are those of the sign-off run of the ramp_adc datasheet, section 7. The architecture's target of about 4,000 um2 for the bias, the I_SAW source, bias_mirror, the delay chain and the phase logic is not met: `bias` alone takes 5,708 um2, of which bias_mirror is 1,611 um2.
 
