@@ -7,11 +7,12 @@ input_range: ends of the input range in volts
 .param lsb = 12.5m
 .param near = {3*lsb}
 
-* The ramp starts 70 mV under VR, as in the ramp bench, and the
-* part before the first reset is not measured. The high end is taken on
-* the first whole ramp and the low end on the second, so the run stops
-* early in the second ramp, late enough for the 2.4 us period of the
-* slowest crossing.
+* The ramp starts 70 mV under VR, as in the ramp bench. The high end
+* is taken on the second whole ramp and the low end on the third,
+* because at ss and -40 C the hold capacitor REF has not settled in the
+* first auto-zero after the start, and the first ramp's lag at the high
+* end read 26 mV against 11 mV on the next. The run stops early in the
+* third ramp, late enough for the 2.4 us period of the slowest crossing.
 vdd VDD 0 {vdd}
 vss VSS 0 0
 vref VREF VSS 1.2
@@ -36,12 +37,13 @@ xgr SAW_RE VSS VSS VDD VDD SAW_RE_B sky130_fd_sc_hd__inv_1
 * Phase logic stand-in
 * PHI2 rises with SAW_RE and falls 81 ns after SAW_RE falls, the
 * shortest hold that the phase logic gives. SELECT moves VIN to the low
-* end at the first WIN_H edge after the first reset, which leaves the
+* end at the first WIN_H edge after the second reset, which leaves the
 * VIN pin about 15 time constants to settle before the next sample ends.
 abridge [SAW_RE WIN_H VDD] [reset_d high_d one_d] threshold
 ahold   reset_d phi2_d hold
 aarm    one_d reset_d null null armed_d null register
-aselect armed_d high_d null null select_d null register
+arearm  armed_d reset_d null null second_d null register
+aselect second_d high_d null null select_d null register
 adrive  [phi2_d select_d] [PHI2 SELECT] drive
 .model threshold adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n)
 .model hold      d_buffer(rise_delay=0.1n fall_delay=80.8n)
@@ -54,15 +56,15 @@ rin  SOURCE VIN 10k
 cin  VIN    VSS 2p
 
 .ic v(VSAW)=1.03
-.tran 1n 3.8u
+.tran 1n 6.2u
 
 .control
 set num_threads=1
 run
 let half = @vdd[dc]/2
 
-* High end, first whole ramp
-meas tran held_high when v(PHI2)=$&half fall=1
+* High end, second whole ramp
+meas tran held_high when v(PHI2)=$&half fall=2
 meas tran input_high when v(CMP)=$&half rise=1 td=$&held_high
 meas tran saw_input_high find v(VSAW) at=$&input_high
 meas tran vin_high find v(VIN) at=$&input_high
@@ -72,8 +74,8 @@ meas tran edge_high when v(WIN_H)=$&half rise=1 td=$&held_high
 meas tran window_high_v find v(VSAW) at=$&edge_high
 meas tran tap_high_v find v(VH) at=$&edge_high
 
-* Low end, second whole ramp
-meas tran held_low when v(PHI2)=$&half fall=2
+* Low end, third whole ramp
+meas tran held_low when v(PHI2)=$&half fall=3
 meas tran input_low when v(CMP)=$&half rise=1 td=$&held_low
 meas tran saw_input_low find v(VSAW) at=$&input_low
 meas tran vin_low find v(VIN) at=$&input_low

@@ -280,16 +280,20 @@ xlb10 LB9 LB10 VSS sky130_fd_pr__res_high_po w=0.35 l=12
 xlb11 LB10 LB11 VSS sky130_fd_pr__res_high_po w=0.35 l=12
 xlb12 LB11 XR  VSS sky130_fd_pr__res_high_po w=0.35 l=12
 
-* common resistor, 9 units from XM up to the switch
-xr1 XM  R1  VDD sky130_fd_pr__res_high_po w=0.35 l=4
-xr2 R1  R2  VDD sky130_fd_pr__res_high_po w=0.35 l=4
-xr3 R2  R3  VDD sky130_fd_pr__res_high_po w=0.35 l=4
-xr4 R3  R4  VDD sky130_fd_pr__res_high_po w=0.35 l=4
-xr5 R4  R5  VDD sky130_fd_pr__res_high_po w=0.35 l=4
-xr6 R5  R6  VDD sky130_fd_pr__res_high_po w=0.35 l=4
-xr7 R6  R7  VDD sky130_fd_pr__res_high_po w=0.35 l=4
-xr8 R7  R8  VDD sky130_fd_pr__res_high_po w=0.35 l=4
-xr9 R8  RT  VDD sky130_fd_pr__res_high_po w=0.35 l=4
+* common resistor, 13 units from XM up to the switch
+xr1  XM  R1  VDD sky130_fd_pr__res_high_po w=0.35 l=4.5
+xr2  R1  R2  VDD sky130_fd_pr__res_high_po w=0.35 l=4.5
+xr3  R2  R3  VDD sky130_fd_pr__res_high_po w=0.35 l=4.5
+xr4  R3  R4  VDD sky130_fd_pr__res_high_po w=0.35 l=4.5
+xr5  R4  R5  VDD sky130_fd_pr__res_high_po w=0.35 l=4.5
+xr6  R5  R6  VDD sky130_fd_pr__res_high_po w=0.35 l=4.5
+xr7  R6  R7  VDD sky130_fd_pr__res_high_po w=0.35 l=4.5
+xr8  R7  R8  VDD sky130_fd_pr__res_high_po w=0.35 l=4.5
+xr9  R8  R9  VDD sky130_fd_pr__res_high_po w=0.35 l=4.5
+xr10 R9  R10 VDD sky130_fd_pr__res_high_po w=0.35 l=4.5
+xr11 R10 R11 VDD sky130_fd_pr__res_high_po w=0.35 l=4.5
+xr12 R11 R12 VDD sky130_fd_pr__res_high_po w=0.35 l=4.5
+xr13 R12 RT  VDD sky130_fd_pr__res_high_po w=0.35 l=4.5
 xsw1 RT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1
 xsw2 RT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1
 
