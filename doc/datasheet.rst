@@ -336,14 +336,14 @@ ff_cold   38.6 uA       18.6 nA
 8.5 Peer netlist and crossings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``benches/peer/saw_loop.sp`` is a netlist of the loop written by hand from the cell descriptions, without the compiler. ``tests/test_peer.py`` runs it and the compiled netlist at tt on the schematic, and their period and slope must agree within 1%. In its run at revision 8c5e279 on 2026-12-23 the peer's period was 0.13% and its slope 0.01% below the compiled netlist's. The same test with one more I_SAW unit in the peer alone must fail, and in that run the extra unit shortened the period by 33%. The crossings of the binding range outside the signed-off corners are reported in saw_loop crossings, and each miss is listed under ``crossings:`` in ``signoff/pending``.
+``benches/peer/saw_loop.sp`` is a netlist of the loop written by hand from the cell descriptions, without the compiler. ``tests/test_peer.py`` runs it and the compiled netlist at tt on the schematic, and their period and slope must agree within 1%. In its run at revision 23580d0 on 2026-12-23 the peer's period was 0.11% and its slope 0.01% below the compiled netlist's. The same test with one more I_SAW unit in the peer alone must fail, and in that run the extra unit shortened the period by 33%. The crossings of the binding range outside the signed-off corners are reported in saw_loop crossings, and each miss is listed under ``crossings:`` in ``signoff/pending``.
 
 9 Input range
 -------------
 
 The input range is 0.2 to 1.0 V at every supply, because the ladder hangs from VREF (section 8). Its ends are where the code leaves 0 and where it reaches 63 with FLAG_H. Each end is the ramp's level at the edge of its window comparator less the lag of the input comparator, because the counter counts from WIN_L's edge to CMP's and to WIN_H's. The rows ``input_range_bottom_1v62`` and ``input_range_bottom_1v98`` hold the bottom to at most 0.2125 V, and ``input_range_top_1v62`` and ``input_range_top_1v98`` hold the top to at least 0.9875 V, one LSB of the specification's range outside 0.2 and 1.0 V. Each row runs at tt, 27 C, at ss, 125 C and at ff, -40 C, at its supply.
 
-``benches/input_range.sp`` runs the extracted ``saw_loop`` with ``comparator_p`` as WIN_L, ``comparator_n`` as WIN_H and ``input_comparator``, wired as in ``ramp_adc``. PHI1 is SAW_RE, and PHI2 rises with SAW_RE and falls 81 ns after it, from XSPICE gates that stand in for the phase logic. Every comparator output and SAW_RE carries 25 fF and a kit inverter (sky130_fd_sc_hd__inv_1), and VIN comes through 10 kOhm with 2 pF at the pin. The lag is the ramp's level at CMP's first rise after PHI2 less VIN at the pin, with VIN 3 LSB under VH in the first whole ramp and 3 LSB over VL in the second. One run takes 33 to 42 s of a core.
+``benches/input_range.sp`` runs the extracted ``saw_loop`` with ``comparator_p`` as WIN_L, ``comparator_n`` as WIN_H and ``input_comparator``, wired as in ``ramp_adc``. PHI1 is SAW_RE, and PHI2 rises with SAW_RE and falls 81 ns after it, from XSPICE gates that stand in for the phase logic. Every comparator output and SAW_RE carries 25 fF and a kit inverter (sky130_fd_sc_hd__inv_1), and VIN comes through 10 kOhm with 2 pF at the pin. The lag is the ramp's level at CMP's first rise after PHI2 less VIN at the pin, with VIN 3 LSB under VH in the second whole ramp and 3 LSB over VL in the third. At ss, -40 C and 1.62 V the hold switch needs several auto-zeros after the start before REF settles, and with VIN held at the high end the lag there was 25.8, 11.3 and 10.3 mV in the first three ramps (a probe of the crossings study's deck at revision 8c5e279, outside CI). The first codes after the supply or PD rises can therefore read up to about one LSB high at the top of the range at that crossing, and the bench takes each end after its first ramp. One run takes 33 to 42 s of a core.
 
 The rows' figures in the sign-off run of section 7 are listed in the following table, with the input comparator's lag at each end.
 
