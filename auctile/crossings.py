@@ -131,11 +131,18 @@ def results(crossings, rows, values):
 # Tables
 # ----------------------------------------------------------------------
 
+# Levels in volts take tenths of a millivolt, so a range end shows its
+# margin to a one-LSB limit.
+def digits(row):
+    return 4 if row.unit == "V" else 2
+
+
 def shown(result):
+    digits_shown = digits(result.row)
     if len(result.values) == 1:
-        value = f"{result.values[0]:.2f}"
+        value = f"{result.values[0]:.{digits_shown}f}"
     else:
-        value = f"{min(result.values):.2f} to {max(result.values):.2f}"
+        value = f"{min(result.values):.{digits_shown}f} to {max(result.values):.{digits_shown}f}"
     return f"{value} {'pass' if result.met else 'miss'}"
 
 
@@ -184,7 +191,8 @@ def tables(found, command, revision, date):
 
 
 def misses(found):
-    return [f"{'crossings:' + result.row.name + ':' + result.crossing.name:<36} {result.worst:.2f} {result.row.unit} "
+    return [f"{'crossings:' + result.row.name + ':' + result.crossing.name:<36} "
+            f"{result.worst:.{digits(result.row)}f} {result.row.unit} "
             f"against {result.limit:g} {result.row.unit} at {result.crossing.conditions}"
             for result in found if not result.met]
 

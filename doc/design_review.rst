@@ -919,7 +919,7 @@ another run.
      - ``plan:case:starved_pullup_width``, tests/test_peer.py.
    * - 10
      - The period misses its row at every low R and C crossing (1.29 to
-       1.46 us) and at ff, 125 C, 1.62 V with high R and C (2.42 us). The
+       1.45 us) and at ff, 125 C, 1.62 V with high R and C (2.42 us). The
        period at high R and C is 1.66 times that at low R and C, against
        the row's 1.5, so no choice of C_SAW alone fits both.
      - Listed under ``crossings:`` in signoff/pending. The remedy is a

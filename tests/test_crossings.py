@@ -167,6 +167,32 @@ def test_tables_list_every_crossing(tmp_path):
     assert re.search(r"^tt +tt +27 C +1.80 V +typical +50.00 pass$", text, re.M)
 
 
+VOLTS = CONFIG + """
+[[spec]]
+name    = "input_range_top"
+figure  = "input_range.top_v"
+min     = 0.9875
+unit    = "V"
+corners = ["ss_hot_rc_high"]
+"""
+
+
+@pytest.mark.parametrize("top, shown", [(0.98688, "0.9869 miss"), (0.98752, "0.9875 pass")])
+def test_levels_in_volts_show_tenths_of_a_millivolt(tmp_path, top, shown):
+    found = written(tmp_path, "period,ss_hot_rc_high,2.0,us,layout\nloop_powerdown,tt,50,nA,layout\n"
+                              f"input_range_top,ss_hot_rc_high,{top},V,layout\n", VOLTS)
+    text = crossings.tables(found, "make crossings", "abc1234", "2026-12-23")
+    # The period in us beside the level in V, the two rows sharing their crossings
+    assert re.search(rf"^ss_hot_rc_high +ss +125 C +1.62 V +high +2.00 pass +{shown}$", text, re.M)
+
+
+def test_a_miss_in_volts_names_its_figure_to_a_tenth_of_a_millivolt(tmp_path):
+    found = written(tmp_path, "period,ss_hot_rc_high,2.0,us,layout\nloop_powerdown,tt,50,nA,layout\n"
+                              "input_range_top,ss_hot_rc_high,0.98688,V,layout\n", VOLTS)
+    assert crossings.misses(found) == [
+        "crossings:input_range_top:ss_hot_rc_high 0.9869 V against 0.9875 V at ss, 125 C, 1.62 V, high R and C"]
+
+
 def test_a_missing_value_fails(tmp_path):
     with pytest.raises(CrossingsError, match="no value of loop_powerdown at tt"):
         written(tmp_path, "period,ss_hot_rc_high,2.0,us,layout\n")
