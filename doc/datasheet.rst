@@ -87,7 +87,7 @@ In ``ramp_adc`` PHI1 is meant to be SAW_RE, whose narrowest pulse in the sign-of
 
 The counter counts CLK_CNT, 256 periods over the nominal window of 1.32 us, so one LSB of the ramp lasts 4 periods, 20.6 ns, at every corner. A comparator's delay on the ramp adds to the count that starts or ends on its edge. The delay of WIN_L cancels where N_IN and N_W share it, but a difference of two comparators' delays does not. The difference of CMP and WIN_L shifts every code by its share of 20.6 ns, and the difference of WIN_H and WIN_L changes the gain by its share of the 1.32 us window. The derived row ``delay_1lsb`` therefore holds each comparator's delay at 1 LSB of overdrive to at most 20.6 ns, which keeps any difference under one LSB and its gain change under 1/64 (1.6%), inside the 5% gain error row. The ramp's overdrive grows by one LSB in 20.6 ns, so a comparator that meets the row has fired within about one LSB of the ramp past its threshold.
 
-The bench ``benches/delay.sp`` rests each input 1 LSB below its threshold and steps it to 1, 2, 4, 8, 16, 32 and 64 LSB above for 100 ns, one step every 300 ns after a first period that charges the input comparators' boost capacitors, with the LSB taken as 0.8 V / 64, 12.5 mV, at every VDD. The reset comparator's steps and those of the input comparator at the high end stop at 32 LSB, past which the ramp never goes. Three input comparators sit at 0.2, 0.6 and 1.0 V, and each auto-zeroes at the start of every period with PHI1 for 39 ns and PHI2 for 120 ns, as the top cell will drive them. Every output carries 25 fF, a gate of the counter, the phase logic or ``reset_delay`` with its wiring. The delay is the time from the step to the output crossing VDD/2, on a time step of 1 ns at most, which agreed with a 0.5 ns step within 0.1 ns. The rows ``delay_1lsb_ss_cold`` and ``delay_1lsb_ff_hot`` hold the same limit at the crossings ss, -40 C, 1.62 V and ff, 125 C, 1.62 V. Each row takes one run of 33 to 49 s. The figures of the extracted netlists in the following table come from the sign-off run of section 7, in ns. CMP is the slowest of the three input levels.
+The bench ``benches/delay.sp`` rests each input 1 LSB below its threshold and steps it to 1, 2, 4, 8, 16, 32 and 64 LSB above for 100 ns, one step every 300 ns after a first period that charges the input comparators' boost capacitors, with the LSB taken as 0.8 V / 64, 12.5 mV, at every VDD. The reset comparator's steps and those of the input comparator at the high end stop at 32 LSB, past which the ramp never goes. Three input comparators sit at 0.2, 0.6 and 1.0 V, and each auto-zeroes at the start of every period with PHI1 for 39 ns and PHI2 for 120 ns, as the top cell will drive them. Every output carries 25 fF, a gate of the counter, the phase logic or ``reset_delay`` with its wiring. The delay is the time from the step to the output crossing VDD/2, on a time step of 1 ns at most, which agreed with a 0.5 ns step within 0.1 ns. The rows ``delay_1lsb_ss_cold`` and ``delay_1lsb_ff_hot`` hold the same limit at the crossings ss, -40 C, 1.62 V and ff, 125 C, 1.62 V. Each row takes one run of 36 to 47 s. The figures of the extracted netlists in the following table come from the sign-off run of section 7, in ns. CMP is the slowest of the three input levels.
 
 =================== ========= ============ ============ ============ ============
 Corner              Overdrive WIN_L        WIN_H        Reset        CMP
@@ -122,7 +122,7 @@ ff          125 C   low R, low C     17.0 ns (WIN_L)
 3 Comparator offset
 -------------------
 
-The bench ``benches/offset.sp`` runs the four comparators with the kit's mismatch, as the top cell will drive them. The thresholds and VAZ come from ``threshold_ladder`` through its own impedance, and the comparators' bias currents from ideal sources of bias_mirror's values (a test holds the two equal), which saves the mirror's devices in the bench's 200 runs. A first auto-zero from the operating point and the end of a ramp at V_SAW_R charge the boost capacitors. Three conversions follow, at 0.2, 0.6 and 1.0 V, so that the three offset rows share each sample's mismatch. Each reset holds PHI1 for 39 ns and PHI2 for 120 ns. Each ramp rises from the reset at the loop's slope, 1.1 V in 1.81 us, to 15 mV below the level and then creeps through it at 40 mV/us to 15 mV above, so that each trip comes at the time that the real ramp reaches its level, and a delay of 10 ns adds under 0.4 mV. VIN moves to the next level while the ramp switch holds the coupling capacitor. The input comparator's offset is SAW at CMP's first rise after PHI2 less VIN. In the same conversions the ramp creeps through V_SAW_L (at the low end), V_SAW_R (after the middle) and V_SAW_H (at the high end), and each threshold comparator's offset is SAW at its output's rise less its tap. A comparator that does not trip voids the sample's run, which fails its rows. One run takes about 9 s of a core.
+The bench ``benches/offset.sp`` runs the four comparators with the kit's mismatch, as the top cell will drive them. The thresholds and VAZ come from ``threshold_ladder`` through its own impedance, and the comparators' bias currents from ideal sources of bias_mirror's values (a test holds the two equal), which saves the mirror's devices in the bench's 200 runs. A first auto-zero from the operating point and the end of a ramp at V_SAW_R charge the boost capacitors. Three conversions follow, at 0.2, 0.6 and 1.0 V, so that the three offset rows share each sample's mismatch. Each reset holds PHI1 for 39 ns and PHI2 for 120 ns. Each ramp rises from the reset at the loop's slope, 1.1 V in 1.81 us, to 15 mV below the level and then creeps through it at 40 mV/us to 15 mV above, so that each trip comes at the time that the real ramp reaches its level, and a delay of 10 ns adds under 0.4 mV. VIN moves to the next level while the ramp switch holds the coupling capacitor. The input comparator's offset is SAW at CMP's first rise after PHI2 less VIN. In the same conversions the ramp creeps through V_SAW_L (at the low end), V_SAW_R (after the middle) and V_SAW_H (at the high end), and each threshold comparator's offset is SAW at its output's rise less its tap. A comparator that does not trip voids the sample's run, which fails its rows. One run takes about 8 s of a core.
 
 The input comparator's rows hold the mean's magnitude plus three sigma of 40 samples to the specification's 10 mV at tt, ss_hot and ff_cold, all at 1.62 V. The rows ``offset_low_ff_hot``, ``offset_mid_ff_hot`` and ``offset_high_ff_hot`` do the same at ff, 125 C, 1.62 V, where the leakage of the stored auto-zero was worst (section 6). The figures of the extracted netlists in the following table come from the sample logs of the sign-off run of section 7. They are in mV. The stretch rows at tt and 1.4 V are listed with them.
 
@@ -241,22 +241,22 @@ The repaired rows were measured on the cell at revision 62fb125, before the comp
 7 Verification
 --------------
 
-The figures of sections 1 to 5, 8 and 9 come from one run of ``signoff run signoff/ramp_adc.toml`` at revision 51f843c on 2026-12-23, which took 7.7 minutes on eight cores. Its verdict was SIGNOFF OPEN. All 118 cells were rebuilt, and drc (85 s), lvs (61 s) and pex (71 s) passed on all of them. 29 of the 31 spec rows passed in 393 s, and the two rows that failed (supply_current and area, whose bench and layout are not built) and the fault ``half_width_input`` are open items of ``signoff/pending``. The fault checks caught 21 of 22 faults in 65 s, ``extra_mirror_unit`` among them with a period of 1.21 to 1.22 us.
+The figures of sections 1 to 5, 8 and 9 come from one run of ``signoff run signoff/ramp_adc.toml`` at revision 23580d0 on 2026-12-23, which took 7.3 minutes on eight cores. Its verdict was SIGNOFF OPEN. All 118 cells were rebuilt, and drc (61 s), lvs (40 s) and pex (53 s) passed on all of them. 29 of the 31 spec rows passed in 379 s, and the two rows that failed (supply_current and area, whose bench and layout are not built) and the fault ``half_width_input`` are open items of ``signoff/pending``. The fault checks caught 21 of 22 faults in 59 s, ``extra_mirror_unit`` among them with a period of 1.21 to 1.22 us.
 
 The runs of each bench in that sign-off are listed in the following table. The CPU time is the sum over the bench's run folders, from the first file written to the last.
 
 ============ ===== ========= ====================================================
 Bench        Runs  CPU time  Runs of
 ============ ===== ========= ====================================================
-offset       201   1,907 s   40 samples at five conditions, one nominal
-current      1     6 s       tt
-delay        5     206 s     three corners and two crossing rows
-startup      3     258 s     three corners, eight cases a run
-ramp         6     162 s     three corners at their VDD and at 1.4 V
-reset        3     54 s      three corners
-loop_current 3     31 s      three corners
+offset       201   1,638 s   40 samples at five conditions, one nominal
+current      1     8 s       tt
+delay        5     204 s     three corners and two crossing rows
+startup      3     280 s     three corners, eight cases a run
+ramp         6     86 s      three corners at their VDD and at 1.4 V
+reset        3     53 s      three corners
+loop_current 3     32 s      three corners
 stability    3     3 s       three corners, AC
-input_range  6     229 s     three corners at 1.62 V and at 1.98 V
+input_range  6     366 s     three corners at 1.62 V and at 1.98 V
 ============ ===== ========= ====================================================
 
 The last clean-clone CI measured before these benches (``taskset -c 0,1 bash .ci/run`` with an empty HOME, at revision 7824c3d on 2026-12-22) took 40.3 minutes on two cores against 60 minutes allowed, with spec at 1,770 s and faults at 445 s as signoff printed them.
@@ -343,17 +343,17 @@ ff_cold   38.6 uA       18.6 nA
 
 The input range is 0.2 to 1.0 V at every supply, because the ladder hangs from VREF (section 8). Its ends are where the code leaves 0 and where it reaches 63 with FLAG_H. Each end is the ramp's level at the edge of its window comparator less the lag of the input comparator, because the counter counts from WIN_L's edge to CMP's and to WIN_H's. The rows ``input_range_bottom_1v62`` and ``input_range_bottom_1v98`` hold the bottom to at most 0.2125 V, and ``input_range_top_1v62`` and ``input_range_top_1v98`` hold the top to at least 0.9875 V, one LSB of the specification's range outside 0.2 and 1.0 V. Each row runs at tt, 27 C, at ss, 125 C and at ff, -40 C, at its supply.
 
-``benches/input_range.sp`` runs the extracted ``saw_loop`` with ``comparator_p`` as WIN_L, ``comparator_n`` as WIN_H and ``input_comparator``, wired as in ``ramp_adc``. PHI1 is SAW_RE, and PHI2 rises with SAW_RE and falls 81 ns after it, from XSPICE gates that stand in for the phase logic. Every comparator output and SAW_RE carries 25 fF and a kit inverter (sky130_fd_sc_hd__inv_1), and VIN comes through 10 kOhm with 2 pF at the pin. The lag is the ramp's level at CMP's first rise after PHI2 less VIN at the pin, with VIN 3 LSB under VH in the second whole ramp and 3 LSB over VL in the third. At ss, -40 C and 1.62 V the hold switch needs several auto-zeros after the start before REF settles, and with VIN held at the high end the lag there was 25.8, 11.3 and 10.3 mV in the first three ramps (a probe of the crossings study's deck at revision 8c5e279, outside CI). The first codes after the supply or PD rises can therefore read up to about one LSB high at the top of the range at that crossing, and the bench takes each end after its first ramp. One run takes 33 to 42 s of a core.
+``benches/input_range.sp`` runs the extracted ``saw_loop`` with ``comparator_p`` as WIN_L, ``comparator_n`` as WIN_H and ``input_comparator``, wired as in ``ramp_adc``. PHI1 is SAW_RE, and PHI2 rises with SAW_RE and falls 81 ns after it, from XSPICE gates that stand in for the phase logic. Every comparator output and SAW_RE carries 25 fF and a kit inverter (sky130_fd_sc_hd__inv_1), and VIN comes through 10 kOhm with 2 pF at the pin. The lag is the ramp's level at CMP's first rise after PHI2 less VIN at the pin, with VIN 3 LSB under VH in the second whole ramp and 3 LSB over VL in the third. At ss, -40 C and 1.62 V the hold switch needs several auto-zeros after the start before REF settles, and with VIN held at the high end the lag there was 25.8, 11.3 and 10.3 mV in the first three ramps (a probe of the crossings study's deck at revision 8c5e279, outside CI). The first codes after the supply or PD rises can therefore read up to about one LSB high at the top of the range at that crossing, and the bench takes each end after its first ramp. One run takes 56 to 75 s of a core.
 
 The rows' figures in the sign-off run of section 7 are listed in the following table, with the input comparator's lag at each end.
 
 ========= ======= ========= ========= ========== ==========
 Corner    VDD     Bottom    Top       Lag, low   Lag, high
 ========= ======= ========= ========= ========== ==========
-tt        1.62 V  0.2025 V  1.0011 V  11.0 mV    11.1 mV
-ss_hot    1.62 V  0.2029 V  1.0008 V  11.4 mV    11.6 mV
-ff_cold   1.62 V  0.2020 V  1.0009 V  10.5 mV    10.9 mV
+tt        1.62 V  0.2025 V  1.0010 V  11.0 mV    11.1 mV
+ss_hot    1.62 V  0.2029 V  1.0009 V  11.4 mV    11.5 mV
+ff_cold   1.62 V  0.2020 V  1.0016 V  10.4 mV    10.1 mV
 tt        1.98 V  0.2014 V  0.9968 V  10.8 mV    11.0 mV
-ss_hot    1.98 V  0.2017 V  0.9947 V  11.6 mV    11.8 mV
-ff_cold   1.98 V  0.2011 V  0.9976 V  10.1 mV    10.3 mV
+ss_hot    1.98 V  0.2017 V  0.9947 V  11.6 mV    11.7 mV
+ff_cold   1.98 V  0.2010 V  0.9976 V  10.2 mV    10.3 mV
 ========= ======= ========= ========= ========== ==========

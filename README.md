@@ -115,7 +115,7 @@ The sweep cells in `tests/cases/sweep` span these ranges and are signed off with
 
 ### 1.1 Area of the composites
 
-The comparators' boxes before and after the composite repair are listed in the following table, in um2. Each box is signoff's area figure. The earlier figures come from the sign-off run at revision 62fb125 and the later ones from the sign-off run at revision d6f982d on 2026-12-22, except the rows of `comparator_n` and `saw_loop`, which come from the sign-off run at revision 51f843c on 2026-12-23. The ratio is the box over the sum of the boxes of the cell's own instances, and for `input_comparator` and `saw_loop`, which hold composites, the sum of their primitive cells' boxes is given too. The targets are those of the composite repair.
+The comparators' boxes before and after the composite repair are listed in the following table, in um2. Each box is signoff's area figure. The earlier figures come from the sign-off run at revision 62fb125 and the later ones from the sign-off run at revision d6f982d on 2026-12-22, except the rows of `comparator_n` and `saw_loop`, which come from the sign-off run at revision 23580d0 on 2026-12-23. The ratio is the box over the sum of the boxes of the cell's own instances, and for `input_comparator` and `saw_loop`, which hold composites, the sum of their primitive cells' boxes is given too. The targets are those of the composite repair.
 
 | Cell | Before | Box | Instances | Ratio | Primitive cells | Target |
 |---|---|---|---|---|---|---|
