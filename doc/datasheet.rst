@@ -104,19 +104,19 @@ ff, 125 C, 1.62 V   1 LSB     16.1 ns      15.7 ns      15.8 ns      13.3 ns
 
 The input comparator's delay at 1 LSB changes by at most 0.11 ns across its three input levels (ss_hot), under 0.01 LSB, so its delay adds no INL. WIN_L, the slowest, takes 18.1 ns at ss_hot against 17.2 ns in the cell before the composite repair. At ss, -40 C and 1.62 V WIN_H and the reset comparator are the slowest, at 17.1 ns. The threshold comparators' first stages have gains gm R of 6.1 and 6.9 (section 4), which let their second pairs steer most of the tail at 1 LSB.
 
-The crossings of the transistor corners with the kit's resistor and capacitor corners were run with the same deck outside CI (ngspice on the decks of the sign-off run at revision d6f982d, with the kit's high or low resistor and capacitor parameters and sections in place of the typical ones, on 2026-12-22). The slowest comparator's delay at 1 LSB at each crossing, all at 1.62 V, is listed in the following table. None reached the row's 20.6 ns, so no row was added for them. These runs were not repeated after the ladder was hung from VREF.
+The crossings of the transistor corners with the kit's resistor and capacitor corners run in the crossings study outside CI (saw_loop crossings, section 3, made by ``make crossings`` at revision 23580d0 on 2026-12-23). The slowest comparator's delay at 1 LSB at each crossing, all at 1.62 V, is listed in the following table. None reached the row's 20.6 ns, so no row was added for them.
 
 =========== ======= ================ ==================
 Transistors Temp    Passives         Slowest at 1 LSB
 =========== ======= ================ ==================
-ss          -40 C   high R, high C   18.0 ns (WIN_H)
-ss          -40 C   low R, low C     18.1 ns (WIN_L)
-ss          125 C   high R, high C   18.4 ns (WIN_L)
-ss          125 C   low R, low C     19.8 ns (WIN_L)
-ff          -40 C   high R, high C   16.3 ns (WIN_H)
-ff          -40 C   low R, low C     15.9 ns (WIN_L)
-ff          125 C   high R, high C   16.0 ns (WIN_L)
-ff          125 C   low R, low C     17.0 ns (WIN_L)
+ss          -40 C   high R, high C   18.2 ns (WIN_H)
+ss          -40 C   low R, low C     17.4 ns (WIN_L)
+ss          125 C   high R, high C   18.8 ns (reset)
+ss          125 C   low R, low C     18.8 ns (WIN_L)
+ff          -40 C   high R, high C   16.8 ns (WIN_H)
+ff          -40 C   low R, low C     15.2 ns (WIN_L)
+ff          125 C   high R, high C   17.5 ns (reset)
+ff          125 C   low R, low C     16.7 ns (WIN_L)
 =========== ======= ================ ==================
 
 3 Comparator offset
