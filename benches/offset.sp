@@ -53,8 +53,7 @@ xswitch VSS LT VREF ladder_switch
 * V_SAW_R, then three conversions. VIN moves to the next level while
 * the ramp switch holds the coupling capacitor. Each ramp before the
 * last ends 15 mV past VR, so that the reset comparator fires as it
-* does in the loop. The ladder switch's drop lifts VR by up to 1 mV
-* over 1.1 V.
+* does in the loop. The ladder switch moves VR by under 1 mV.
 vphi1 PHI1 VSS pwl(0 {vdd} {pulse} {vdd} {pulse+0.1n} 0
 + {first} 0 {first+0.1n} {vdd} {first+pulse} {vdd} {first+pulse+0.1n} 0
 + {second} 0 {second+0.1n} {vdd} {second+pulse} {vdd} {second+pulse+0.1n} 0

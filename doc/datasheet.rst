@@ -87,7 +87,7 @@ In ``ramp_adc`` PHI1 is meant to be SAW_RE, whose narrowest pulse in the sign-of
 
 The counter counts CLK_CNT, 256 periods over the nominal window of 1.32 us, so one LSB of the ramp lasts 4 periods, 20.6 ns, at every corner. A comparator's delay on the ramp adds to the count that starts or ends on its edge. The delay of WIN_L cancels where N_IN and N_W share it, but a difference of two comparators' delays does not. The difference of CMP and WIN_L shifts every code by its share of 20.6 ns, and the difference of WIN_H and WIN_L changes the gain by its share of the 1.32 us window. The derived row ``delay_1lsb`` therefore holds each comparator's delay at 1 LSB of overdrive to at most 20.6 ns, which keeps any difference under one LSB and its gain change under 1/64 (1.6%), inside the 5% gain error row. The ramp's overdrive grows by one LSB in 20.6 ns, so a comparator that meets the row has fired within about one LSB of the ramp past its threshold.
 
-The bench ``benches/delay.sp`` rests each input 1 LSB below its threshold and steps it to 1, 2, 4, 8, 16, 32 and 64 LSB above for 100 ns, one step every 300 ns after a first period that charges the input comparators' boost capacitors, with the LSB taken as 0.8 V / 64, 12.5 mV, at every VDD. The reset comparator's steps and those of the input comparator at the high end stop at 32 LSB, past which the ramp never goes. Three input comparators sit at 0.2, 0.6 and 1.0 V, and each auto-zeroes at the start of every period with PHI1 for 39 ns and PHI2 for 120 ns, as the top cell will drive them. Every output carries 25 fF, a gate of the counter, the phase logic or ``reset_delay`` with its wiring. The delay is the time from the step to the output crossing VDD/2, on a time step of 1 ns at most, which agreed with a 0.5 ns step within 0.1 ns. The rows ``delay_1lsb_ss_cold`` and ``delay_1lsb_ff_hot`` hold the same limit at the crossings ss, -40 C, 1.62 V and ff, 125 C, 1.62 V. Each row takes one run of 36 to 47 s. The figures of the extracted netlists in the following table come from the sign-off run of section 7, in ns. CMP is the slowest of the three input levels.
+The bench ``benches/delay.sp`` rests each input 1 LSB below its threshold and steps it to 1, 2, 4, 8, 16, 32 and 64 LSB above for 100 ns, one step every 300 ns after a first period that charges the input comparators' boost capacitors, with the LSB taken as 0.8 V / 64, 12.5 mV, at every VDD. The input comparator at the high end stops at 8 LSB, which is V_SAW_R, where the ramp stops, and WIN_H and the reset comparator stop at 32 LSB, because 64 LSB would take them past the lowest VDD. Three input comparators sit at 0.2, 0.6 and 1.0 V, and each auto-zeroes at the start of every period with PHI1 for 39 ns and PHI2 for 120 ns, as the top cell will drive them. Every output carries 25 fF, a gate of the counter, the phase logic or ``reset_delay`` with its wiring. The delay is the time from the step to the output crossing VDD/2, on a time step of 1 ns at most, which agreed with a 0.5 ns step within 0.1 ns. The rows ``delay_1lsb_ss_cold`` and ``delay_1lsb_ff_hot`` hold the same limit at the crossings ss, -40 C, 1.62 V and ff, 125 C, 1.62 V. Each row takes one run of 36 to 47 s. The figures of the extracted netlists in the following table come from the sign-off run of section 7, in ns. CMP is the slowest of the three input levels.
 
 =================== ========= ============ ============ ============ ============
 Corner              Overdrive WIN_L        WIN_H        Reset        CMP
