@@ -67,10 +67,10 @@ At tt and 1.4 V the top of X (1.37 V) lies above VDD - 0.2 V (1.20 V), because V
 
 The ports of ``input_comparator`` are listed in the following table.
 
-========= ========= ====================================================================
+========= ========= ========================================================================================================
 Port      Direction Function
-========= ========= ====================================================================
-VIN       in        input, sampled while PHI2 is high
+========= ========= ========================================================================================================
+VIN       in        input, sampled on the coupling capacitor every period, so its source must settle that charge within PHI2
 SAW       in        the ramp, compared with the sample once PHI2 is low
 VAZ       in        level of X in auto-zero, the ladder's tap at 1.05 V
 PHI1      in        first stage auto-zero, high for at least 39 ns
@@ -78,7 +78,7 @@ PHI2      in        sampling, high from PHI1's rise to at least 81 ns after its 
 IREF      in        4 uA from bias_mirror into its NMOS bias
 CMP       out       high once SAW is above the sampled VIN
 VDD, VSS  supply
-========= ========= ====================================================================
+========= ========= ========================================================================================================
 
 In ``ramp_adc`` PHI1 is meant to be SAW_RE, whose narrowest pulse in the sign-off run of section 7 was 39.8 ns (ss_hot), and PHI2 to end on a bias-tracked delay after SAW_RE falls, at least 81 ns after it and 50 ns before the earliest V_SAW_L crossing, about 240 ns after the reset at low R and C and -40 C. The benches give PHI1 39 ns and PHI2 120 ns, the shortest hold. This wiring belongs to ``phase_logic``, which is listed under ``plan:`` until it is built.
 
@@ -122,7 +122,7 @@ ff          125 C   low R, low C     16.7 ns (WIN_L)
 3 Comparator offset
 -------------------
 
-The bench ``benches/offset.sp`` runs the four comparators with the kit's mismatch, as the top cell will drive them. The thresholds and VAZ come from ``threshold_ladder`` through its own impedance, and the comparators' bias currents from ideal sources of bias_mirror's values (a test holds the two equal), which saves the mirror's devices in the bench's 200 runs. A first auto-zero from the operating point and the end of a ramp at V_SAW_R charge the boost capacitors. Three conversions follow, at 0.2, 0.6 and 1.0 V, so that the three offset rows share each sample's mismatch. Each reset holds PHI1 for 39 ns and PHI2 for 120 ns. Each ramp rises from the reset at the loop's slope, 1.1 V in 1.81 us, to 15 mV below the level and then creeps through it at 40 mV/us to 15 mV above, so that each trip comes at the time that the real ramp reaches its level, and a delay of 10 ns adds under 0.4 mV. VIN moves to the next level while the ramp switch holds the coupling capacitor. The input comparator's offset is SAW at CMP's first rise after PHI2 less VIN. In the same conversions the ramp creeps through V_SAW_L (at the low end), V_SAW_R (after the middle) and V_SAW_H (at the high end), and each threshold comparator's offset is SAW at its output's rise less its tap. A comparator that does not trip voids the sample's run, which fails its rows. One run takes about 8 s of a core.
+The bench ``benches/offset.sp`` runs the four comparators with the kit's mismatch, as the top cell will drive them. The thresholds and VAZ come from ``threshold_ladder`` through its own impedance, and the comparators' bias currents from ideal sources of bias_mirror's values (a test holds the two equal), which saves the mirror's devices in the bench's 200 runs. A first auto-zero from the operating point and the end of a ramp at V_SAW_R charge the boost capacitors. Three conversions follow, at 0.2, 0.6 and 1.0 V, so that the three offset rows share each sample's mismatch. Each reset holds PHI1 for 39 ns and PHI2 for 120 ns. Each ramp rises from the reset at the loop's slope, 1.1 V in 1.81 us, to 15 mV below the level and then creeps through it at 40 mV/us to 15 mV above, so that each trip comes at the time that the real ramp reaches its level, and a delay of 10 ns adds under 0.4 mV. VIN moves to the next level while the ramp switch holds the coupling capacitor. The input comparator's offset is SAW at CMP's first rise after PHI2 less VIN. In the same conversions the ramp creeps through V_SAW_L (at the low end), V_SAW_R (after the middle) and V_SAW_H (at the high end), and each threshold comparator's offset is SAW at its output's rise less its tap. A comparator that does not trip voids the sample's run, which fails its rows. One run takes about 8 s of a core. VIN comes from an ideal source, so the drop of the input's average current across a source's resistance adds to these offsets.
 
 The input comparator's rows hold the mean's magnitude plus three sigma of 40 samples to the specification's 10 mV at tt, ss_hot and ff_cold, all at 1.62 V. The rows ``offset_low_ff_hot``, ``offset_mid_ff_hot`` and ``offset_high_ff_hot`` do the same at ff, 125 C, 1.62 V, where the leakage of the stored auto-zero was worst (section 6). The figures of the extracted netlists in the following table come from the sample logs of the sign-off run of section 7. They are in mV. The stretch rows at tt and 1.4 V are listed with them.
 
@@ -323,7 +323,7 @@ A start-up branch lifts the bias out of its zero-current state. While the follow
 8.4 Supply current and power-down
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``benches/loop_current.sp`` runs the loop for two whole periods and then raises PD. The loop's current is its supply current and the ladder's current from VREF, less the bias currents that ITL, ITH and ITI deliver to the other comparators. The row ``loop_current`` holds it at tt to 56 uA, the budget of the ladder (15 uA), the bias (12 uA), I_SAW (2 uA), the reset comparator (12 uA) and the logic with the delay chain (15 uA). The stretch row ``loop_powerdown`` prints the power-down current at every corner against the block's 100 nA. In power-down ``ladder_switch`` opens the ladder at its top, VBP is parked at VDD, VG and SU are held low, and every current of the loop stops. The reset comparator's output then rests high, so SAW_RE is parked high with C_SAW held at 0 V, not low as the block asks (``plan:case:powerdown_reset``). The figures of the sign-off run of section 7 are listed in the following table.
+``benches/loop_current.sp`` runs the loop for two whole periods and then raises PD. The loop's current is its supply current and the ladder's current from VREF, less the bias currents that ITL, ITH and ITI deliver to the other comparators. The row ``loop_current`` holds it at tt to 56 uA, the budget of the ladder (15 uA), the bias (12 uA), I_SAW (2 uA), the reset comparator (12 uA) and the logic with the delay chain (15 uA). The stretch row ``loop_powerdown`` prints the power-down current at every corner against the block's 100 nA. The comparators have no power-down, and at ff and 1.98 V input_comparator alone draws microamps in power-down, so the block misses that stretch row. In power-down ``ladder_switch`` opens the ladder at its top, VBP is parked at VDD, VG and SU are held low, and every current of the loop stops. The reset comparator's output then rests high, so SAW_RE is parked high with C_SAW held at 0 V, not low as the block asks (``plan:case:powerdown_reset``). The figures of the sign-off run of section 7 are listed in the following table.
 
 ========= ============= ==============
 Corner    Running       Power-down

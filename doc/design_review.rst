@@ -931,3 +931,9 @@ another run.
      - The ladder hangs from VREF through ladder_switch, and
        comparator_n's common resistor grew to 70.8 kOhm.
      - The input_range rows.
+   * - 12
+     - The comparators have no PD input, and in power-down
+       input_comparator alone draws microamps at ff and 1.98 V against the
+       block's 100 nA stretch row.
+     - Open. Each comparator needs a PD input.
+     - ``plan:case:powerdown_comparators``.
