@@ -16,10 +16,8 @@ current: supply current of the four comparators over a period
 .param period = 2u
 .param second = {first + period}
 
-* The ramp ends 15 mV past V_SAW_R, because the ladder switch's drop
-* lifts VR by up to 1 mV over 1.1 V. A ramp that stopped at 1.1 V would
-* leave the reset comparator undecided, drawing 0.6 uA more than in the
-* loop.
+* The ramp ends 15 mV past V_SAW_R, so that the reset comparator
+* decides. Left undecided, it drew 0.6 uA more than in the loop.
 .param past = 0.015
 
 * Each comparator draws from VDD through an ammeter of its own, and
